@@ -1,0 +1,54 @@
+PYTHON3 ?= python3
+VENV := .venv
+HDL21_VENV := .venv-hdl21
+PY := $(VENV)/bin/python
+KITS := sky130 sg13g2
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup size emit check-record layout pytest signoff test clean
+
+# SETUP
+setup: $(VENV)/.installed $(HDL21_VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(HDL21_VENV)/.installed: requirements-hdl21.txt
+	$(PYTHON3) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet -r requirements-hdl21.txt
+	touch $@
+
+# SIZING
+size: setup
+	$(PY) -m cotally size --kit sky130
+	$(PY) -m cotally size --kit sg13g2
+
+emit: setup
+	$(foreach kit,$(KITS),$(PY) -m cotally emit --kit $(kit) --out build/cells/$(kit) &&) true
+
+check-record: setup
+	$(foreach kit,$(KITS),$(PY) -m cotally check --kit $(kit) &&) true
+
+# LAYOUT
+layout:
+	mkdir -p build/gds
+	$(MAGIC) layout/sky130/build.tcl
+
+# TESTS
+pytest: setup
+	$(PY) -m pytest -q
+
+# Both runs go ahead even when the first fails, so that one CI run shows both verdicts.
+signoff:
+	status=0; \
+	signoff run signoff/pixel_sky130.toml || status=1; \
+	signoff run signoff/pixel_sg13g2.toml || status=1; \
+	exit $$status
+
+test: emit check-record layout pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+from cotally.cli import main
+
+raise SystemExit(main())

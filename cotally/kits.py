@@ -1,0 +1,150 @@
+import os
+from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+GRID_NM = 5
+CROSSING_TEMP = 85
+CROSSING_SUPPLY = 0.9
+
+
+class UnknownKit(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str
+    cap: str
+
+
+def snap_nm(size_um):
+    """Size in um rounded half up to the 5 nm grid, as whole nanometres."""
+    steps = (Decimal(str(size_um)) * 1000 / GRID_NM).quantize(Decimal(1), rounding=ROUND_HALF_UP)
+    return int(steps) * GRID_NM
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_name: str
+    vdd: float
+    nmos: str
+    pmos: str
+    min_w_um: float
+    min_l_um: float
+    size_suffix: str
+    corners: tuple
+
+    @property
+    def pdk_root(self):
+        return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        known = ", ".join(corner.name for corner in self.corners)
+        raise ValueError(f"kit {self.name} has no corner '{name}' (corners: {known})")
+
+    def crossing(self, process):
+        """Corner for the DRAM hold crossing: hot and at 0.9 VDD."""
+        base = next((corner for corner in self.corners if corner.process == process), None)
+        if base is None:
+            raise ValueError(f"kit {self.name} has no corner with process '{process}'")
+        return Corner(
+            name=f"{process}_crossing",
+            process=process,
+            temp=CROSSING_TEMP,
+            vdd=round(CROSSING_SUPPLY * self.vdd, 6),
+            res=base.res,
+            cap=base.cap,
+        )
+
+    # MODELS
+    def model_lines(self, corner, mismatch=False):
+        if self.name == "sky130":
+            section = f"{corner.process}_mm" if mismatch else corner.process
+            library = self.pdk_root / "sky130A/libs.tech/combined/sky130.lib.spice"
+        else:
+            section = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
+            library = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+        return [f".lib {library} {section}"]
+
+    def spiceinit_lines(self):
+        if self.name == "sky130":
+            return ["set ngbehavior=hsa", "set num_threads=1"]
+        osdi_folder = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        models = sorted(osdi_folder.glob("*.osdi"))
+        if not models:
+            raise FileNotFoundError(f"no OSDI models in {osdi_folder}")
+        return ["set num_threads=1"] + [f"osdi '{model}'" for model in models]
+
+    # DEVICES
+    def size_text(self, size_nm):
+        digits = 2 if size_nm % 10 == 0 else 3
+        return f"{size_nm / 1000:.{digits}f}{self.size_suffix}"
+
+    def device(self, name, kind, drain, gate, source, bulk, w_um, l_um):
+        models = {"nmos": self.nmos, "pmos": self.pmos}
+        if kind not in models:
+            raise ValueError(f"device {name}: kind must be nmos or pmos, not '{kind}'")
+        width = snap_nm(w_um)
+        length = snap_nm(l_um)
+        if width < snap_nm(self.min_w_um):
+            raise ValueError(f"device {name}: W {w_um} um is below the {self.name} minimum of {self.min_w_um} um")
+        if length < snap_nm(self.min_l_um):
+            raise ValueError(f"device {name}: L {l_um} um is below the {self.name} minimum of {self.min_l_um} um")
+        return (
+            f"X{name} {drain} {gate} {source} {bulk} {models[kind]}"
+            f" w={self.size_text(width)} l={self.size_text(length)}"
+        )
+
+
+# KITS
+SKY130 = Kit(
+    name="sky130",
+    signoff_name="sky130",
+    vdd=1.8,
+    nmos="sky130_fd_pr__nfet_01v8",
+    pmos="sky130_fd_pr__pfet_01v8",
+    min_w_um=0.42,
+    min_l_um=0.15,
+    size_suffix="",
+    corners=(
+        Corner("tt", "tt", 27, 1.8, "typical", "typical"),
+        Corner("ss_85", "ss", 85, 1.8, "high", "high"),
+        Corner("ff_m40", "ff", -40, 1.8, "low", "low"),
+    ),
+)
+
+SG13G2 = Kit(
+    name="sg13g2",
+    signoff_name="ihp-sg13g2",
+    vdd=1.2,
+    nmos="sg13_lv_nmos",
+    pmos="sg13_lv_pmos",
+    min_w_um=0.15,
+    min_l_um=0.13,
+    size_suffix="u",
+    corners=(
+        Corner("tt", "tt", 27, 1.2, "typ", "typ"),
+        Corner("ss_85", "ss", 85, 1.2, "wcs", "wcs"),
+        Corner("ff_m40", "ff", -40, 1.2, "bcs", "bcs"),
+    ),
+)
+
+KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
+
+
+def get_kit(name):
+    if isinstance(name, Kit):
+        return name
+    try:
+        return KITS[name]
+    except (KeyError, TypeError):
+        raise UnknownKit(f"unknown kit '{name}' (known kits: {', '.join(KITS)})") from None

@@ -1,0 +1,57 @@
+import math
+from pathlib import Path
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def number(text, where, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {what} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {what} is not finite ({text})")
+    return value
+
+
+def read_table(path, columns, layout):
+    """Supply voltage and the rows after it, each as (where, fields).
+
+    The file holds one 'vdd <volts>' line ahead of rows of exactly the given
+    number of columns. Blank lines are skipped and anything else is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+
+    vdd = None
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path}:{line_number}"
+        fields = line.split()
+        if not fields:
+            continue
+
+        # SUPPLY
+        if fields[0] == "vdd":
+            if len(fields) != 2:
+                raise MeasureError(f"{where}: expected 'vdd <volts>', got '{line.strip()}'")
+            if vdd is not None:
+                raise MeasureError(f"{where}: vdd is given twice")
+            vdd = number(fields[1], where, "vdd")
+            if vdd <= 0:
+                raise MeasureError(f"{where}: vdd must be positive, got {fields[1]}")
+            continue
+
+        # ROWS
+        if len(fields) != columns:
+            raise MeasureError(f"{where}: expected '{layout}', got '{line.strip()}'")
+        if vdd is None:
+            raise MeasureError(f"{where}: row comes before the vdd line")
+        rows.append((where, fields))
+
+    if vdd is None:
+        raise MeasureError(f"{path}: no 'vdd <volts>' line")
+    return vdd, rows

@@ -1,0 +1,398 @@
+import math
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from cotally import equations, netlist, record, spice
+from cotally.kits import get_kit
+from cotally.measure import MeasureError
+from cotally.measure import hold as hold_measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CLOSING_STEPS = 4
+REFERENCE_CAP_UM = 2.0
+STEP_VOLTS = 0.02
+INJECTED_CHARGE = 1e-15
+
+SWITCH_LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)
+START_CAP_UM = {"sky130": 1.0, "sg13g2": 1.0}
+SRAM_PULLDOWN_WIDTH = 2  # multiples of the minimum width
+SRAM_PULLUP_LENGTH = 3  # multiples of the minimum length
+
+# Counter clock drivers, in multiples of the minimum width
+DRIVERS = {
+    "nor_n": 2, "nor_p": 4, "hold_n": 2, "hold_p": 4, "nand_n": 2, "nand_p": 2,
+    "write_n": 2, "write_p": 4, "chain_n": 1, "chain_p": 2,
+}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def conditions(kit):
+    """The three corners, and each process at 85 C and 0.9 VDD."""
+    return list(kit.corners) + [kit.crossing(corner.process) for corner in kit.corners]
+
+
+# CHARACTERISATION DECKS
+def currents_body(kit):
+    width, length = kit.min_w_um, kit.min_l_um
+    return "\n".join([
+        "VDN DN 0 {vdd}",
+        kit.device("N1", "nmos", "DN", "DN", "0", "0", width, length),
+        "VSP SP 0 {vdd}",
+        kit.device("P1", "pmos", "0", "0", "SP", "SP", width, length),
+        ".control",
+        "op",
+        "let ion_n = -i(VDN)",
+        "let ion_p = -i(VSP)",
+        'echo "ion_n = $&ion_n"',
+        'echo "ion_p = $&ion_p"',
+        ".endc",
+    ])
+
+
+def switch_body(kit, lengths):
+    """Off current of each switch device at every candidate length, with VDD across it."""
+    lines = ["VHI HI 0 {vdd}"]
+    for index, length in enumerate(lengths):
+        lines += [f"VN{index} SN{index} 0 0", kit.device(f"N{index}", "nmos", "HI", "0", f"SN{index}", "0", kit.min_w_um, length),
+                  f"VP{index} SP{index} 0 {{vdd}}", kit.device(f"P{index}", "pmos", "0", "HI", f"SP{index}", "HI", kit.min_w_um, length)]
+    lines += [".control", "op"]
+    for index in range(len(lengths)):
+        lines += [f"let off_n{index} = i(VN{index})", f"let off_p{index} = -i(VP{index})",
+                  f'echo "off_n{index} = $&off_n{index}"', f'echo "off_p{index} = $&off_p{index}"']
+    return "\n".join(lines + [".endc"])
+
+
+def shortest_quiet(lengths, currents):
+    """Shortest length whose off current is within 1.5 times the least, or under 1 pA."""
+    if len(lengths) != len(currents) or not lengths:
+        raise SizingError("switch lengths and off currents do not pair up")
+    least = min(abs(current) for current in currents)
+    allowed = max(1.5 * least, 1e-12)
+    return min(length for length, current in zip(lengths, currents) if abs(current) <= allowed)
+
+
+def dram_body(kit, cells):
+    """Isolated-node figures of one memory bit, with A stored at 0 and at VDD.
+
+    The bit toggles on both 1.2 us pulses, as in the hold bench, and A floats
+    as it does there. A known charge injected late in each hold gives the node
+    capacitance, and a reference capacitor held by a source gives the share
+    per um2 of the MOS capacitor.
+    """
+    side = REFERENCE_CAP_UM
+    charge = INJECTED_CHARGE
+    current = charge / 10e-9
+    level = f"pwl(0 0 1.1u 0 1.101u {STEP_VOLTS} 1.25u {STEP_VOLTS} 1.26u {{vdd}} 2.6u {{vdd}} 2.601u {{vdd-{STEP_VOLTS}}})"
+    lines = [
+        netlist.include_lines(cells),
+        "VDD VDD 0 {vdd}",
+        "VCLR CLR 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)",
+        "VCLK CLK 0 pulse(0 {vdd} 20n 100p 100p 1.2u 1.5u 2)",
+        "XCK CLK HOLD HOLDB WRITE VDD 0 counterclk",
+        "XB HOLD HOLDB WRITE CLR VDD Q A AB VDD 0 membit",
+        f"IINJ 0 A pwl(0 0 1.1u 0 1.1001u {current:.6g} 1.11u {current:.6g} 1.1101u 0 "
+        f"2.6u 0 2.6001u {-current:.6g} 2.61u {-current:.6g} 2.6101u 0)",
+        kit.device("CREF", "pmos", "VDD", "AR", "VDD", "VDD", side, side),
+        f"VAR AR 0 {level}",
+        "* Gear integration, because trapezoidal ringing on VAR's current spoils the charge integral.",
+        ".option method=gear",
+        ".control",
+        "tran 1n 2.7u 0 5n",
+    ]
+    for level_index, edge in ((0, 20e-9), (1, 1.52e-6)):
+        lines += [
+            f"meas tran before{level_index} find v(A) at={edge - 0.5e-9:.6g}",
+            f"meas tran stepped{level_index} find v(A) at={edge + 10e-9:.6g}",
+            f"meas tran early{level_index} find v(A) at={edge + 0.5e-6:.6g}",
+            f"meas tran late{level_index} find v(A) at={edge + 1.0e-6:.6g}",
+            f"meas tran injected{level_index} find v(A) at={edge + 1.095e-6:.6g}",
+            f"meas tran cref{level_index} integ i(VAR) from={edge + 1.079e-6:.6g} to={edge + 1.086e-6:.6g}",
+        ]
+    return "\n".join(lines + [".endc"])
+
+
+def dram_points(kit, result, vdd, cap_side, where):
+    """Charge step into A, leakage into A and node capacitance, for A stored at 0 and at VDD."""
+    points = []
+    area = REFERENCE_CAP_UM**2
+    for level, sign in ((0, 1), (1, -1)):
+        slope = (result[f"late{level}"] - result[f"early{level}"]) / 0.5e-6
+        moved = sign * (result[f"injected{level}"] - result[f"late{level}"] - slope * 95e-9)
+        capacitance = INJECTED_CHARGE / moved if moved > 0 else -1.0
+        reference = -sign * result[f"cref{level}"] / STEP_VOLTS
+        if capacitance <= 0 or reference <= 0:
+            raise SizingError(f"{where}: stored {level}: capacitance did not come out positive ({capacitance}, {reference})")
+        points.append({
+            "where": f"{where} stored {level}",
+            "charge_step": capacitance * (result[f"stepped{level}"] - result[f"before{level}"]),
+            "leakage": capacitance * slope,
+            "capacitance": capacitance,
+            "cap_per_um2": reference / area,
+            "side_um": cap_side,
+            "vdd": vdd,
+        })
+    return points
+
+
+# FIRST SIZING
+def first_roles(kit, current_n, current_p, switch_lengths):
+    minimum = [kit.min_w_um, kit.min_l_um]
+    roles = {role: [equations.snap(multiple * kit.min_w_um), kit.min_l_um] for role, multiple in DRIVERS.items()}
+    for role in ("buffer_n", "buffer_p", "ainv_n", "ainv_p", "ladder_n", "ladder_p"):
+        roles[role] = list(minimum)
+
+    # A long, weak pull-up lets the stack stay narrow, and with the wider pull-down it adds
+    # charge on Q and QB, so that sharing with the stack's inner nodes cannot flip the cell.
+    roles["sram_n"] = [equations.snap(SRAM_PULLDOWN_WIDTH * kit.min_w_um), kit.min_l_um]
+    roles["sram_p"] = [kit.min_w_um, equations.snap(SRAM_PULLUP_LENGTH * kit.min_l_um)]
+    roles["switch_n"] = [kit.min_w_um, switch_lengths[0]]
+    roles["switch_p"] = [kit.min_w_um, switch_lengths[1]]
+    width_p, length_p = roles["sram_p"]
+    roles["stack_n"] = [max(kit.min_w_um, equations.stack_width(width_p, length_p, kit.min_l_um, current_n, current_p)), kit.min_l_um]
+    roles["clear_n"] = [max(kit.min_w_um, equations.stack_width(width_p, length_p, kit.min_l_um, current_n, current_p, depth=1)), kit.min_l_um]
+    side = START_CAP_UM[kit.name]
+    roles["cap_p"] = [side, side]
+    return {role: roles[role] for role in record.ROLES}
+
+
+def candidate_lengths(kit):
+    return tuple(length for length in SWITCH_LENGTHS_UM if length >= kit.min_l_um) if kit.min_l_um in SWITCH_LENGTHS_UM \
+        else (kit.min_l_um,) + tuple(length for length in SWITCH_LENGTHS_UM if length > kit.min_l_um)
+
+
+def characterise(kit, work, workers, places=None):
+    """Device currents and DRAM node figures at every condition, with the first sizing."""
+    places = places or conditions(kit)
+    jobs = [dict(body=currents_body(kit), kit=kit, corner=place, folder=work / f"currents_{place.name}", expect=("ion_n", "ion_p"))
+            for place in places]
+    lengths = candidate_lengths(kit)
+    jobs.append(dict(body=switch_body(kit, lengths), kit=kit, corner=kit.crossing("ff"), folder=work / "switch_off",
+                     expect=[f"off_{kind}{index}" for kind in "np" for index in range(len(lengths))]))
+    *currents, off = spice.run_many(jobs, workers)
+    switch_lengths = [shortest_quiet(lengths, [off[f"off_{kind}{index}"] for index in range(len(lengths))]) for kind in "np"]
+    ratio = max(result["ion_p"] / result["ion_n"] for result in currents)
+    worst = max(currents, key=lambda result: result["ion_p"] / result["ion_n"])
+    current_n, current_p = worst["ion_n"] * kit.min_l_um / kit.min_w_um, worst["ion_p"] * kit.min_l_um / kit.min_w_um
+    roles = first_roles(kit, current_n, current_p, switch_lengths)
+    say(f"  {kit.name}: pull-up to pull-down current ratio {ratio:.3f} at worst; stack {roles['stack_n'][0]} um; "
+        f"switch lengths {switch_lengths[0]} and {switch_lengths[1]} um")
+
+    cells = work / "cells_first"
+    netlist.emit(kit, roles, cells, path="jinja2")
+    expect = [f"{name}{level}" for name in ("before", "stepped", "early", "late", "injected", "cref") for level in (0, 1)]
+    jobs = [dict(body=dram_body(kit, cells), kit=kit, corner=place, folder=work / f"dram_{place.name}", expect=expect, max_points=20000)
+            for place in places]
+    results = spice.run_many(jobs, workers)
+    points = []
+    for place, result in zip(places, results):
+        points += dram_points(kit, result, place.vdd, roles["cap_p"][0], place.name)
+    return roles, points, {place.name: [result["ion_n"], result["ion_p"]] for place, result in zip(places, currents)}
+
+
+def equation_step(kit, work, workers):
+    roles, points, currents = characterise(kit, work, workers)
+    minimum = max(kit.min_w_um, kit.min_l_um)
+    side, bound = equations.capacitor_side(points, minimum)
+    roles["cap_p"] = [side, side]
+    return roles, points, currents, bound
+
+
+def droop_against_simulation(kit, roles, work, corner="tt", workers=2):
+    """Equation droop and simulated droop at one corner, both in percent of VDD, for the given sizes."""
+    place = kit.corner(corner)
+    _, points, _ = characterise(kit, work / "equation", workers, [place])
+    simulated, _, _ = simulate_hold(kit, roles, work / "simulation", workers, [place])
+    return predicted_droop(points, roles["cap_p"][0]), simulated
+
+
+def predicted_droop(points, side):
+    """Worst equation droop in percent of VDD with the capacitor at this side."""
+    worst = 0.0
+    for point in points:
+        capacitance = point["capacitance"] + point["cap_per_um2"] * (side**2 - point["side_um"] ** 2)
+        worst = max(worst, equations.droop_pct(point["charge_step"], point["leakage"], capacitance, point["vdd"]))
+    return worst
+
+
+# HOLD BENCH
+def hold_body(cells):
+    text = (BENCHES / "hold.sp").read_text().split("\n", 1)[1]
+    text = text.replace("\n.end\n", "\n").rstrip()
+    if text.endswith(".end"):
+        text = text[: -len(".end")]
+    return netlist.include_lines(cells) + "\n" + text
+
+
+def simulate_hold(kit, roles, work, workers, places=None):
+    cells = work / "cells"
+    netlist.emit(kit, roles, cells, path="jinja2")
+    places = places or conditions(kit)
+    jobs = [dict(body=hold_body(cells), kit=kit, corner=place, folder=work / f"hold_{place.name}", max_points=20000) for place in places]
+    spice.run_many(jobs, workers)
+    worst, where = -math.inf, None
+    figures = {}
+    for place in places:
+        try:
+            vdd, records = hold_measure.parse(work / f"hold_{place.name}" / hold_measure.FILE_NAME)
+        except MeasureError as error:
+            raise SizingError(f"hold bench at {place.name}: {error}") from None
+        droop, _ = hold_measure.droop(vdd, records)
+        figures[place.name] = droop
+        if droop > worst:
+            worst, where = droop, place.name
+    return worst, where, figures
+
+
+# SIZING RUN
+def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
+    kit = get_kit(kit_name)
+    work = Path(tempfile.mkdtemp(prefix=f"cotally-size-{kit.name}-"))
+    try:
+        say(f"[{kit.name}] equations: device currents and DRAM node figures at {len(conditions(kit))} conditions")
+        equation_roles, points, currents, bound = equation_step(kit, work, workers)
+        side = equation_roles["cap_p"][0]
+        predicted = predicted_droop(points, side)
+        say(f"  {kit.name}: capacitor {side} um square, equation droop {predicted:.2f} % of VDD" + (" (bound)" if bound else ""))
+
+        roles = {role: list(value) for role, value in equation_roles.items()}
+        attempts = []
+        for step in range(1, CLOSING_STEPS + 1):
+            say(f"[{kit.name}] closing {step}/{CLOSING_STEPS}: hold bench at {len(conditions(kit))} conditions, capacitor {roles['cap_p'][0]} um")
+            simulated, where, figures = simulate_hold(kit, roles, work / f"closing{step}", workers)
+            attempts.append({"step": step, "cap_side_um": roles["cap_p"][0], "simulated_pct": round(simulated, 4), "worst_at": where})
+            say(f"  {kit.name}: simulated droop {simulated:.2f} % at {where}")
+            if simulated <= equations.DROOP_TARGET_PCT:
+                break
+            # The isolation step does not shrink in proportion to the capacitor, so overshoot by 10 %.
+            area = roles["cap_p"][0] ** 2 * 1.1 * simulated / equations.DROOP_TARGET_PCT
+            side = equations.snap(math.sqrt(area))
+            roles["cap_p"] = [side, side]
+        else:
+            raise SizingError(f"{kit.name}: DRAM droop {simulated:.2f} % at {where} is over the {equations.DROOP_TARGET_PCT} % target "
+                              f"after {CLOSING_STEPS} closing steps (best capacitor {roles['cap_p'][0]} um)")
+        bound = bound and roles["cap_p"] == equation_roles["cap_p"]
+
+        sizing = {
+            "kit": kit.name,
+            "vdd": kit.vdd,
+            "roles": roles,
+            "equation": equation_roles,
+            "dram_droop": {
+                "target_pct": equations.DROOP_TARGET_PCT,
+                "equation_pct": round(predicted_droop(points, roles["cap_p"][0]), 4),
+                "simulated_pct": round(simulated, 4),
+                "worst_at": where,
+                "bound": bound,
+                **{f"simulated_{name}_pct": round(value, 4) for name, value in figures.items()},
+            },
+            "currents": {name: [float(f"{value:.6g}") for value in pair] for name, pair in currents.items()},
+            "dram_point": [{key: (float(f"{value:.6g}") if isinstance(value, float) else value) for key, value in point.items()}
+                           for point in points],
+            "closing": attempts,
+        }
+        write_outputs(kit, sizing, Path(out_root), netlist_path)
+        return sizing
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def write_outputs(kit, sizing, out_root, netlist_path):
+    """Record, netlists and layout parameters, staged so that a failure leaves the old set in place."""
+    staging = Path(tempfile.mkdtemp(prefix=f"cotally-out-{kit.name}-"))
+    try:
+        taken = netlist.emit(kit, sizing["roles"], staging / "cells", path=netlist_path)
+        sizing["netlist_path"] = taken
+        say(f"  {kit.name}: netlists from the {taken} path")
+        record.write(staging / "record.toml", sizing)
+        record.load(staging / "record.toml", kit.name)
+        netlist.write_all(out_root / "cells" / kit.name, {path.name: path.read_text() for path in sorted((staging / "cells").glob("*.spice"))})
+        record.write(out_root / "sizing" / f"{kit.name}.toml", sizing)
+        if kit.name == "sky130":
+            netlist.write_all(out_root / "layout" / "sky130", {"params.tcl": netlist.params_tcl(kit, sizing["roles"])})
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def summary(sizing):
+    droop = sizing["dram_droop"]
+    rows = [
+        ("DRAM droop in 1 us, worst condition", f"<= {droop['target_pct']} %", f"{droop['equation_pct']} %", f"{droop['simulated_pct']} % ({droop['worst_at']})"),
+        ("DRAM capacitor side", "", f"{sizing['equation']['cap_p'][0]} um", f"{sizing['roles']['cap_p'][0]} um" + (" (bound)" if droop["bound"] else "")),
+        ("Write stack width", "", f"{sizing['equation']['stack_n'][0]} um", f"{sizing['roles']['stack_n'][0]} um"),
+    ]
+    width = max(len(row[0]) for row in rows)
+    lines = [f"{'target':<{width}}  {'limit':<10}  {'equation':<10}  simulated", "-" * (width + 40)]
+    lines += [f"{name:<{width}}  {limit:<10}  {equation:<10}  {simulated}" for name, limit, equation, simulated in rows]
+    return "\n".join(lines)
+
+
+def main(kit_name, workers, netlist_path="hdl21"):
+    try:
+        sizing = size(kit_name, workers, netlist_path=netlist_path)
+    except (SizingError, spice.SpiceError, record.RecordError, netlist.NetlistError, ValueError) as error:
+        print(f"cotally size: {error}", file=sys.stderr)
+        return 1
+    say(f"[{sizing['kit']}] targets")
+    say(summary(sizing))
+    return 0
+
+
+# CI ENTRY POINTS
+def emit_main(kit_name, out, netlist_path="hdl21"):
+    """Netlists (and for SKY130 the layout parameters) from the committed record."""
+    kit = get_kit(kit_name)
+    try:
+        sizing = record.load(ROOT / "sizing" / f"{kit.name}.toml", kit.name)
+        expected = sizing.get("netlist_path", "")
+        if expected.lower() != netlist_path:
+            raise netlist.NetlistError(f"sizing/{kit.name}.toml was emitted by the {expected or 'unknown'} path, "
+                                       f"so the {netlist_path} path cannot rebuild its netlists")
+        texts = netlist.render_hdl21(kit, sizing["roles"]) if netlist_path == "hdl21" else netlist.render(kit, sizing["roles"])
+        files = {f"{cell}.spice": text for cell, text in texts.items()}
+        if kit.name == "sky130":
+            files["params.tcl"] = netlist.params_tcl(kit, sizing["roles"])
+        netlist.write_all(out, files)
+    except (record.RecordError, netlist.NetlistError, ValueError) as error:
+        print(f"cotally emit: {error}", file=sys.stderr)
+        return 1
+    say(f"[{kit.name}] netlists from the {expected} path into {out}")
+    return 0
+
+
+def compare_roles(found, recorded, grid_um=0.005):
+    """Roles whose width or length differ from the record by more than one grid step."""
+    differ = []
+    for role in record.ROLES:
+        if any(abs(a - b) > grid_um + 1e-9 for a, b in zip(found[role], recorded[role])):
+            differ.append(f"{role}: {found[role]} against {recorded[role]}")
+    return differ
+
+
+def check_main(kit_name, workers):
+    """The equation step, run again, gives the sizes the record holds."""
+    kit = get_kit(kit_name)
+    work = Path(tempfile.mkdtemp(prefix=f"cotally-check-{kit.name}-"))
+    try:
+        sizing = record.load(ROOT / "sizing" / f"{kit.name}.toml", kit.name)
+        roles, _, _, _ = equation_step(kit, work, workers)
+    except (record.RecordError, SizingError, spice.SpiceError, ValueError) as error:
+        print(f"cotally check: {error}", file=sys.stderr)
+        return 1
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    differ = compare_roles(roles, sizing["equation"])
+    if differ:
+        print(f"cotally check: the equation step no longer gives sizing/{kit.name}.toml:\n  " + "\n  ".join(differ), file=sys.stderr)
+        return 1
+    say(f"[{kit.name}] equation step reproduces sizing/{kit.name}.toml")
+    return 0

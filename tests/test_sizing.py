@@ -1,0 +1,105 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cotally import record, sizing
+from cotally.kits import get_kit
+
+ROOT = Path(__file__).parent.parent
+
+
+# SWITCH LENGTH
+def test_shortest_quiet_takes_the_shortest_within_the_band():
+    lengths = (0.15, 0.25, 0.5, 1.0)
+    assert sizing.shortest_quiet(lengths, [4e-9, 2e-9, 1.2e-9, 1.0e-9]) == 0.5
+    assert sizing.shortest_quiet(lengths, [1.0e-9, 2e-9, 1.2e-9, 4e-9]) == 0.15
+
+
+def test_shortest_quiet_below_a_picoamp_is_quiet_enough():
+    assert sizing.shortest_quiet((0.15, 0.5, 1.0), [0.9e-12, 0.1e-12, 0.01e-12]) == 0.15
+    assert sizing.shortest_quiet((0.15, 0.5, 1.0), [1.1e-12, 0.1e-12, 0.01e-12]) == 0.5
+
+
+def test_shortest_quiet_needs_pairs():
+    with pytest.raises(sizing.SizingError):
+        sizing.shortest_quiet((0.15, 0.5), [1e-9])
+
+
+# RECORD CHECK
+def test_compare_roles_allows_one_grid_step_only():
+    roles = {role: [1.0, 0.15] for role in record.ROLES}
+    near = dict(roles, cap_p=[1.005, 0.15])
+    far = dict(roles, cap_p=[1.01, 0.15])
+    assert sizing.compare_roles(near, roles) == []
+    assert sizing.compare_roles(far, roles) == ["cap_p: [1.01, 0.15] against [1.0, 0.15]"]
+    assert sizing.compare_roles(roles, far) == ["cap_p: [1.0, 0.15] against [1.01, 0.15]"]
+
+
+# CHARACTERISATION
+def dram_result(**changes):
+    # 1 fC moves A by 0.1 V, so 10 fF; 0.4 fC into the 4 um2 reference on a 20 mV step is 5 fF per um2
+    result = {"before0": 0.0, "stepped0": -0.05, "early0": -0.05, "late0": -0.05, "injected0": 0.05, "cref0": -4e-16,
+              "before1": 1.8, "stepped1": 1.82, "early1": 1.82, "late1": 1.82, "injected1": 1.72, "cref1": 4e-16}
+    result.update(changes)
+    return result
+
+
+def test_dram_points_hand_calculation():
+    zero, one = sizing.dram_points(get_kit("sky130"), dram_result(), 1.8, 1.0, "tt")
+    assert zero["capacitance"] == pytest.approx(10e-15)
+    assert one["capacitance"] == pytest.approx(10e-15)
+    assert one["cap_per_um2"] == pytest.approx(5e-15)
+    assert (zero["charge_step"], one["charge_step"]) == pytest.approx((-0.5e-15, 0.2e-15))
+    assert (zero["leakage"], one["leakage"]) == pytest.approx((0.0, 0.0))
+
+
+def test_dram_points_leakage_from_the_slope():
+    zero, _ = sizing.dram_points(get_kit("sky130"), dram_result(late0=-0.04, injected0=0.06), 1.8, 1.0, "tt")
+    # 10 mV in 0.5 us on 10 fF is 0.2 nA
+    assert zero["leakage"] == pytest.approx(0.2e-9, rel=0.05)
+
+
+def test_dram_points_refuse_a_negative_capacitance():
+    with pytest.raises(sizing.SizingError, match="stored 0"):
+        sizing.dram_points(get_kit("sky130"), dram_result(injected0=-0.1), 1.8, 1.0, "tt")
+    with pytest.raises(sizing.SizingError, match="stored 1"):
+        sizing.dram_points(get_kit("sky130"), dram_result(cref1=-4e-16), 1.8, 1.0, "tt")
+
+
+# EQUATION AGAINST SIMULATION
+@pytest.mark.parametrize("kit_name", ["sg13g2", "sky130"])
+def test_droop_equation_against_simulation_at_tt(kit_name, tmp_path):
+    kit = get_kit(kit_name)
+    roles = record.load(ROOT / "sizing" / f"{kit_name}.toml", kit_name)["roles"]
+    equation, simulated = sizing.droop_against_simulation(kit, roles, tmp_path, "tt", workers=4)
+    assert 0.5 < equation / simulated < 2.0, (equation, simulated)
+
+
+# COMMAND LINE
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "cotally", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_unknown_kit_is_named_and_nothing_is_written(tmp_path):
+    done = run_cli("emit", "--kit", "nokit", "--out", str(tmp_path / "out"))
+    assert done.returncode == 2
+    assert "unknown kit 'nokit'" in done.stderr
+    assert not (tmp_path / "out").exists()
+    done = run_cli("size", "--kit", "nokit")
+    assert done.returncode == 2 and "nokit" in done.stderr
+
+
+def test_emit_refuses_a_path_other_than_the_record_s(tmp_path):
+    done = run_cli("emit", "--kit", "sg13g2", "--out", str(tmp_path / "out"), "--netlist", "jinja2")
+    assert done.returncode == 1
+    assert "Hdl21" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_emit_writes_every_cell(tmp_path):
+    done = run_cli("emit", "--kit", "sg13g2", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in tmp_path.glob("*.spice")) == sorted(f"{cell}.spice" for cell in
+                                                                          ("counterclk", "membit", "dumbit", "graybit", "bitslice"))
