@@ -11,7 +11,9 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(CASES))
 
 import hdl21_lvs  # noqa: E402
-import hdl21_render  # noqa: E402
+
+from cotally import netlist, record  # noqa: E402
+from cotally.kits import get_kit  # noqa: E402
 
 VENV_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 GENERATOR = ROOT / "cotally" / "hdl21gen.py"
@@ -55,7 +57,7 @@ def generate(python, kit, sizes, out):
 
 
 def prototype_roles(kit):
-    return hdl21_render.roles_from_cells(kit, ROOT / "cells" / kit)
+    return record.load(ROOT / "sizing" / f"{kit}.toml", kit)["roles"]
 
 
 def write_sizes(path, kit, roles):
@@ -72,7 +74,7 @@ def generated(request, venv_python, tmp_path_factory):
     run = generate(venv_python, kit, sizes, folder / "out")
     assert run.returncode == 0, run.stderr
     reference = folder / "jinja2.spice"
-    reference.write_text(hdl21_render.render_deck(kit, roles))
+    reference.write_text("".join(netlist.render(kit, roles)[cell] for cell in CELLS))
     return kit, folder, reference
 
 
@@ -139,7 +141,7 @@ def test_netgen_matches_flattened_bitslice(generated):
     report = hdl21_lvs.compare(reference, folder / "out" / "bitslice.spice", "bitslice", kit, folder)
     status, classes = hdl21_lvs.verdict(report, "bitslice")
 
-    models = set(hdl21_render.MODELS[kit][:2])
+    models = {get_kit(kit).nmos, get_kit(kit).pmos}
     assert status == "match", report.read_text()[-3000:]
     assert classes[0] == classes[1]
     assert {name for name, _ in classes[0]} == models
@@ -164,7 +166,7 @@ def test_subcircuits_follow_templates(generated):
 def test_models_and_units(generated):
     kit, folder, _ = generated
     text = (folder / "out" / "bitslice.spice").read_text()
-    nmos, pmos, unit = hdl21_render.MODELS[kit]
+    nmos, pmos, unit = get_kit(kit).nmos, get_kit(kit).pmos, get_kit(kit).size_suffix
 
     models = set(re.findall(r"^\+ (\S+)\s*$", text, re.M)) - set(CELLS)
     assert models == {nmos, pmos}

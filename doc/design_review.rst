@@ -1,0 +1,110 @@
+Design review findings
+======================
+
+We keep every finding against the pixel plan here, with the case that fails, the change it caused and the run that covers it. R1 to R11 come from the first design review, S1 to S5 from the second. A finding whose block is not built yet names the step of the order of work that must cover it, and its case stands in the reason of a row of ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Change
+     - Covered by
+   * - R1
+     - serious
+     - A five-transistor comparator on a 3 uA tail trips 5 to 7 ns late on the 100 ns ramp, and the loop then reads 3.3 to 6.7 % nonlinear on SKY130 and 3.2 to 4.1 % on SG13G2. The dead time left out the Clk width.
+     - Dead time is the comparator delay plus the gate plus the Clk width. A one-shot keeps the comparator recovery out of it, VREF sits as low as headroom allows, and three comparator candidates are compared on both kits before any front-end layout.
+     - Comparator study and linearity bench (order of work, step 2).
+   * - R2
+     - serious
+     - Clk ends when the comparator releases, so its width is about 6 ns with three inverters and 4.5 ns with one, and the one-stage fault cannot fail the width row.
+     - Clk is CMP and not CMP delayed, so the chain sets the width. Each stage is close to the narrowest B0 toggle. MR meets R_on C_sense at most W_clk / 5.
+     - clkwidth bench and the chain fault (steps 2 and 4).
+   * - R3
+     - serious
+     - Without a capacitor the A node loses at most 1.5 % in 1 us at ss/85 C, yet 44 % at ff/85 C and 0.9 VDD, so the locked corners alone cannot size it.
+     - The crossing row dram_droop_crossing, a hold bench that isolates A with the counter's own Clk edge, and a capacitor kept at its smallest legal size as a bound when that already meets the target. The switch lengths come from an off-current run at the crossing, because SG13G2's NMOS leaks more as it gets longer.
+     - ``benches/hold.sp`` on bitslice at three corners and at 85 C, 0.9 VDD, and ``tests/test_sizing.py``, which holds the droop equation within a factor of 2 of the hold bench at tt.
+   * - R4
+     - serious
+     - With Clkb from one loaded inverter the write stack pulls the SRAM while the DRAM gate is still closed, so A follows and the toggle is lost. The same race exists on the falling edge.
+     - counterclk is self-timed. WRITE rises only after HOLD has risen, and HOLD falls only after WRITE has fallen, so WRITE lies inside HOLD whatever the Clk edge rate. A delay-based first cut failed with 1 ns Clk edges.
+     - Project row toggle_errors on bitslice, with 100 ps and 1 ns Clk edges at every corner.
+   * - R5
+     - serious
+     - Under a layout fault the count bench can only probe labelled nets, and reading through the bus needs Select, which blocks Clk.
+     - Q of every bit and Dum are labelled in the top cell, and the count bench samples them at each fall of CLK_INT with Select low.
+     - bitslice exposes Q_DUM, A_DUM, Q_B0 and A_B0 as ports. The pixel labels follow in step 4.
+   * - R6
+     - serious
+     - Model loading on SKY130, 255-pulse count runs, fault reruns and the slower PSP model add up to at least 87 minutes of CI on two cores.
+     - No closing in CI (the netlists are emitted from the committed record), every transient gets a maximum step sized to its events, and CI is timed under ``taskset -c 0,1`` at every issue.
+     - CI time in each closing note.
+   * - R7
+     - serious
+     - One mismatch figure taken from a minimum pair oversizes a 2/1 pair about fivefold, and a 1/4 mirror leaves the input pair in triode.
+     - Each device type uses the kit's own mismatch formula at its drawn size, and a headroom row holds V_DS at least V_dsat + 0.1 V.
+     - Trip bench and headroom row (step 2).
+   * - R8
+     - minor
+     - The opened Dum feedback leaves a floating gate, which is a singular matrix on SKY130 and an arbitrary 0.7 V on SG13G2.
+     - The fault ties the cut gate to VSS, with a second entry to VDD, and a run with a singular matrix is no catch.
+     - Dum fault (step 4).
+   * - R9
+     - minor
+     - B7 is never written back to 0 within 255 pulses from clear.
+     - Wrap presets write every bit back to 0. With the corrected B7 condition (S3) the B7 case is 10000000 with Dum set.
+     - countwrap bench (step 3).
+   * - R10
+     - minor
+     - A pulse running when Select rises completes, so the code read may be the old or the new one.
+     - The tile and select benches accept either, and access time counts from the end of that pulse.
+     - tile and select benches (step 6).
+   * - R11
+     - minor
+     - The window and two guard rings leave about 440 um2 for some 260 transistors against the stretch area row.
+     - A floorplan estimate comes before the pixel is assembled.
+     - Step 4.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Status
+     - Failing case
+     - Change
+     - Covered by
+   * - S1
+     - not built yet
+     - Select rising less than one latch delay before Clk lets a pulse start and then cuts it short. A runt can toggle Dum alone, and the counter then counts down. Eight read phases 12 ns apart step over this window.
+     - The gate towards the counter must take Clk delayed past the closing of the Select latch. The select bench must sweep both Select edges in fine steps around Clk's rise and check the codes for several pulses after each read.
+     - selgate and select bench (steps 2 and 6); the case stands in the reason of ``cotally:sky130:pixel``.
+   * - S2
+     - fixed
+     - When HOLD ends the old charge on A is shared with the SRAM node through the DRAM gate, and a large C_A against a weak pull-up can flip the bit back.
+     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. Running the cells here showed a second path. When A changes, the stack device it opens shares Q with the stack's discharged inner nodes, and this flipped a minimum SG13G2 cell at ss/85 C. The SRAM now has a pull-up three times the minimum length and a pull-down twice the minimum width, which adds charge on Q and QB and lets the stack stay narrow.
+     - toggle_errors on bitslice over 8 mismatch samples at every corner, both kits.
+   * - S3
+     - fixed in the model
+     - With A6 in its condition B7 holds 10000000 after pulse 255 and then counts down, so 300 pulses read 211 in place of 44.
+     - B7 toggles on Dum and not A5 to not A0, without A6. ``cotally/gray.py`` follows, and in the counter B7 is a graybit with APREV tied high.
+     - ``tests/test_gray.py`` (pulse 256 returns to zero). The B7 wrap preset is 10000000 with Dum set (step 3).
+   * - S4
+     - not built yet
+     - A flash that takes PD to VREF faster than the comparator recovers leaves CMP high with no new edge, so PD falls to VSS and the pixel stops until the next GR.
+     - While GR is high the one-shot must fire again when CMP stays high well past its normal recovery. An overload bench steps the photocurrent above range and back and requires the spikes to resume.
+     - Front end (step 2); the case stands in the reason of ``cotally:study:comparator``.
+   * - S5
+     - still open
+     - The plan cuts the first release with the SG13G2 layout rows pending, which no release may do.
+     - The SG13G2 layout, extraction and sign-off move ahead of the hand-over views and the release, and only the gain-cell memory stays for the next release.
+     - Reason of ``cotally:sg13g2:layout``.
