@@ -15,6 +15,7 @@ CLOSING_STEPS = 4
 REFERENCE_CAP_UM = 2.0
 STEP_VOLTS = 0.02
 INJECTED_CHARGE = 1e-15
+DISTURB_LEVEL = 0.75  # least share of VDD on the high SRAM side while A changes
 
 SWITCH_LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)
 START_CAP_UM = {"sky130": 1.0, "sg13g2": 1.0}
@@ -107,7 +108,10 @@ def dram_body(kit, cells):
         "* Gear integration, because trapezoidal ringing on VAR's current spoils the charge integral.",
         ".option method=gear",
         ".control",
-        "tran 1n 2.7u 0 5n",
+        "tran 1n 2.8u 0 5n",
+        "* the high SRAM side dips when A changes after the pulse and opens its stack device",
+        "meas tran held0 min v(Q) from=1.221u to=1.35u",
+        "meas tran held1 min v(XB.QB) from=2.721u to=2.8u",
     ]
     for level_index, edge in ((0, 20e-9), (1, 1.52e-6)):
         lines += [
@@ -140,6 +144,7 @@ def dram_points(kit, result, vdd, cap_side, where):
             "cap_per_um2": reference / area,
             "side_um": cap_side,
             "vdd": vdd,
+            "disturb_level": result[f"held{level}"] / vdd,
         })
     return points
 
@@ -152,7 +157,7 @@ def first_roles(kit, current_n, current_p, switch_lengths):
         roles[role] = list(minimum)
 
     # A long, weak pull-up lets the stack stay narrow, and with the wider pull-down it adds
-    # charge on Q and QB, so that sharing with the stack's inner nodes cannot flip the cell.
+    # charge on Q and QB, so that sharing with the stack's inner nodes moves them little.
     roles["sram_n"] = [equations.snap(SRAM_PULLDOWN_WIDTH * kit.min_w_um), kit.min_l_um]
     roles["sram_p"] = [kit.min_w_um, equations.snap(SRAM_PULLUP_LENGTH * kit.min_l_um)]
     roles["switch_n"] = [kit.min_w_um, switch_lengths[0]]
@@ -189,7 +194,7 @@ def characterise(kit, work, workers, places=None):
 
     cells = work / "cells_first"
     netlist.emit(kit, roles, cells, path="jinja2")
-    expect = [f"{name}{level}" for name in ("before", "stepped", "early", "late", "injected", "cref") for level in (0, 1)]
+    expect = [f"{name}{level}" for name in ("before", "stepped", "early", "late", "injected", "cref", "held") for level in (0, 1)]
     jobs = [dict(body=dram_body(kit, cells), kit=kit, corner=place, folder=work / f"dram_{place.name}", expect=expect, max_points=20000)
             for place in places]
     results = spice.run_many(jobs, workers)
@@ -201,6 +206,7 @@ def characterise(kit, work, workers, places=None):
 
 def equation_step(kit, work, workers):
     roles, points, currents = characterise(kit, work, workers)
+    disturb_check(points)
     minimum = max(kit.min_w_um, kit.min_l_um)
     side, bound = equations.capacitor_side(points, minimum)
     roles["cap_p"] = [side, side]
@@ -213,6 +219,17 @@ def droop_against_simulation(kit, roles, work, corner="tt", workers=2):
     _, points, _ = characterise(kit, work / "equation", workers, [place])
     simulated, _, _ = simulate_hold(kit, roles, work / "simulation", workers, [place])
     return predicted_droop(points, roles["cap_p"][0]), simulated
+
+
+def disturb_check(points, floor=DISTURB_LEVEL):
+    """Lowest high-side SRAM level seen while A changes; below the floor the cell is too weak for its stack."""
+    if not points:
+        raise SizingError("no characterisation points for the SRAM disturb margin")
+    worst = min(points, key=lambda point: point["disturb_level"])
+    if worst["disturb_level"] < floor:
+        raise SizingError(f"SRAM disturb: the high side falls to {worst['disturb_level']:.3f} of VDD at {worst['where']} "
+                          f"when A changes (at least {floor})")
+    return worst["disturb_level"], worst["where"]
 
 
 def predicted_droop(points, side):
@@ -295,6 +312,7 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
                 "bound": bound,
                 **{f"simulated_{name}_pct": round(value, 4) for name, value in figures.items()},
             },
+            "sram_disturb": {"floor": DISTURB_LEVEL, "level": round(disturb_check(points)[0], 4), "worst_at": disturb_check(points)[1]},
             "currents": {name: [float(f"{value:.6g}") for value in pair] for name, pair in currents.items()},
             "dram_point": [{key: (float(f"{value:.6g}") if isinstance(value, float) else value) for key, value in point.items()}
                            for point in points],
@@ -329,10 +347,11 @@ def summary(sizing):
         ("DRAM droop in 1 us, worst condition", f"<= {droop['target_pct']} %", f"{droop['equation_pct']} %", f"{droop['simulated_pct']} % ({droop['worst_at']})"),
         ("DRAM capacitor side", "", f"{sizing['equation']['cap_p'][0]} um", f"{sizing['roles']['cap_p'][0]} um" + (" (bound)" if droop["bound"] else "")),
         ("Write stack width", "", f"{sizing['equation']['stack_n'][0]} um", f"{sizing['roles']['stack_n'][0]} um"),
+        ("SRAM high side while A changes", f">= {DISTURB_LEVEL} VDD", "", f"{sizing['sram_disturb']['level']} VDD ({sizing['sram_disturb']['worst_at']})"),
     ]
     width = max(len(row[0]) for row in rows)
-    lines = [f"{'target':<{width}}  {'limit':<10}  {'equation':<10}  simulated", "-" * (width + 40)]
-    lines += [f"{name:<{width}}  {limit:<10}  {equation:<10}  {simulated}" for name, limit, equation, simulated in rows]
+    lines = [f"{'target':<{width}}  {'limit':<12}  {'equation':<10}  simulated", "-" * (width + 42)]
+    lines += [f"{name:<{width}}  {limit:<12}  {equation:<10}  {simulated}" for name, limit, equation, simulated in rows]
     return "\n".join(lines)
 
 

@@ -91,8 +91,8 @@ Second review
    * - S2
      - fixed
      - When HOLD ends the old charge on A is shared with the SRAM node through the DRAM gate, and a large C_A against a weak pull-up can flip the bit back.
-     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. Running the cells here showed a second path. When A changes, the stack device it opens shares Q with the stack's discharged inner nodes, and this flipped a minimum SG13G2 cell at ss/85 C. The SRAM now has a pull-up three times the minimum length and a pull-down twice the minimum width, which adds charge on Q and QB and lets the stack stay narrow.
-     - toggle_errors on bitslice over 8 mismatch samples at every corner, both kits.
+     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. A second path remains. When A changes, the stack device it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The SRAM has a pull-up three times the minimum length and a pull-down twice the minimum width, so the stack can stay narrow, and the sizing run holds the high side above 0.75 VDD while A changes (0.921 VDD at worst on SKY130, 0.945 on SG13G2). A cell with a minimum SRAM and a 2 um stack falls to 0.726 VDD and fails that check.
+     - toggle_errors on bitslice over 8 mismatch samples at every corner (SKY130 extracted, SG13G2 schematic in ``tests/test_toggle_sg13g2.py``), and the disturb check in ``cotally/sizing.py``.
    * - S3
      - fixed in the model
      - With A6 in its condition B7 holds 10000000 after pulse 255 and then counts down, so 300 pulses read 211 in place of 44.

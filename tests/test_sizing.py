@@ -103,3 +103,58 @@ def test_emit_writes_every_cell(tmp_path):
     assert done.returncode == 0, done.stderr
     assert sorted(path.name for path in tmp_path.glob("*.spice")) == sorted(f"{cell}.spice" for cell in
                                                                           ("counterclk", "membit", "dumbit", "graybit", "bitslice"))
+
+
+# SRAM DISTURB
+def disturb_point(level, where):
+    return {"where": where, "disturb_level": level}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_disturb_check_reports_the_lowest_level_in_either_order(order):
+    points = [disturb_point(0.92, "tt stored 0"), disturb_point(0.81, "ss_85 stored 1")]
+    assert sizing.disturb_check([points[index] for index in order]) == (0.81, "ss_85 stored 1")
+
+
+def test_disturb_check_fails_just_under_the_floor():
+    with pytest.raises(sizing.SizingError, match="0.749 of VDD at ss_85 stored 0"):
+        sizing.disturb_check([disturb_point(0.9, "tt stored 0"), disturb_point(0.749, "ss_85 stored 0")])
+    assert sizing.disturb_check([disturb_point(0.75, "tt stored 0")])[0] == 0.75
+
+
+def test_disturb_check_needs_points():
+    with pytest.raises(sizing.SizingError, match="no characterisation points"):
+        sizing.disturb_check([])
+
+
+def minimum_sram(monkeypatch, stack_um=None):
+    monkeypatch.setattr(sizing, "SRAM_PULLDOWN_WIDTH", 1)
+    monkeypatch.setattr(sizing, "SRAM_PULLUP_LENGTH", 1)
+    if stack_um is not None:
+        first_roles = sizing.first_roles
+
+        def wide_stack(*arguments):
+            roles = first_roles(*arguments)
+            roles["stack_n"] = [stack_um, roles["stack_n"][1]]
+            return roles
+
+        monkeypatch.setattr(sizing, "first_roles", wide_stack)
+
+
+@pytest.mark.xfail(reason="with A refreshed through its own switch the minimum SG13G2 SRAM keeps 0.946 VDD at ss/85 C; "
+                          "the flip came from a deck that drove A from an ideal source", strict=False)
+def test_disturb_run_catches_a_minimum_sram_on_sg13g2(tmp_path, monkeypatch):
+    minimum_sram(monkeypatch)
+    kit = get_kit("sg13g2")
+    _, points, _ = sizing.characterise(kit, tmp_path, 4, [kit.corner("ss_85")])
+    with pytest.raises(sizing.SizingError, match="SRAM disturb"):
+        sizing.disturb_check(points)
+
+
+def test_disturb_run_catches_a_wide_stack_on_a_minimum_sram(tmp_path, monkeypatch):
+    # A 2 um stack gives 0.726 VDD at ss/85 C, just under the floor.
+    minimum_sram(monkeypatch, stack_um=2.0)
+    kit = get_kit("sg13g2")
+    _, points, _ = sizing.characterise(kit, tmp_path, 4, [kit.corner("ss_85")])
+    with pytest.raises(sizing.SizingError, match="SRAM disturb"):
+        sizing.disturb_check(points)
