@@ -41,7 +41,8 @@ def test_compare_roles_allows_one_grid_step_only():
 def dram_result(**changes):
     # 1 fC moves A by 0.1 V, so 10 fF; 0.4 fC into the 4 um2 reference on a 20 mV step is 5 fF per um2
     result = {"before0": 0.0, "stepped0": -0.05, "early0": -0.05, "late0": -0.05, "injected0": 0.05, "cref0": -4e-16,
-              "before1": 1.8, "stepped1": 1.82, "early1": 1.82, "late1": 1.82, "injected1": 1.72, "cref1": 4e-16}
+              "before1": 1.8, "stepped1": 1.82, "early1": 1.82, "late1": 1.82, "injected1": 1.72, "cref1": 4e-16,
+              "held0": 1.71, "held1": 1.62}
     result.update(changes)
     return result
 
@@ -53,6 +54,7 @@ def test_dram_points_hand_calculation():
     assert one["cap_per_um2"] == pytest.approx(5e-15)
     assert (zero["charge_step"], one["charge_step"]) == pytest.approx((-0.5e-15, 0.2e-15))
     assert (zero["leakage"], one["leakage"]) == pytest.approx((0.0, 0.0))
+    assert (zero["disturb_level"], one["disturb_level"]) == pytest.approx((0.95, 0.9))
 
 
 def test_dram_points_leakage_from_the_slope():
