@@ -110,8 +110,8 @@ def dram_body(kit, cells):
         ".control",
         "tran 1n 2.8u 0 5n",
         "* the high SRAM side dips when A changes after the pulse and opens its stack device",
-        "meas tran held0 min v(Q) from=1.221u to=1.35u",
-        "meas tran held1 min v(XB.QB) from=2.721u to=2.8u",
+        "meas tran held0 min v(Q) from=1.2201u to=1.35u",
+        "meas tran held1 min v(XB.QB) from=2.7201u to=2.8u",
     ]
     for level_index, edge in ((0, 20e-9), (1, 1.52e-6)):
         lines += [
@@ -156,8 +156,7 @@ def first_roles(kit, current_n, current_p, switch_lengths):
     for role in ("buffer_n", "buffer_p", "ainv_n", "ainv_p", "ladder_n", "ladder_p"):
         roles[role] = list(minimum)
 
-    # A long, weak pull-up lets the stack stay narrow, and with the wider pull-down it adds
-    # charge on Q and QB, so that sharing with the stack's inner nodes moves them little.
+    # A long, weak pull-up lets the write stack stay narrow.
     roles["sram_n"] = [equations.snap(SRAM_PULLDOWN_WIDTH * kit.min_w_um), kit.min_l_um]
     roles["sram_p"] = [kit.min_w_um, equations.snap(SRAM_PULLUP_LENGTH * kit.min_l_um)]
     roles["switch_n"] = [kit.min_w_um, switch_lengths[0]]
@@ -168,6 +167,24 @@ def first_roles(kit, current_n, current_p, switch_lengths):
     side = START_CAP_UM[kit.name]
     roles["cap_p"] = [side, side]
     return {role: roles[role] for role in record.ROLES}
+
+
+def strongest_pull_up(currents):
+    """The (nmos, pmos) current pair with the greatest pmos to nmos ratio, which sizes the write stack."""
+    if not currents:
+        raise SizingError("no device currents to size the write stack from")
+    for current_n, current_p in currents:
+        if current_n <= 0 or current_p <= 0:
+            raise SizingError(f"device currents must be positive, not {current_n} and {current_p}")
+    return max(currents, key=lambda pair: pair[1] / pair[0])
+
+
+def worst_droop(figures):
+    """(droop, condition) of the greatest droop among {condition: droop}."""
+    if not figures:
+        raise SizingError("no hold bench figures")
+    where = max(figures, key=figures.get)
+    return figures[where], where
 
 
 def candidate_lengths(kit):
@@ -185,9 +202,9 @@ def characterise(kit, work, workers, places=None):
                      expect=[f"off_{kind}{index}" for kind in "np" for index in range(len(lengths))]))
     *currents, off = spice.run_many(jobs, workers)
     switch_lengths = [shortest_quiet(lengths, [off[f"off_{kind}{index}"] for index in range(len(lengths))]) for kind in "np"]
-    ratio = max(result["ion_p"] / result["ion_n"] for result in currents)
-    worst = max(currents, key=lambda result: result["ion_p"] / result["ion_n"])
-    current_n, current_p = worst["ion_n"] * kit.min_l_um / kit.min_w_um, worst["ion_p"] * kit.min_l_um / kit.min_w_um
+    worst = strongest_pull_up([(result["ion_n"], result["ion_p"]) for result in currents])
+    ratio = worst[1] / worst[0]
+    current_n, current_p = worst[0] * kit.min_l_um / kit.min_w_um, worst[1] * kit.min_l_um / kit.min_w_um
     roles = first_roles(kit, current_n, current_p, switch_lengths)
     say(f"  {kit.name}: pull-up to pull-down current ratio {ratio:.3f} at worst; stack {roles['stack_n'][0]} um; "
         f"switch lengths {switch_lengths[0]} and {switch_lengths[1]} um")
@@ -256,17 +273,14 @@ def simulate_hold(kit, roles, work, workers, places=None):
     places = places or conditions(kit)
     jobs = [dict(body=hold_body(cells), kit=kit, corner=place, folder=work / f"hold_{place.name}", max_points=20000) for place in places]
     spice.run_many(jobs, workers)
-    worst, where = -math.inf, None
     figures = {}
     for place in places:
         try:
             vdd, records = hold_measure.parse(work / f"hold_{place.name}" / hold_measure.FILE_NAME)
         except MeasureError as error:
             raise SizingError(f"hold bench at {place.name}: {error}") from None
-        droop, _ = hold_measure.droop(vdd, records)
-        figures[place.name] = droop
-        if droop > worst:
-            worst, where = droop, place.name
+        figures[place.name], _ = hold_measure.droop(vdd, records)
+    worst, where = worst_droop(figures)
     return worst, where, figures
 
 

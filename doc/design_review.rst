@@ -91,7 +91,7 @@ Second review
    * - S2
      - fixed
      - When HOLD ends the old charge on A is shared with the SRAM node through the DRAM gate, and a large C_A against a weak pull-up can flip the bit back.
-     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. A second path remains. When A changes, the stack device it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The SRAM has a pull-up three times the minimum length and a pull-down twice the minimum width, so the stack can stay narrow, and the sizing run holds the high side above 0.75 VDD while A changes (0.921 VDD at worst on SKY130, 0.945 on SG13G2). A cell with a minimum SRAM and a 2 um stack falls to 0.726 VDD and fails that check.
+     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. A second path remains. When A changes, the stack device it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The sizing run measures that dip and fails below 0.75 VDD. The worst figures are 0.893 VDD on SKY130 and 0.918 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. A minimum SG13G2 SRAM with a 2 um stack falls to 0.726 VDD at ss/85 C and fails the check.
      - toggle_errors on bitslice over 8 mismatch samples at every corner (SKY130 extracted, SG13G2 schematic in ``tests/test_toggle_sg13g2.py``), and the disturb check in ``cotally/sizing.py``.
    * - S3
      - fixed in the model

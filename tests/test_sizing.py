@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cotally import record, sizing
+from cotally import record, sizing, spice
 from cotally.kits import get_kit
 
 ROOT = Path(__file__).parent.parent
@@ -160,3 +160,37 @@ def test_disturb_run_catches_a_wide_stack_on_a_minimum_sram(tmp_path, monkeypatc
     _, points, _ = sizing.characterise(kit, tmp_path, 4, [kit.corner("ss_85")])
     with pytest.raises(sizing.SizingError, match="SRAM disturb"):
         sizing.disturb_check(points)
+
+
+# WORST PICKS
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_strongest_pull_up_in_either_order(order):
+    pairs = [(300e-6, 100e-6), (200e-6, 90e-6)]
+    assert sizing.strongest_pull_up([pairs[index] for index in order]) == (200e-6, 90e-6)
+
+
+def test_strongest_pull_up_refuses_bad_currents():
+    with pytest.raises(sizing.SizingError, match="positive"):
+        sizing.strongest_pull_up([(300e-6, 100e-6), (0.0, 90e-6)])
+    with pytest.raises(sizing.SizingError, match="no device currents"):
+        sizing.strongest_pull_up([])
+
+
+def test_worst_droop_in_either_order():
+    assert sizing.worst_droop({"tt": 2.1, "ff_crossing": 2.9}) == (2.9, "ff_crossing")
+    assert sizing.worst_droop({"ff_crossing": 2.9, "tt": 2.1}) == (2.9, "ff_crossing")
+    with pytest.raises(sizing.SizingError):
+        sizing.worst_droop({})
+
+
+@pytest.mark.parametrize("kit_name", ["sg13g2", "sky130"])
+def test_disturb_figure_against_the_hold_bench_at_tt(kit_name, tmp_path):
+    # The characterised dip of one bit against Q_DUM in bitslice, after the first hold pulse.
+    kit = get_kit(kit_name)
+    place = kit.corner("tt")
+    _, points, _ = sizing.characterise(kit, tmp_path / "equation", 4, [place])
+    characterised = 1 - next(point for point in points if point["where"] == "tt stored 0")["disturb_level"]
+    body = sizing.hold_body(ROOT / "cells" / kit_name).replace(".endc", "meas tran dum_held min v(Q_DUM) from=1.2201u to=1.35u\n.endc")
+    bench = spice.run(body, kit, place, tmp_path / "bench", expect=("dum_held", "vdd_level"))
+    simulated = 1 - bench["dum_held"] / bench["vdd_level"]
+    assert 0.5 < characterised / simulated < 2.0, (characterised, simulated)

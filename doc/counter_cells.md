@@ -11,7 +11,9 @@ counterclk is self-timed. HOLDB is NOR(Clk, WRITE delayed) and HOLD its inverse,
 We met two ways in which the SRAM can be disturbed after a write:
 
 - When HOLD falls, the old charge on A meets the new value. The gate is fed from a buffer, never from Q, so A is recharged by the buffer and the SRAM does not see it.
-- When A changes, the stack device that it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The SRAM has a pull-up three times the minimum length and a pull-down twice the minimum width. That adds charge on Q and QB, and the weaker pull-up lets the stack stay narrow. The characterisation run records how far the high side dips while A changes, and sizing fails below 0.75 VDD. The worst figures are 0.921 VDD on SKY130 (ss, 85 C, 0.9 VDD) and 0.945 VDD on SG13G2 (tt, 85 C, 0.9 VDD). A minimum SG13G2 SRAM still keeps 0.946 VDD at ss/85 C, while one with a 2 um stack falls to 0.726 VDD.
+- When A changes, the stack device that it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The characterisation run records how far the high side dips while A changes, and sizing fails below 0.75 VDD. The worst figures are 0.893 VDD on SKY130 and 0.918 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. The dip grows with the stack's width. A minimum SG13G2 SRAM keeps 0.946 VDD at ss/85 C with its own 0.505 um stack, and falls to 0.726 VDD with a 2 um one.
+
+The SRAM has a pull-up three times the minimum length and a pull-down twice the minimum width. The weak pull-up lets the write stack stay narrow (0.175 um on SG13G2, where a minimum cell needs 0.505 um).
 
 The switch lengths come from an off-current run at 85 C and 0.9 VDD on the fast corner. The shortest length within 1.5 times the least leakage, or under 1 pA, is taken. SG13G2's NMOS leaks more as it gets longer (0.48 nA at 0.13 um, 5.8 nA at 1 um), so its NMOS switch stays at the minimum length.
 
