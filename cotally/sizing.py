@@ -188,8 +188,7 @@ def worst_droop(figures):
 
 
 def candidate_lengths(kit):
-    return tuple(length for length in SWITCH_LENGTHS_UM if length >= kit.min_l_um) if kit.min_l_um in SWITCH_LENGTHS_UM \
-        else (kit.min_l_um,) + tuple(length for length in SWITCH_LENGTHS_UM if length > kit.min_l_um)
+    return (kit.min_l_um,) + tuple(length for length in SWITCH_LENGTHS_UM if length > kit.min_l_um)
 
 
 def characterise(kit, work, workers, places=None):
@@ -291,6 +290,7 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
     try:
         say(f"[{kit.name}] equations: device currents and DRAM node figures at {len(conditions(kit))} conditions")
         equation_roles, points, currents, bound = equation_step(kit, work, workers)
+        disturb_level, disturb_where = disturb_check(points)
         side = equation_roles["cap_p"][0]
         predicted = predicted_droop(points, side)
         say(f"  {kit.name}: capacitor {side} um square, equation droop {predicted:.2f} % of VDD" + (" (bound)" if bound else ""))
@@ -309,8 +309,9 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
             side = equations.snap(math.sqrt(area))
             roles["cap_p"] = [side, side]
         else:
-            raise SizingError(f"{kit.name}: DRAM droop {simulated:.2f} % at {where} is over the {equations.DROOP_TARGET_PCT} % target "
-                              f"after {CLOSING_STEPS} closing steps (best capacitor {roles['cap_p'][0]} um)")
+            best = min(attempts, key=lambda attempt: attempt["simulated_pct"])
+            raise SizingError(f"{kit.name}: DRAM droop is over the {equations.DROOP_TARGET_PCT} % target after {CLOSING_STEPS} closing steps; "
+                              f"best {best['simulated_pct']} % at {best['worst_at']} with a {best['cap_side_um']} um capacitor")
         bound = bound and roles["cap_p"] == equation_roles["cap_p"]
 
         sizing = {
@@ -326,16 +327,18 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
                 "bound": bound,
                 **{f"simulated_{name}_pct": round(value, 4) for name, value in figures.items()},
             },
-            "sram_disturb": {"floor": DISTURB_LEVEL, "level": round(disturb_check(points)[0], 4), "worst_at": disturb_check(points)[1]},
+            "sram_disturb": {"floor": DISTURB_LEVEL, "level": round(disturb_level, 4), "worst_at": disturb_where},
             "currents": {name: [float(f"{value:.6g}") for value in pair] for name, pair in currents.items()},
             "dram_point": [{key: (float(f"{value:.6g}") if isinstance(value, float) else value) for key, value in point.items()}
                            for point in points],
             "closing": attempts,
         }
         write_outputs(kit, sizing, Path(out_root), netlist_path)
-        return sizing
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
+    except Exception:
+        say(f"  {kit.name}: run folders kept in {work}")
+        raise
+    shutil.rmtree(work, ignore_errors=True)
+    return sizing
 
 
 def write_outputs(kit, sizing, out_root, netlist_path):

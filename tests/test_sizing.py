@@ -194,3 +194,22 @@ def test_disturb_figure_against_the_hold_bench_at_tt(kit_name, tmp_path):
     bench = spice.run(body, kit, place, tmp_path / "bench", expect=("dum_held", "vdd_level"))
     simulated = 1 - bench["dum_held"] / bench["vdd_level"]
     assert 0.5 < characterised / simulated < 2.0, (characterised, simulated)
+
+
+def test_closing_that_misses_the_target_fails_with_the_best_value(tmp_path, monkeypatch):
+    figures = iter([(4.0, "ff_crossing"), (3.4, "ff_crossing"), (3.6, "tt"), (3.5, "tt")])
+    monkeypatch.setattr(sizing, "simulate_hold", lambda *arguments, **keywords: (*next(figures), {}))
+    with pytest.raises(sizing.SizingError, match=r"best 3.4 % at ff_crossing with a [0-9.]+ um capacitor") as caught:
+        sizing.size("sg13g2", workers=4, out_root=tmp_path)
+    assert "after 4 closing steps" in str(caught.value)
+    assert not any(tmp_path.iterdir())
+
+
+def test_failed_ngspice_run_is_named_and_nothing_is_written(tmp_path, monkeypatch):
+    def broken(kit):
+        return "VDN DN 0 {vdd}\nXN1 DN DN 0 0 no_such_model w=1 l=1\n.control\nop\n.endc"
+
+    monkeypatch.setattr(sizing, "currents_body", broken)
+    with pytest.raises(spice.SpiceError, match="currents_tt"):
+        sizing.size("sg13g2", workers=2, out_root=tmp_path / "out")
+    assert not (tmp_path / "out").exists()
