@@ -222,11 +222,11 @@ def characterise(kit, work, workers, places=None):
 
 def equation_step(kit, work, workers):
     roles, points, currents = characterise(kit, work, workers)
-    disturb_check(points)
+    disturb = disturb_check(points)
     minimum = max(kit.min_w_um, kit.min_l_um)
     side, bound = equations.capacitor_side(points, minimum)
     roles["cap_p"] = [side, side]
-    return roles, points, currents, bound
+    return roles, points, currents, bound, disturb
 
 
 def droop_against_simulation(kit, roles, work, corner="tt", workers=2):
@@ -258,9 +258,9 @@ def predicted_droop(points, side):
 
 
 # HOLD BENCH
-def hold_body(cells):
-    text = (BENCHES / "hold.sp").read_text().split("\n", 1)[1]
-    text = text.replace("\n.end\n", "\n").rstrip()
+def bench_body(name, cells):
+    """A deck of benches/ without its title and .end, with the cells included."""
+    text = (BENCHES / f"{name}.sp").read_text().split("\n", 1)[1].rstrip()
     if text.endswith(".end"):
         text = text[: -len(".end")]
     return netlist.include_lines(cells) + "\n" + text
@@ -270,7 +270,7 @@ def simulate_hold(kit, roles, work, workers, places=None):
     cells = work / "cells"
     netlist.emit(kit, roles, cells, path="jinja2")
     places = places or conditions(kit)
-    jobs = [dict(body=hold_body(cells), kit=kit, corner=place, folder=work / f"hold_{place.name}", max_points=20000) for place in places]
+    jobs = [dict(body=bench_body("hold", cells), kit=kit, corner=place, folder=work / f"hold_{place.name}", max_points=20000) for place in places]
     spice.run_many(jobs, workers)
     figures = {}
     for place in places:
@@ -289,8 +289,7 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
     work = Path(tempfile.mkdtemp(prefix=f"cotally-size-{kit.name}-"))
     try:
         say(f"[{kit.name}] equations: device currents and DRAM node figures at {len(conditions(kit))} conditions")
-        equation_roles, points, currents, bound = equation_step(kit, work, workers)
-        disturb_level, disturb_where = disturb_check(points)
+        equation_roles, points, currents, bound, (disturb_level, disturb_where) = equation_step(kit, work, workers)
         side = equation_roles["cap_p"][0]
         predicted = predicted_droop(points, side)
         say(f"  {kit.name}: capacitor {side} um square, equation droop {predicted:.2f} % of VDD" + (" (bound)" if bound else ""))
@@ -420,7 +419,7 @@ def check_main(kit_name, workers):
     work = Path(tempfile.mkdtemp(prefix=f"cotally-check-{kit.name}-"))
     try:
         sizing = record.load(ROOT / "sizing" / f"{kit.name}.toml", kit.name)
-        roles, _, _, _ = equation_step(kit, work, workers)
+        roles, *_ = equation_step(kit, work, workers)
     except (record.RecordError, SizingError, spice.SpiceError, ValueError) as error:
         print(f"cotally check: {error}", file=sys.stderr)
         return 1

@@ -190,7 +190,7 @@ def test_disturb_figure_against_the_hold_bench_at_tt(kit_name, tmp_path):
     place = kit.corner("tt")
     _, points, _ = sizing.characterise(kit, tmp_path / "equation", 4, [place])
     characterised = 1 - next(point for point in points if point["where"] == "tt stored 0")["disturb_level"]
-    body = sizing.hold_body(ROOT / "cells" / kit_name).replace(".endc", "meas tran dum_held min v(Q_DUM) from=1.2201u to=1.35u\n.endc")
+    body = sizing.bench_body("hold", ROOT / "cells" / kit_name).replace(".endc", "meas tran dum_held min v(Q_DUM) from=1.2201u to=1.35u\n.endc")
     bench = spice.run(body, kit, place, tmp_path / "bench", expect=("dum_held", "vdd_level"))
     simulated = 1 - bench["dum_held"] / bench["vdd_level"]
     assert 0.5 < characterised / simulated < 2.0, (characterised, simulated)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from cotally import netlist, sizing, spice
+from cotally import sizing, spice
 from cotally.kits import get_kit
 from cotally.measure import toggle
 
@@ -10,16 +10,11 @@ ROOT = Path(__file__).parent.parent
 SEEDS = (None, 1, 2, 3)
 
 
-def bench_body(name):
-    text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
-    return netlist.include_lines(ROOT / "cells" / "sg13g2") + "\n" + text.replace("\n.end\n", "\n")
-
-
 @pytest.mark.parametrize("corner", ["tt", "ss_85", "ff_m40"])
 def test_toggle_bench_on_the_sg13g2_schematic(corner, tmp_path):
     # The signoff row toggle_errors needs a layout; SG13G2 has none yet, so its schematic is held here.
     kit = get_kit("sg13g2")
-    jobs = [dict(body=bench_body("toggle"), kit=kit, corner=corner, folder=tmp_path / f"seed{seed or 0}", mismatch_seed=seed)
+    jobs = [dict(body=sizing.bench_body("toggle", ROOT / "cells" / "sg13g2"), kit=kit, corner=corner, folder=tmp_path / f"seed{seed or 0}", mismatch_seed=seed)
             for seed in SEEDS]
     spice.run_many(jobs, workers=4)
     for job in jobs:
@@ -29,7 +24,8 @@ def test_toggle_bench_on_the_sg13g2_schematic(corner, tmp_path):
         assert errors == 0, f"{corner} seed {job['mismatch_seed']}: {errors} toggle errors"
 
 
-def test_hold_bench_body_matches_the_deck():
-    body = sizing.hold_body(ROOT / "cells" / "sg13g2")
+@pytest.mark.parametrize("name", ["hold", "toggle"])
+def test_bench_body_keeps_the_deck_without_title_or_end(name):
+    body = sizing.bench_body(name, ROOT / "cells" / "sg13g2")
     assert "XDUT CLK CLR Q_DUM A_DUM Q_B0 A_B0 VDD VSS bitslice" in body
     assert ".end\n" not in body and not body.rstrip().endswith(".end")
