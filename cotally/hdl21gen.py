@@ -6,6 +6,7 @@ import os
 import shutil
 import sys
 import tempfile
+from copy import deepcopy
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
@@ -16,7 +17,10 @@ from hdl21.prefix import MICRO
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 from sky130_hdl21.primitives import NMOS_1p8V_STD, PMOS_1p8V_STD
 
-CELLS = ("counterclk", "membit", "dumbit", "graybit", "bitslice")
+CELLS = (
+    "counterclk", "membit", "dumbit", "graybit", "bitslice",
+    "comparator", "oneshot", "reset", "selgate", "frontend", "photodiode", "biasref",
+)
 GRID = Decimal("0.005")  # um
 
 
@@ -45,9 +49,53 @@ def sg13g2_params(width, length):
     )
 
 
+# PHOTODIODES
+
+# sky130_hdl21 writes PWND_5p5V as a D element with area and pj, but the PDK defines
+# sky130_fd_pr__diode_pw2nd_05v5 as a subcircuit with area and perim. ihp_hdl21 has no
+# dantenna. Both diodes are therefore declared here as external subcircuits.
+@h.paramclass
+class JunctionParams:
+    area = h.Param(dtype=h.Scalar, desc="Junction area in um2")
+    perim = h.Param(dtype=h.Scalar, desc="Junction perimeter in um")
+
+
+@h.paramclass
+class AntennaParams:
+    w = h.Param(dtype=h.Scalar, desc="Width in metres")
+    l = h.Param(dtype=h.Scalar, desc="Length in metres")
+
+
+DIODE_PORTS = [h.Port(name="anode"), h.Port(name="cathode")]
+
+PW2ND = h.ExternalModule(
+    name="sky130_fd_pr__diode_pw2nd_05v5", domain="sky130",
+    port_list=deepcopy(DIODE_PORTS), paramtype=JunctionParams,
+)
+DANTENNA = h.ExternalModule(
+    name="dantenna", domain="sg13g2",
+    port_list=deepcopy(DIODE_PORTS), paramtype=AntennaParams,
+)
+
+
+# Area and perimeter are written to six significant digits, as the Jinja2 cells do.
+def sky130_diode(width, length):
+    return PW2ND(JunctionParams(
+        area=h.Literal(f"{float(width * length):.6g}"),
+        perim=h.Literal(f"{float(2 * (width + length)):.6g}"),
+    ))
+
+
+def sg13g2_diode(width, length):
+    return DANTENNA(AntennaParams(
+        w=h.Prefixed(number=width, prefix=MICRO),
+        l=h.Prefixed(number=length, prefix=MICRO),
+    ))
+
+
 KITS = {
-    "sky130": (NMOS_1p8V_STD, PMOS_1p8V_STD, sky130_params),
-    "sg13g2": (LV_NMOS, LV_PMOS, sg13g2_params),
+    "sky130": (NMOS_1p8V_STD, PMOS_1p8V_STD, sky130_params, sky130_diode),
+    "sg13g2": (LV_NMOS, LV_PMOS, sg13g2_params, sg13g2_diode),
 }
 
 
@@ -87,19 +135,23 @@ def snap(path, role, value):
 
 
 def kit_devices(kit, sizes):
-    nmos, pmos, params = KITS[kit]
+    nmos, pmos, params, diode = KITS[kit]
 
-    def device(module, role):
+    def size(role):
         if role not in sizes:
             raise GenError(f"sizes file has no role {role!r}")
-        return module(params(*sizes[role]))
+        return sizes[role]
 
-    return (lambda role: device(nmos, role)), (lambda role: device(pmos, role))
+    return (
+        lambda role: nmos(params(*size(role))),
+        lambda role: pmos(params(*size(role))),
+        lambda role: diode(*size(role)),
+    )
 
 
 # CELLS
 
-def build(nfet, pfet):
+def build(nfet, pfet, diode):
     @h.module
     class counterclk:
         CLK, HOLD, HOLDB, WRITE, VDD, VSS = h.Ports(6)
@@ -203,20 +255,163 @@ def build(nfet, pfet):
             Q=Q_B0, A=A_B0, AB=AB_B0, VDD=VDD, VSS=VSS,
         )
 
+    @h.module
+    class comparator:
+        PD, VREF, VBN, GR, CMP, VDD, VSS = h.Ports(7)
+        T, S, D, X = h.Signals(4)
+
+        # FIRST STAGE
+        n1 = nfet("cmp_tail_n")(d=T, g=VBN, s=VSS, b=VSS)
+        n2 = nfet("cmp_enable_n")(d=S, g=GR, s=T, b=VSS)
+        n3 = nfet("cmp_pair_n")(d=D, g=PD, s=S, b=VSS)
+        n4 = nfet("cmp_pair_n")(d=X, g=VREF, s=S, b=VSS)
+        p1 = pfet("cmp_mirror_p")(d=D, g=D, s=VDD, b=VDD)
+        p2 = pfet("cmp_mirror_p")(d=X, g=D, s=VDD, b=VDD)
+        p3 = pfet("cmp_pullup_p")(d=X, g=GR, s=VDD, b=VDD)
+
+        # SECOND STAGE
+        p4 = pfet("cmp_out_p")(d=CMP, g=X, s=VDD, b=VDD)
+        n5 = nfet("cmp_out_n")(d=CMP, g=VBN, s=VSS, b=VSS)
+
+    @h.module
+    class oneshot:
+        CMP, CLK, CLKB, VDD, VSS = h.Ports(5)
+        CMPB, ARM, ARMB, A1, A2, SB, N1, N2, N3, QB, RB, C1, C2 = h.Signals(13)
+
+        n1 = nfet("logic_n")(d=CMPB, g=CMP, s=VSS, b=VSS)
+        p1 = pfet("logic_p")(d=CMPB, g=CMP, s=VDD, b=VDD)
+
+        # ARM LATCH, cleared from the chain's restored copy of CLK
+        n2 = nfet("logic_n")(d=ARM, g=C2, s=VSS, b=VSS)
+        n3 = nfet("logic_n")(d=ARM, g=ARMB, s=VSS, b=VSS)
+        p2 = pfet("logic_p")(d=A1, g=C2, s=VDD, b=VDD)
+        p3 = pfet("logic_p")(d=ARM, g=ARMB, s=A1, b=VDD)
+        n4 = nfet("logic_n")(d=ARMB, g=CMPB, s=VSS, b=VSS)
+        n5 = nfet("logic_n")(d=ARMB, g=ARM, s=VSS, b=VSS)
+        p4 = pfet("logic_p")(d=A2, g=CMPB, s=VDD, b=VDD)
+        p5 = pfet("logic_p")(d=ARMB, g=ARM, s=A2, b=VDD)
+
+        # SET
+        n6 = nfet("logic_n")(d=SB, g=CMP, s=N1, b=VSS)
+        n7 = nfet("logic_n")(d=N1, g=ARM, s=VSS, b=VSS)
+        p6 = pfet("logic_p")(d=SB, g=CMP, s=VDD, b=VDD)
+        p7 = pfet("logic_p")(d=SB, g=ARM, s=VDD, b=VDD)
+
+        # PULSE LATCH
+        n8 = nfet("logic_n")(d=CLK, g=SB, s=N2, b=VSS)
+        n9 = nfet("logic_n")(d=N2, g=QB, s=VSS, b=VSS)
+        p8 = pfet("logic_p")(d=CLK, g=SB, s=VDD, b=VDD)
+        p9 = pfet("logic_p")(d=CLK, g=QB, s=VDD, b=VDD)
+        n10 = nfet("logic_n")(d=QB, g=RB, s=N3, b=VSS)
+        n11 = nfet("logic_n")(d=N3, g=CLK, s=VSS, b=VSS)
+        p10 = pfet("logic_p")(d=QB, g=RB, s=VDD, b=VDD)
+        p11 = pfet("logic_p")(d=QB, g=CLK, s=VDD, b=VDD)
+
+        # DELAY CHAIN
+        # Fixed at three stages, the default of the templates
+        n12 = nfet("oneshot_n")(d=C1, g=CLK, s=VSS, b=VSS)
+        p12 = pfet("oneshot_p")(d=C1, g=CLK, s=VDD, b=VDD)
+        n13 = nfet("oneshot_n")(d=C2, g=C1, s=VSS, b=VSS)
+        p13 = pfet("oneshot_p")(d=C2, g=C1, s=VDD, b=VDD)
+        n14 = nfet("oneshot_n")(d=RB, g=C2, s=VSS, b=VSS)
+        p14 = pfet("oneshot_p")(d=RB, g=C2, s=VDD, b=VDD)
+
+        # RESET SWITCH DRIVER
+        n20 = nfet("clkb_n")(d=CLKB, g=CLK, s=VSS, b=VSS)
+        p20 = pfet("clkb_p")(d=CLKB, g=CLK, s=VDD, b=VDD)
+
+    @h.module
+    class reset:
+        PD, CLKB, GR, VDD = h.Ports(4)
+
+        p1 = pfet("reset_p")(d=PD, g=CLKB, s=VDD, b=VDD)
+        p2 = pfet("global_p")(d=PD, g=GR, s=VDD, b=VDD)
+
+    @h.module
+    class selgate:
+        CLK, RS, CS, CLK_INT, VDD, VSS = h.Ports(6)
+        SELB, N1, CD, CLKD, CLKDB, EN, E1, ENB, M, SELL, F1, F2, G1 = h.Signals(13)
+
+        # SELECT
+        n1 = nfet("logic_n")(d=SELB, g=RS, s=N1, b=VSS)
+        n2 = nfet("logic_n")(d=N1, g=CS, s=VSS, b=VSS)
+        p1 = pfet("logic_p")(d=SELB, g=RS, s=VDD, b=VDD)
+        p2 = pfet("logic_p")(d=SELB, g=CS, s=VDD, b=VDD)
+
+        # DELAYED CLK
+        n3 = nfet("seldelay_n")(d=CD, g=CLK, s=VSS, b=VSS)
+        p3 = pfet("seldelay_p")(d=CD, g=CLK, s=VDD, b=VDD)
+        n4 = nfet("seldelay_n")(d=CLKD, g=CD, s=VSS, b=VSS)
+        p4 = pfet("seldelay_p")(d=CLKD, g=CD, s=VDD, b=VDD)
+        n5 = nfet("logic_n")(d=CLKDB, g=CLKD, s=VSS, b=VSS)
+        p5 = pfet("logic_p")(d=CLKDB, g=CLKD, s=VDD, b=VDD)
+
+        # LATCH
+        n6 = nfet("logic_n")(d=EN, g=CLK, s=VSS, b=VSS)
+        n7 = nfet("logic_n")(d=EN, g=CLKD, s=VSS, b=VSS)
+        p6 = pfet("logic_p")(d=E1, g=CLK, s=VDD, b=VDD)
+        p7 = pfet("logic_p")(d=EN, g=CLKD, s=E1, b=VDD)
+        n8 = nfet("logic_n")(d=ENB, g=EN, s=VSS, b=VSS)
+        p8 = pfet("logic_p")(d=ENB, g=EN, s=VDD, b=VDD)
+        n9 = nfet("logic_n")(d=SELB, g=EN, s=M, b=VSS)
+        p9 = pfet("logic_p")(d=SELB, g=ENB, s=M, b=VDD)
+        n10 = nfet("logic_n")(d=SELL, g=M, s=VSS, b=VSS)
+        p10 = pfet("logic_p")(d=SELL, g=M, s=VDD, b=VDD)
+        p11 = pfet("logic_p")(d=F1, g=SELL, s=VDD, b=VDD)
+        p12 = pfet("logic_p")(d=M, g=EN, s=F1, b=VDD)
+        n11 = nfet("logic_n")(d=M, g=ENB, s=F2, b=VSS)
+        n12 = nfet("logic_n")(d=F2, g=SELL, s=VSS, b=VSS)
+
+        # COUNTER GATE
+        n13 = nfet("logic_n")(d=CLK_INT, g=CLKDB, s=VSS, b=VSS)
+        n14 = nfet("logic_n")(d=CLK_INT, g=SELL, s=VSS, b=VSS)
+        p13 = pfet("logic_p")(d=G1, g=CLKDB, s=VDD, b=VDD)
+        p14 = pfet("logic_p")(d=CLK_INT, g=SELL, s=G1, b=VDD)
+
+    @h.module
+    class frontend:
+        PD, VREF, VBN, GR, RS, CS, CLK, CLK_INT, VDD, VSS = h.Ports(10)
+        CMP, CLKB = h.Signals(2)
+
+        cmp = comparator(PD=PD, VREF=VREF, VBN=VBN, GR=GR, CMP=CMP, VDD=VDD, VSS=VSS)
+        os = oneshot(CMP=CMP, CLK=CLK, CLKB=CLKB, VDD=VDD, VSS=VSS)
+        rst = reset(PD=PD, CLKB=CLKB, GR=GR, VDD=VDD)
+        sel = selgate(CLK=CLK, RS=RS, CS=CS, CLK_INT=CLK_INT, VDD=VDD, VSS=VSS)
+
+    @h.module
+    class photodiode:
+        PD, VSS = h.Ports(2)
+
+        d1 = diode("photodiode")(anode=VSS, cathode=PD)
+
+    @h.module
+    class biasref:
+        VBN, VSS = h.Ports(2)
+
+        # Copy of the comparator tail
+        n1 = nfet("cmp_tail_n")(d=VBN, g=VBN, s=VSS, b=VSS)
+
     return {
         "counterclk": counterclk,
         "membit": membit,
         "dumbit": dumbit,
         "graybit": graybit,
         "bitslice": bitslice,
+        "comparator": comparator,
+        "oneshot": oneshot,
+        "reset": reset,
+        "selgate": selgate,
+        "frontend": frontend,
+        "photodiode": photodiode,
+        "biasref": biasref,
     }
 
 
 # NETLISTS
 
 def netlists(kit, sizes):
-    nfet, pfet = kit_devices(kit, sizes)
-    modules = build(nfet, pfet)
+    nfet, pfet, diode = kit_devices(kit, sizes)
+    modules = build(nfet, pfet, diode)
 
     # Each file carries every subcircuit below its cell
     texts = {}
@@ -247,7 +442,7 @@ def write_all(texts, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the counter cells through Hdl21.")
+    parser = argparse.ArgumentParser(description="Write the pixel cells through Hdl21.")
     parser.add_argument("--kit", required=True, help="sky130 or sg13g2")
     parser.add_argument("--sizes", required=True, help="sizing record (JSON)")
     parser.add_argument("--out", required=True, help="folder for CELL.spice")

@@ -68,12 +68,27 @@ class Kit:
     # MODELS
     def model_lines(self, corner, mismatch=False):
         if self.name == "sky130":
-            section = f"{corner.process}_mm" if mismatch else corner.process
-            library = self.pdk_root / "sky130A/libs.tech/combined/sky130.lib.spice"
-        else:
-            section = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
-            library = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-        return [f".lib {library} {section}"]
+            return self.sky130_model_lines(corner, mismatch)
+        folder = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models"
+        section = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
+        return [f".lib {folder / 'cornerMOSlv.lib'} {section}", f".lib {folder / 'cornerDIO.lib'} dio_{corner.process}"]
+
+    # The combined library's .lib sections take about 6.5 s to load; the continuous files
+    # that they include, read directly, take about 0.5 s.
+    def sky130_model_lines(self, corner, mismatch):
+        folder = self.pdk_root / "sky130A/libs.tech/combined"
+        rescap = {"typical": "nom", "high": "high", "low": "low"}
+        lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                 ".param process_mc_factor=1", ".param mismatch_factor=1",
+                 f".include {folder}/continuous/parameters_fet_{corner.process}.spice",
+                 f".include {folder}/continuous/parameters_res_{rescap[corner.res]}.spice",
+                 f".include {folder}/continuous/parameters_cap_{rescap[corner.cap]}.spice"]
+        lines += [f".include {folder}/continuous/models_{part}.spice" for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        lines += [f".include {folder}/corners/{corner.process}.spice",
+                  f".include {folder}/corners/{corner.process}/specialized_cells.spice",
+                  f".include {folder}/rescap/res_{corner.res}__cap_{corner.cap}.spice",
+                  f".include {folder}/rescap/res_{corner.res}__cap_{corner.cap}__lin.spice"]
+        return lines
 
     def spiceinit_lines(self):
         if self.name == "sky130":
@@ -103,6 +118,25 @@ class Kit:
             f"X{name} {drain} {gate} {source} {bulk} {models[kind]}"
             f" w={self.size_text(width)} l={self.size_text(length)}"
         )
+
+
+    def probe(self, instance, kind, parameter):
+        """ngspice vector of a device's operating-point value, instance being the X path (xdut.xn1)."""
+        names = {"sky130": {"id": "id", "vdsat": "vdsat"}, "sg13g2": {"id": "ids", "vdsat": "vdss"}}[self.name]
+        model = {"nmos": self.nmos, "pmos": self.pmos}[kind]
+        device = f"m.{instance}.m{model}" if self.name == "sky130" else f"n.{instance}.n{model}"
+        return f"@{device}[{names.get(parameter, parameter)}]"
+
+    def diode(self, name, anode, cathode, w_um, l_um):
+        """The photodiode: an n+ to substrate junction of the kit, W by L um."""
+        width, length = snap_nm(w_um), snap_nm(l_um)
+        if min(width, length) <= 0:
+            raise ValueError(f"diode {name}: W and L must be positive, not {w_um} and {l_um}")
+        if self.name == "sky130":
+            area = width * length / 1e6
+            perimeter = 2 * (width + length) / 1e3
+            return f"X{name} {anode} {cathode} sky130_fd_pr__diode_pw2nd_05v5 area={area:.6g} perim={perimeter:.6g}"
+        return f"X{name} {anode} {cathode} dantenna w={self.size_text(width)} l={self.size_text(length)}"
 
 
 # KITS

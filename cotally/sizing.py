@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from cotally import equations, netlist, record, spice
+from cotally import equations, frontend, netlist, record, spice, study
 from cotally.kits import get_kit
 from cotally.measure import MeasureError
 from cotally.measure import hold as hold_measure
@@ -95,7 +95,7 @@ def dram_body(kit, cells):
     current = charge / 10e-9
     level = f"pwl(0 0 1.1u 0 1.101u {STEP_VOLTS} 1.25u {STEP_VOLTS} 1.26u {{vdd}} 2.6u {{vdd}} 2.601u {{vdd-{STEP_VOLTS}}})"
     lines = [
-        netlist.include_lines(cells),
+        netlist.include_lines(cells, netlist.COUNTER_CELLS),
         "VDD VDD 0 {vdd}",
         "VCLR CLR 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)",
         "VCLK CLK 0 pulse(0 {vdd} 20n 100p 100p 1.2u 1.5u 2)",
@@ -166,7 +166,7 @@ def first_roles(kit, current_n, current_p, switch_lengths):
     roles["clear_n"] = [max(kit.min_w_um, equations.stack_width(width_p, length_p, kit.min_l_um, current_n, current_p, depth=1)), kit.min_l_um]
     side = START_CAP_UM[kit.name]
     roles["cap_p"] = [side, side]
-    return {role: roles[role] for role in record.ROLES}
+    return {role: roles[role] for role in record.COUNTER_ROLES}
 
 
 def strongest_pull_up(currents):
@@ -209,7 +209,7 @@ def characterise(kit, work, workers, places=None):
         f"switch lengths {switch_lengths[0]} and {switch_lengths[1]} um")
 
     cells = work / "cells_first"
-    netlist.emit(kit, roles, cells, path="jinja2")
+    netlist.emit(kit, roles, cells, path="jinja2", cells=netlist.COUNTER_CELLS)
     expect = [f"{name}{level}" for name in ("before", "stepped", "early", "late", "injected", "cref", "held") for level in (0, 1)]
     jobs = [dict(body=dram_body(kit, cells), kit=kit, corner=place, folder=work / f"dram_{place.name}", expect=expect, max_points=20000)
             for place in places]
@@ -259,16 +259,16 @@ def predicted_droop(points, side):
 
 # HOLD BENCH
 def bench_body(name, cells):
-    """A deck of benches/ without its title and .end, with the cells included."""
+    """A counter deck of benches/ without its title and .end, with the counter cells included."""
     text = (BENCHES / f"{name}.sp").read_text().split("\n", 1)[1].rstrip()
     if text.endswith(".end"):
         text = text[: -len(".end")]
-    return netlist.include_lines(cells) + "\n" + text
+    return netlist.include_lines(cells, netlist.COUNTER_CELLS) + "\n" + text
 
 
 def simulate_hold(kit, roles, work, workers, places=None):
     cells = work / "cells"
-    netlist.emit(kit, roles, cells, path="jinja2")
+    netlist.emit(kit, roles, cells, path="jinja2", cells=netlist.COUNTER_CELLS)
     places = places or conditions(kit)
     jobs = [dict(body=bench_body("hold", cells), kit=kit, corner=place, folder=work / f"hold_{place.name}", max_points=20000) for place in places]
     spice.run_many(jobs, workers)
@@ -313,11 +313,15 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
                               f"best {best['simulated_pct']} % at {best['worst_at']} with a {best['cap_side_um']} um capacitor")
         bound = bound and roles["cap_p"] == equation_roles["cap_p"]
 
+        front = size_frontend(kit, roles, work / "frontend", workers)
+
         sizing = {
             "kit": kit.name,
             "vdd": kit.vdd,
-            "roles": roles,
-            "equation": equation_roles,
+            "roles": dict(roles, **front["roles"]),
+            "equation": dict(equation_roles, **front["equation"]),
+            "operating": front["operating"],
+            "operating_equation": front["operating_equation"],
             "dram_droop": {
                 "target_pct": equations.DROOP_TARGET_PCT,
                 "equation_pct": round(predicted_droop(points, roles["cap_p"][0]), 4),
@@ -331,6 +335,9 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
             "dram_point": [{key: (float(f"{value:.6g}") if isinstance(value, float) else value) for key, value in point.items()}
                            for point in points],
             "closing": attempts,
+            "frontend": front["results"],
+            "frontend_closing": front["attempts"],
+            "study": front["study"],
         }
         write_outputs(kit, sizing, Path(out_root), netlist_path)
     except Exception:
@@ -340,11 +347,53 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
     return sizing
 
 
+def size_frontend(kit, counter_roles, work, workers):
+    """Equations, comparator study, closing and final figures of the front end."""
+    say(f"[{kit.name}] front end, equations: toggle width, chain, pair and mirror, VREF, reset switch, bias")
+    equation_roles, operating, figures = frontend.equation_step(kit, counter_roles, work / "equation", workers)
+    say(f"  {kit.name}: VREF {operating['vref']} V, bias {operating['ibias'] * 1e6:.3g} uA, pair {equation_roles['cmp_pair_n']} um, "
+        f"mirror {equation_roles['cmp_mirror_p']} um, chain {equation_roles['oneshot_n'][1]} um, reset switch {equation_roles['reset_p'][0]} um")
+
+    roles = dict(counter_roles, **equation_roles)
+    top = frontend.SUPPLY_UA * (1 - frontend.COUNTER_SHARE) * 1e-6
+    say(f"[{kit.name}] front end, comparator study: {len(study.CANDIDATES)} candidates at {len(kit.corners)} corners, "
+        f"{top * 1e6:.3g} uA each")
+    rows = study.run(kit, roles, dict(operating, ibias=top), work / "study", workers)
+    for name in study.CANDIDATES:
+        mine = [row for row in rows if row["candidate"] == name]
+        failed = [row["corner"] for row in mine if "failed" in row]
+        if failed:
+            say(f"  {kit.name}: {name}: the loop failed at {', '.join(failed)}")
+            continue
+        worst = max(mine, key=lambda row: row["nonlinearity_pct"])
+        say(f"  {kit.name}: {name}: nonlinearity {worst['nonlinearity_pct']:.2f} % at {worst['corner']}, "
+            f"dead time {worst['dead_ns']:.2f} ns, {worst['idd_ua']:.2f} uA")
+
+    say(f"[{kit.name}] front end, closing: whole loop at {len(frontend.PERIODS)} slopes and {len(kit.corners)} corners, "
+        "chain, reset switch, VREF, bias")
+    closed, closed_operating, attempts, _ = frontend.closing(kit, roles, operating, figures["toggle_s"], work / "closing", workers)
+    say(f"[{kit.name}] front end, final figures: loop, {frontend.TRIP_SAMPLES} trip samples and reset at every corner, headroom at {len(conditions(kit))} conditions")
+    results = frontend.final_figures(kit, closed, closed_operating, figures["toggle_s"], work / "final", workers)
+    misses = frontend.limit_misses(kit, results)
+    if misses:
+        raise SizingError(f"{kit.name}: the closed front end misses the specification: " + "; ".join(misses))
+    return {
+        "roles": {role: closed[role] for role in record.FRONTEND_ROLES},
+        "equation": equation_roles,
+        "operating": closed_operating,
+        "operating_equation": operating,
+        "results": results,
+        "attempts": attempts,
+        "study": rows,
+    }
+
+
 def write_outputs(kit, sizing, out_root, netlist_path):
     """Record, netlists and layout parameters, staged so that a failure leaves the old set in place."""
     staging = Path(tempfile.mkdtemp(prefix=f"cotally-out-{kit.name}-"))
     try:
         taken = netlist.emit(kit, sizing["roles"], staging / "cells", path=netlist_path)
+        (staging / "cells" / "operating.spice").write_text(frontend.operating_text(kit, sizing["operating"]))
         sizing["netlist_path"] = taken
         say(f"  {kit.name}: netlists from the {taken} path")
         record.write(staging / "record.toml", sizing)
@@ -357,6 +406,17 @@ def write_outputs(kit, sizing, out_root, netlist_path):
         shutil.rmtree(staging, ignore_errors=True)
 
 
+FRONTEND_ROWS = (
+    ("nonlinearity_pct", "Nonlinearity, weighted fit, whole loop", " %"),
+    ("trip_sigma_mv", "Trip sigma, 40 samples", " mV"),
+    ("supply_ua", "Front-end supply current at 1 MHz", " uA"),
+    ("clk_ratio", "Clk width over B0 toggle width", ""),
+    ("one_stage_ratio", "The same with one chain stage", ""),
+    ("reset_mv", "Sense node short of VDD after reset", " mV"),
+    ("headroom_v", "Comparator headroom over Vdsat + 0.1 V", " V"),
+)
+
+
 def summary(sizing):
     droop = sizing["dram_droop"]
     rows = [
@@ -365,6 +425,20 @@ def summary(sizing):
         ("Write stack width", "", f"{sizing['equation']['stack_n'][0]} um", f"{sizing['roles']['stack_n'][0]} um"),
         ("SRAM high side while A changes", f">= {DISTURB_LEVEL} VDD", "", f"{sizing['sram_disturb']['level']} VDD ({sizing['sram_disturb']['worst_at']})"),
     ]
+    front = sizing["frontend"]
+    for name, label, unit in FRONTEND_ROWS:
+        row = front[name]
+        if "target" in row:
+            limit = f"<= {row['target']:g}{unit}"
+        elif name == "one_stage_ratio":
+            limit = f"< {row['target_max']:g}{unit}"
+        elif "target_max" in row:
+            limit = f"{row['target_min']:g} to {row['target_max']:g}{unit}"
+        else:
+            limit = f">= {row['target_min']:g}{unit}"
+        equation = f"{row['equation']:g}{unit}" if "equation" in row else ""
+        verdict = "" if frontend.met(name, row) else "  MISSED"
+        rows.append((label, limit, equation, f"{row['simulated']:g}{unit} ({row['worst_at']}){verdict}"))
     width = max(len(row[0]) for row in rows)
     lines = [f"{'target':<{width}}  {'limit':<12}  {'equation':<10}  simulated", "-" * (width + 42)]
     lines += [f"{name:<{width}}  {limit:<12}  {equation:<10}  {simulated}" for name, limit, equation, simulated in rows]
@@ -374,7 +448,7 @@ def summary(sizing):
 def main(kit_name, workers, netlist_path="hdl21"):
     try:
         sizing = size(kit_name, workers, netlist_path=netlist_path)
-    except (SizingError, spice.SpiceError, record.RecordError, netlist.NetlistError, ValueError) as error:
+    except (SizingError, frontend.FrontendError, spice.SpiceError, record.RecordError, netlist.NetlistError, MeasureError, ValueError) as error:
         print(f"cotally size: {error}", file=sys.stderr)
         return 1
     say(f"[{sizing['kit']}] targets")
@@ -394,6 +468,7 @@ def emit_main(kit_name, out, netlist_path="hdl21"):
                                        f"so the {netlist_path} path cannot rebuild its netlists")
         texts = netlist.render_hdl21(kit, sizing["roles"]) if netlist_path == "hdl21" else netlist.render(kit, sizing["roles"])
         files = {f"{cell}.spice": text for cell, text in texts.items()}
+        files["operating.spice"] = frontend.operating_text(kit, sizing["operating"])
         if kit.name == "sky130":
             files["params.tcl"] = netlist.params_tcl(kit, sizing["roles"])
         netlist.write_all(out, files)
@@ -413,6 +488,17 @@ def compare_roles(found, recorded, grid_um=0.005):
     return differ
 
 
+def compare_operating(found, recorded, relative=0.01):
+    """Operating values that differ from the record by more than the relative tolerance."""
+    differ = []
+    for name, value in found.items():
+        if name not in recorded:
+            differ.append(f"{name}: {value} against nothing")
+        elif abs(value - recorded[name]) > relative * abs(recorded[name]):
+            differ.append(f"{name}: {value} against {recorded[name]}")
+    return differ
+
+
 def check_main(kit_name, workers):
     """The equation step, run again, gives the sizes the record holds."""
     kit = get_kit(kit_name)
@@ -420,12 +506,15 @@ def check_main(kit_name, workers):
     try:
         sizing = record.load(ROOT / "sizing" / f"{kit.name}.toml", kit.name)
         roles, *_ = equation_step(kit, work, workers)
-    except (record.RecordError, SizingError, spice.SpiceError, ValueError) as error:
+        counter = {role: sizing["roles"][role] for role in record.COUNTER_ROLES}
+        front, operating, _ = frontend.equation_step(kit, counter, work / "frontend", workers)
+    except (record.RecordError, SizingError, frontend.FrontendError, spice.SpiceError, ValueError) as error:
         print(f"cotally check: {error}", file=sys.stderr)
         return 1
     finally:
         shutil.rmtree(work, ignore_errors=True)
-    differ = compare_roles(roles, sizing["equation"])
+    differ = compare_roles(dict(roles, **front), sizing["equation"])
+    differ += compare_operating(operating, sizing.get("operating_equation", {}))
     if differ:
         print(f"cotally check: the equation step no longer gives sizing/{kit.name}.toml:\n  " + "\n  ".join(differ), file=sys.stderr)
         return 1

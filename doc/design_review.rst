@@ -18,13 +18,13 @@ First review
    * - R1
      - serious
      - A five-transistor comparator on a 3 uA tail trips 5 to 7 ns late on the 100 ns ramp, and the loop then reads 3.3 to 6.7 % nonlinear on SKY130 and 3.2 to 4.1 % on SG13G2. The dead time left out the Clk width.
-     - Dead time is the comparator delay plus the gate plus the Clk width. A one-shot keeps the comparator recovery out of it, VREF sits as low as headroom allows, and three comparator candidates are compared on both kits before any front-end layout.
-     - Comparator study and linearity bench (order of work, step 2).
+     - Dead time is the comparator delay plus the gate plus the Clk width. A set-reset one-shot keeps the comparator recovery out of it, VREF sits as low as headroom allows, and three comparator candidates are compared on both kits before any front-end layout (``doc/comparator_study.md``).
+     - The nonlinearity row on the frontend schematic at three corners in both sign-off runs (``benches/linearity.sp``), the study and closing of ``make size`` (``[[study]]`` and ``[frontend.nonlinearity_pct]`` of each sizing record), and ``tests/test_frontend.py``, which holds the dead-time equation within 20 % of the loop at tt and the period equation within 5 % of the transient.
    * - R2
      - serious
      - Clk ends when the comparator releases, so its width is about 6 ns with three inverters and 4.5 ns with one, and the one-stage fault cannot fail the width row.
-     - Clk is CMP and not CMP delayed, so the chain sets the width. Each stage is close to the narrowest B0 toggle. MR meets R_on C_sense at most W_clk / 5.
-     - clkwidth bench and the chain fault (steps 2 and 4).
+     - Clk comes from a set-reset one-shot cleared by its own output through the three-stage chain, so the chain sets the width (T2 replaced the earlier CMP and not CMP delayed). The chain stage length is closed so that the Clk width is 2.75 toggle widths at the narrowest corner. MR meets R_on C_sense at most W_clk / 5.
+     - ``make size`` records the Clk width over the toggle width at every corner, and the same with the chain cut to one stage (``[frontend.clk_ratio]`` and ``[frontend.one_stage_ratio]``). ``tests/test_frontend.py`` holds the sense node within 10 mV of VDD after the reset at every corner at 100 ns and 10 us, standing in for the project row until the front end is laid out. The clkwidth bench and the chain fault follow with the pixel (steps 4 and 5).
    * - R3
      - serious
      - Without a capacitor the A node loses at most 1.5 % in 1 us at ss/85 C, yet 44 % at ff/85 C and 0.9 VDD, so the locked corners alone cannot size it.
@@ -48,8 +48,8 @@ First review
    * - R7
      - serious
      - One mismatch figure taken from a minimum pair oversizes a 2/1 pair about fivefold, and a 1/4 mirror leaves the input pair in triode.
-     - Each device type uses the kit's own mismatch formula at its drawn size, and a headroom row holds V_DS at least V_dsat + 0.1 V.
-     - Trip bench and headroom row (step 2).
+     - Each device type uses the kit's own mismatch formula at its drawn size, read from the kit's model files (``cotally/mismatch.py``), and every analog device of the comparator keeps V_DS at least V_dsat + 0.1 V. VREF is the lowest level that keeps it at the three corners and at 85 C, 0.9 VDD.
+     - The trip_sigma row on the comparator schematic, 40 samples at three corners in both sign-off runs (``benches/trip.sp``). ``tests/test_frontend.py`` holds the mismatch equation against 40 samples of the pair and the headroom at six conditions, standing in for the project row until the comparator is laid out.
    * - R8
      - minor
      - The opened Dum feedback leaves a floating gate, which is a singular matrix on SKY130 and an arbitrary 0.7 V on SG13G2.
@@ -84,10 +84,10 @@ Second review
      - Change
      - Covered by
    * - S1
-     - not built yet
+     - gate drawn, bench not built
      - Select rising less than one latch delay before Clk lets a pulse start and then cuts it short. A runt can toggle Dum alone, and the counter then counts down. Eight read phases 12 ns apart step over this window.
      - The gate towards the counter must take Clk delayed past the closing of the Select latch. The select bench must sweep both Select edges in fine steps around Clk's rise and check the codes for several pulses after each read.
-     - selgate and select bench (steps 2 and 6); the case stands in the reason of ``cotally:sky130:pixel``.
+     - selgate takes Select into a latch enabled by NOR(Clk, Clk delayed) and gates the delayed Clk towards the counter (T1 of the third review). The select bench sweeping both edges comes with the pixel (step 5); the case stands in the reason of ``cotally:sky130:pixel``.
    * - S2
      - fixed
      - When HOLD ends the old charge on A is shared with the SRAM node through the DRAM gate, and a large C_A against a weak pull-up can flip the bit back.
@@ -102,7 +102,7 @@ Second review
      - not built yet
      - A flash that takes PD to VREF faster than the comparator recovers leaves CMP high with no new edge, so PD falls to VSS and the pixel stops until the next GR.
      - While GR is high the one-shot must fire again when CMP stays high well past its normal recovery. An overload bench steps the photocurrent above range and back and requires the spikes to resume.
-     - Front end (step 2); the case stands in the reason of ``cotally:study:comparator``.
+     - Overload bench with the pixel (step 5); the case stands in the reason of ``cotally:sky130:pixel``. The one-shot of step 2 fires only on a new rising edge of CMP, so it does not yet fire again.
    * - S5
      - still open
      - The plan cuts the first release with the SG13G2 layout rows pending, which no release may do.

@@ -2,6 +2,7 @@ import json
 import re
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -18,7 +19,8 @@ from cotally.kits import get_kit  # noqa: E402
 VENV_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 GENERATOR = ROOT / "cotally" / "hdl21gen.py"
 KITS = ("sky130", "sg13g2")
-CELLS = ("counterclk", "membit", "dumbit", "graybit", "bitslice")
+CELLS = netlist.CELLS
+COMPARED = ("bitslice", "frontend", "photodiode")  # top cells given to netgen
 
 SIMULATION = {
     "sky130": {
@@ -76,6 +78,36 @@ def generated(request, venv_python, tmp_path_factory):
     reference = folder / "jinja2.spice"
     reference.write_text("".join(netlist.render(kit, roles)[cell] for cell in CELLS))
     return kit, folder, reference
+
+
+def diode_model(kit):
+    return get_kit(kit).diode("D1", "VSS", "PD", 1, 1).split()[3]
+
+
+def device_models(kit, cell):
+    if cell == "photodiode":
+        return {diode_model(kit)}
+    return {get_kit(kit).nmos, get_kit(kit).pmos}
+
+
+def number(text):
+    text = text.strip("'")
+    if text.endswith("u"):
+        return Decimal(text[:-1]) * Decimal("1e-6")
+    return Decimal(text)
+
+
+def instances(text):
+    """Return (name, nodes, model, {parameter: text}) for every instance line."""
+    parameter = re.compile(r"(\w+)=('[^']*'|\S+)")
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if not line.strip() or line.lstrip().startswith(("*", ".")):
+            continue
+        params = {name: value.strip("'") for name, value in parameter.findall(line)}
+        words = parameter.sub("", line).split()
+        found.append((words[0], words[1:-1], words[-1], params))
+    return found
 
 
 def subckt_lines(text):
@@ -136,15 +168,15 @@ meas tran q_dum_end find v(q_dum) at=39n
 
 # EQUIVALENCE
 
-def test_netgen_matches_flattened_bitslice(generated):
+@pytest.mark.parametrize("cell", COMPARED)
+def test_netgen_matches_flattened_cell(generated, cell, tmp_path):
     kit, folder, reference = generated
-    report = hdl21_lvs.compare(reference, folder / "out" / "bitslice.spice", "bitslice", kit, folder)
-    status, classes = hdl21_lvs.verdict(report, "bitslice")
+    report = hdl21_lvs.compare(reference, folder / "out" / f"{cell}.spice", cell, kit, tmp_path)
+    status, classes = hdl21_lvs.verdict(report, cell)
 
-    models = {get_kit(kit).nmos, get_kit(kit).pmos}
     assert status == "match", report.read_text()[-3000:]
     assert classes[0] == classes[1]
-    assert {name for name, _ in classes[0]} == models
+    assert {name for name, _ in classes[0]} == device_models(kit, cell)
     assert sum(count for _, count in classes[0]) > 0
 
 
@@ -165,14 +197,65 @@ def test_subcircuits_follow_templates(generated):
 
 def test_models_and_units(generated):
     kit, folder, _ = generated
-    text = (folder / "out" / "bitslice.spice").read_text()
-    nmos, pmos, unit = get_kit(kit).nmos, get_kit(kit).pmos, get_kit(kit).size_suffix
+    unit = get_kit(kit).size_suffix
 
-    models = set(re.findall(r"^\+ (\S+)\s*$", text, re.M)) - set(CELLS)
-    assert models == {nmos, pmos}
-    for width, length in re.findall(r"\bw='([^']*)' l='([^']*)'", text):
-        assert re.fullmatch(rf"\d+(\.\d{{1,3}})?{unit}", width), width
-        assert re.fullmatch(rf"\d+(\.\d{{1,3}})?{unit}", length), length
+    models = set()
+    for cell in CELLS:
+        text = (folder / "out" / f"{cell}.spice").read_text()
+        models |= set(re.findall(r"^\+ (\S+)\s*$", text, re.M)) - set(CELLS)
+        for width, length in re.findall(r"\bw='([^']*)' l='([^']*)'", text):
+            assert re.fullmatch(rf"\d+(\.\d{{1,3}})?{unit}", width), f"{cell}: {width}"
+            assert re.fullmatch(rf"\d+(\.\d{{1,3}})?{unit}", length), f"{cell}: {length}"
+    assert models == {get_kit(kit).nmos, get_kit(kit).pmos, diode_model(kit)}
+
+
+# Netgen sees neither internal node names nor parameters that it has been told to ignore,
+# so every instance is also compared with its template line here.
+def test_instances_follow_templates(generated):
+    kit, folder, _ = generated
+    texts = netlist.render(kit, prototype_roles(kit))
+
+    for cell in CELLS:
+        expected = instances(texts[cell])
+        found = instances(netlist.own_subcircuit((folder / "out" / f"{cell}.spice").read_text(), cell))
+
+        # Sizes only, as Hdl21 adds parameters of its own
+        names = {model: sorted(params) for _, _, model, params in expected}
+
+        def key(instance):
+            _, nodes, model, params = instance
+            return model, tuple(nodes), tuple((name, number(params.get(name, "0"))) for name in names.get(model, params))
+
+        assert sorted(map(key, found)) == sorted(map(key, expected)), cell
+
+
+def test_photodiode_line_reads_like_template(generated):
+    kit, folder, _ = generated
+    [expected] = instances(netlist.render(kit, prototype_roles(kit))["photodiode"])
+    [found] = instances(netlist.own_subcircuit((folder / "out" / "photodiode.spice").read_text(), "photodiode"))
+
+    assert found[0][0].lower() == expected[0][0].lower() == "x"
+    assert found[1:3] == expected[1:3] == (["VSS", "PD"], diode_model(kit))
+    assert list(found[3]) == list(expected[3])
+    for name, value in expected[3].items():
+        assert number(found[3][name]) == number(value), name
+
+
+# emit falls back to the templates when the generators fail, so the path taken is checked.
+def test_emit_takes_the_hdl21_path(generated, tmp_path):
+    kit, _, reference = generated
+    assert netlist.emit(kit, prototype_roles(kit), tmp_path / "cells") == "Hdl21"
+
+    texts = [(tmp_path / "cells" / f"{cell}.spice").read_text() for cell in CELLS]
+    for cell, text in zip(CELLS, texts):
+        assert text.startswith(f"* {cell}: generated by cotally (Hdl21 path)"), cell
+    emitted = tmp_path / "emitted.spice"
+    emitted.write_text("".join(texts))
+
+    for cell in COMPARED:
+        (tmp_path / cell).mkdir()
+        report = hdl21_lvs.compare(reference, emitted, cell, kit, tmp_path / cell)
+        assert hdl21_lvs.verdict(report, cell)[0] == "match", report.read_text()[-3000:]
 
 
 def test_simulation_agrees(generated, tmp_path):
@@ -187,27 +270,30 @@ def test_simulation_agrees(generated, tmp_path):
 
 # COMPARISON CAN FAIL
 
+# UNIT stands for the kit's size suffix
 MUTATIONS = {
-    "width": (r"^(XN3 Q CLR VSS VSS \S+ w=)[0-9.]+", r"\g<1>2.000", "property errors"),
-    "connection": (r"^XN7 Q A X VSS", "XN7 Q AB X VSS", "mismatch"),
+    "membit width": ("bitslice", r"^(XN3 Q CLR VSS VSS \S+ w=)[0-9.]+UNIT", r"\g<1>2.000UNIT", "property errors"),
+    "membit connection": ("bitslice", r"^XN7 Q A X VSS", "XN7 Q AB X VSS", "mismatch"),
+    "comparator pair width": ("frontend", r"^(XN3 D PD S VSS \S+ w=)[0-9.]+UNIT", r"\g<1>7.000UNIT", "property errors"),
+    "comparator pair connection": ("frontend", r"^XN4 X VREF S VSS", "XN4 X PD S VSS", "mismatch"),
+    "photodiode size": ("photodiode", r"^(XD1 VSS PD \S+ (?:area|w)=)[0-9.]+UNIT", r"\g<1>9.000UNIT", "property errors"),
 }
 
 
 @pytest.mark.parametrize("mutation", sorted(MUTATIONS))
 def test_netgen_reports_a_changed_device(generated, mutation, tmp_path):
     kit, folder, reference = generated
-    pattern, replacement, status = MUTATIONS[mutation]
-    if kit == "sg13g2":
-        replacement = replacement.replace("2.000", "2.000u")
-        pattern = pattern.replace("[0-9.]+", "[0-9.]+u")
+    cell, pattern, replacement, status = MUTATIONS[mutation]
+    unit = get_kit(kit).size_suffix
+    pattern, replacement = pattern.replace("UNIT", unit), replacement.replace("UNIT", unit)
 
     text, count = re.subn(pattern, replacement, reference.read_text(), count=1, flags=re.M)
     assert count == 1
     changed = tmp_path / "changed.spice"
     changed.write_text(text)
 
-    report = hdl21_lvs.compare(changed, folder / "out" / "bitslice.spice", "bitslice", kit, tmp_path)
-    assert hdl21_lvs.verdict(report, "bitslice")[0] == status
+    report = hdl21_lvs.compare(changed, folder / "out" / f"{cell}.spice", cell, kit, tmp_path)
+    assert hdl21_lvs.verdict(report, cell)[0] == status
 
 
 def test_verdict_rejects_missing_and_truncated_reports(tmp_path):
@@ -235,12 +321,13 @@ def test_unknown_kit(venv_python, tmp_path):
     assert not out.exists()
 
 
-def test_missing_role(venv_python, tmp_path):
+@pytest.mark.parametrize("role", ["ladder_p", "cmp_pair_n", "photodiode"])
+def test_missing_role(venv_python, tmp_path, role):
     roles = prototype_roles("sky130")
-    del roles["ladder_p"]
+    del roles[role]
     out = tmp_path / "out"
     run = generate(venv_python, "sky130", write_sizes(tmp_path / "sizes.json", "sky130", roles), out)
-    assert_fails_cleanly(run, out, "ladder_p")
+    assert_fails_cleanly(run, out, role)
 
 
 def test_missing_sizes_file(venv_python, tmp_path):

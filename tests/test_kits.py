@@ -69,31 +69,38 @@ def test_crossing_matches_limits(kit_name):
 # MODELS
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("mismatch", [False, True])
-def test_model_sections_exist_in_the_pdk(kit_name, mismatch):
+def test_model_files_and_sections_exist_in_the_pdk(kit_name, mismatch):
     kit = get_kit(kit_name)
     for corner in kit.corners:
-        (line,) = kit.model_lines(corner, mismatch)
-        keyword, library, section = line.split()
-        assert keyword == ".lib"
-        text = Path(library).read_text()
-        assert re.search(rf"^\.lib\s+{section}\s*$", text, re.IGNORECASE | re.MULTILINE), line
+        for line in kit.model_lines(corner, mismatch):
+            keyword, *rest = line.split()
+            if keyword == ".param":
+                continue
+            assert Path(rest[0]).is_file(), line
+            if keyword == ".lib":
+                text = Path(rest[0]).read_text()
+                assert re.search(rf"^\.lib\s+{rest[1]}\s*$", text, re.IGNORECASE | re.MULTILINE), line
 
 
-def test_model_lines_follow_pdk_root(monkeypatch):
+def test_model_lines_follow_the_corner_and_pdk_root(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/elsewhere")
     sky130 = get_kit("sky130")
     sg13g2 = get_kit("sg13g2")
-    assert sky130.model_lines(sky130.corner("ss_85")) == [
-        ".lib /elsewhere/sky130A/libs.tech/combined/sky130.lib.spice ss"
-    ]
-    assert sky130.model_lines(sky130.corner("ff_m40"), mismatch=True)[0].endswith(" ff_mm")
+    slow = sky130.model_lines(sky130.corner("ss_85"))
+    assert ".param MC_MM_SWITCH=0" in slow
+    assert ".include /elsewhere/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice" in slow
+    assert ".include /elsewhere/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice" in slow
+    fast = sky130.model_lines(sky130.corner("ff_m40"), mismatch=True)
+    assert ".param MC_MM_SWITCH=1" in fast
+    assert ".include /elsewhere/sky130A/libs.tech/combined/continuous/parameters_res_low.spice" in fast
     assert sg13g2.model_lines(sg13g2.corner("tt")) == [
-        ".lib /elsewhere/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+        ".lib /elsewhere/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        ".lib /elsewhere/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
     ]
     assert sg13g2.model_lines(sg13g2.corner("ss_85"), mismatch=True)[0].endswith(" mos_ss_mismatch")
 
     monkeypatch.delenv("PDK_ROOT")
-    assert sky130.model_lines(sky130.corner("tt"))[0].startswith(".lib /opt/pdk/sky130A/")
+    assert all("/opt/pdk/sky130A/" in line for line in sky130.model_lines(sky130.corner("tt")) if line.startswith(".include"))
 
 
 # SPICEINIT

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cotally import record, sizing, spice
+from cotally import netlist, record, sizing, spice
 from cotally.kits import get_kit
 
 ROOT = Path(__file__).parent.parent
@@ -103,8 +103,8 @@ def test_emit_refuses_a_path_other_than_the_record_s(tmp_path):
 def test_emit_writes_every_cell(tmp_path):
     done = run_cli("emit", "--kit", "sg13g2", "--out", str(tmp_path))
     assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in tmp_path.glob("*.spice")) == sorted(f"{cell}.spice" for cell in
-                                                                          ("counterclk", "membit", "dumbit", "graybit", "bitslice"))
+    assert sorted(path.name for path in tmp_path.glob("*.spice")) == sorted([f"{cell}.spice" for cell in netlist.CELLS] + ["operating.spice"])
+    assert (tmp_path / "operating.spice").read_text() == (ROOT / "cells" / "sg13g2" / "operating.spice").read_text()
 
 
 # SRAM DISTURB

@@ -113,7 +113,7 @@ def test_deck_text():
     text = spice.deck_text("R1 a 0 1k\n", kit, kit.corner("ss_85"), mismatch_seed=11, title="bench")
     assert text.splitlines() == [
         "* bench sg13g2 ss_85",
-        kit.model_lines(kit.corner("ss_85"), mismatch=True)[0],
+        *kit.model_lines(kit.corner("ss_85"), mismatch=True),
         ".temp 85",
         ".param vdd=1.2",
         ".option seed=11",

@@ -9,7 +9,10 @@ SETUPS = {
     "sky130": PDK_ROOT / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl",
     "sg13g2": PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl",
 }
-SUBCELLS = ("counterclk", "dumbit", "graybit", "membit")  # flattened into the top cell
+SUBCELLS = (  # flattened into the top cell
+    "counterclk", "dumbit", "graybit", "membit",
+    "comparator", "oneshot", "reset", "selgate",
+)
 
 ROW = re.compile(r"^(\S+) \((\d+)\)\s*\|(\S+) \((\d+)\)\s*$")
 
@@ -28,9 +31,17 @@ def compare(first, second, cell, kit, workdir):
 
     workdir = Path(workdir)
     wrapper = workdir / f"flat_{kit}.tcl"
-    lines = [f"source {{{setup}}}"]
-    for subcell in SUBCELLS:
-        lines += [f'flatten class "-circuit1 {subcell}"', f'flatten class "-circuit2 {subcell}"']
+    # Each Hdl21 file holds only the hierarchy below its own cell, and flattening an absent
+    # cell is an error that netgen ignores. Only cells present are flattened, so that any
+    # error left in the setup can fail the comparison.
+    lines = [f"source {{{setup}}}", f"foreach subcell {{{' '.join(SUBCELLS)}}} {{"]
+    for circuit in ("-circuit1", "-circuit2"):
+        lines += [
+            f"    if {{[lsearch [cells list -all {circuit}] $subcell] >= 0}} {{",
+            f'        flatten class "{circuit} $subcell"',
+            "    }",
+        ]
+    lines += ["}"]
     wrapper.write_text("\n".join(lines) + "\n")
 
     report = workdir / f"lvs_{kit}.out"
@@ -40,9 +51,13 @@ def compare(first, second, cell, kit, workdir):
         ["netgen", "-batch", "lvs", f"{first} {cell}", f"{second} {cell}", str(wrapper), str(report)],
         cwd=workdir, capture_output=True, text=True, timeout=300,
     )
-    (workdir / f"lvs_{kit}.stdout").write_text(run.stdout + run.stderr)
+    log = run.stdout + run.stderr
+    (workdir / f"lvs_{kit}.stdout").write_text(log)
     if run.returncode != 0:
         raise LvsError(f"netgen exited with {run.returncode}: {run.stderr.strip()[-500:]}")
+    if "errors reading the setup file" in log:
+        errors = "; ".join(re.findall(r"^Error .*$", log, re.M))
+        raise LvsError(f"netgen could not apply {wrapper}: {errors or 'see the log in ' + str(workdir)}")
     return report
 
 

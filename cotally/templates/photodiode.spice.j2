@@ -1,0 +1,3 @@
+.subckt photodiode PD VSS
+{{ diode("XD1", "VSS", "PD", "photodiode") }}
+.ends

@@ -1,0 +1,80 @@
+# Comparator study
+
+The comparator sets both the nonlinearity row (at most 3 % from 100 ns to 10 us) and most of the supply current row (at most 5 uA at 1 MHz). A constant dead time t_dead bends the frequency against the photocurrent by about t_dead / (2 T_min) in the weighted fit, so the 100 ns end of the range asks for a dead time of a few nanoseconds, of which the Clk pulse itself takes about 1 ns (2.75 toggle widths at ss/85 C). We compared candidates on the whole reset loop, because the comparator's delay on the ramp cannot be seen apart from the one-shot, the reset and the sense node.
+
+## Bench
+
+Every candidate runs through `benches/linearity.sp` on the frontend cell with the photodiode and the bias reference, at tt, ss/85 C and ff/-40 C. The photocurrents give periods of 100 ns to 10 us at tt, seven points spaced by a factor of 10^(1/3). The bench prints the dead time at 100 ns (PD crossing VREF to the end of the Clk pulse) and the mean supply current at the 1 us point, and `cotally.measure.linearity` fits the periods. The nonlinearity is the weighted figure; the unweighted figure and the deviation as a share of full scale are given beside it.
+
+## Candidates from `make size`
+
+All three share the pair, mirror, VREF, chain and reset switch of the equation step, and run at the same bias current, the supply target less the share kept for the counter and read port (3.4 uA). Figures from `make size` of this release (`[[study]]` in sizing/KIT.toml).
+
+| Candidate | Added to the two-stage comparator |
+|---|---|
+| two_stage | nothing: NMOS pair, PMOS mirror, PMOS common-source second stage tripping at the mirror's level |
+| positive_feedback | a pull-down on X switched by CMP, limited to the second stage's current by a device on VBN |
+| tail_boost | replicas of the input devices, about a sixth of their width, whose VREF-side current is mirrored back into the tail with a gain of three |
+
+SKY130, VREF 0.92 V, pair 2/2 um, mirror 1/1 um:
+
+| Candidate | Corner | Supply (uA) | Dead time at 100 ns (ns) | Nonlinearity (%) | Unweighted (%) | Share of full scale (%) |
+|---|---|---|---|---|---|---|
+| two_stage | tt | 3.57 | 4.81 | 2.38 | 21.6 | 2.44 |
+| two_stage | ss/85 C | 3.57 | 5.44 | 2.40 | 21.9 | 2.46 |
+| two_stage | ff/-40 C | 3.55 | 4.18 | 2.40 | 21.7 | 2.46 |
+| positive_feedback | tt | 3.57 | 5.05 | 2.48 | 22.3 | 2.54 |
+| positive_feedback | ss/85 C | 3.58 | 5.71 | 2.50 | 22.6 | 2.56 |
+| positive_feedback | ff/-40 C | 3.55 | 4.40 | 2.50 | 22.4 | 2.56 |
+| tail_boost | tt | 3.78 | 4.58 | 2.31 | 21.1 | 2.36 |
+| tail_boost | ss/85 C | 3.91 | 4.68 | 2.17 | 20.2 | 2.21 |
+| tail_boost | ff/-40 C | 3.74 | 4.20 | 2.43 | 21.9 | 2.49 |
+
+SG13G2, VREF 0.63 V, pair 1.5/1.5 um, mirror 1/0.5 um:
+
+| Candidate | Corner | Supply (uA) | Dead time at 100 ns (ns) | Nonlinearity (%) | Unweighted (%) | Share of full scale (%) |
+|---|---|---|---|---|---|---|
+| two_stage | tt | 3.95 | 4.33 | 2.37 | 21.1 | 2.43 |
+| two_stage | ss/85 C | 3.83 | 5.35 | 2.68 | 21.9 | 2.76 |
+| two_stage | ff/-40 C | 4.07 | 3.43 | 2.08 | 19.3 | 2.13 |
+| positive_feedback | tt | 3.95 | 4.51 | 2.48 | 21.7 | 2.54 |
+| positive_feedback | ss/85 C | 3.83 | 5.58 | 2.79 | 22.5 | 2.87 |
+| positive_feedback | ff/-40 C | 4.07 | 3.55 | 2.16 | 19.8 | 2.21 |
+| tail_boost | tt | 4.13 | 4.43 | 2.40 | 21.2 | 2.46 |
+| tail_boost | ss/85 C | 4.01 | 5.36 | 2.68 | 21.8 | 2.75 |
+| tail_boost | ff/-40 C | 4.26 | 3.63 | 2.14 | 19.6 | 2.18 |
+
+The positive feedback acts only once CMP has started to rise, which is after the slow part of the delay, and the extra device loads X, so it is slower on both kits. The tail boost takes 0.2 to 0.35 uA more and gains little at the worst corner (2.43 % against 2.40 % on SKY130, equal on SG13G2). We chose the plain two-stage comparator on both kits.
+
+## Earlier attempts
+
+Before the study bench existed the same loop was built in scratch decks (not committed) at the three corners. They set the direction of the candidates above, and they are kept here with their sizes because each one failed for a reason worth knowing. Sizes are W/L in um, SKY130 unless marked.
+
+| Attempt | Sizes | Result |
+|---|---|---|
+| two-stage, large second stage | tail 1/1 at 1 uA, pair 2/1, mirror 1/2, second stage 1/2 and 0.5/1, VREF 1.0 V | 21 to 23 ns dead time, 8.3 to 9.4 %: the second stage's gate loads X with about 17 fF |
+| two-stage, minimum second stage | tail 1/1 at 1 uA, pair 4/1, mirror 0.42/1, second stage 0.42/0.15 and 0.42/1 | 6.7 to 8.5 ns, 3.7 to 3.8 %, 1.2 uA |
+| the same with feedback from CMP to X | feedback 0.42/0.15 on a 0.5/1 current limit | 7.0 to 8.8 ns, 3.8 to 4.0 %: no gain, as in the study |
+| diode and cross-coupled PMOS loads, mirrored output | loads 0.42/0.5 and 0.42/0.5 to 0.7, output 0.84 to 3.36/0.5 | 6 to 20 ns, or the output tripped before balance: the diode node carries the output mirror's large gate |
+| NMOS source follower between X and the second stage | follower 0.42/0.15 on 0.42 or 1/1 | never fired: the body effect put the follower's VGS at 0.84 V, so the second stage stayed on |
+| tail boost with full-width replicas | replicas 1/1, boost gain about 3.5 | 0.5 to 1.9 ns, yet 3.0 to 7.6 %: the boosted tail moves the second stage's trip point, so the trip point depends on the ramp |
+| tail boost with narrow replicas | tail 1.5 uA, replicas 0.42/2, boost gain about 0.5 | 2.7 to 4.0 ns, 2.3 to 3.0 %, 1.9 to 2.2 uA |
+| two-stage at 3 uA | pair 2/2, mirror 0.42/1.5 | 3.9 to 4.8 ns, 2.4 %, 3.1 uA; the mirror's equation trip sigma is near 10 mV with 0.42/0.5 |
+| SG13G2 two-stage at 2 uA | pair 2/1, mirror 0.3/1, VREF 0.75 V | 2.7 to 3.0 ns, 2.1 to 2.5 %, but the pair falls out of saturation at 85 C, 0.9 VDD |
+
+## Outcome
+
+The closing sizes the bias current within the supply target, and the sign-off runs of this release measure the chosen comparator on the schematic.
+
+| Kit | Bias (uA) | Supply at 1 MHz (uA) | Nonlinearity, worst (%) | Trip sigma, worst (mV) |
+|---|---|---|---|---|
+| SKY130 | 3.23 | 3.42 (ss/85 C) | 2.52 (ss/85 C) | 5.9 (ff/-40 C, `make size`); 5.6 (ff/-40 C, sign-off) |
+| SG13G2 | 2.73 | 3.43 (ff/-40 C) | 2.88 (ss/85 C) | 6.9 (ss/85 C) |
+
+Both kits meet the 3 % row at every corner, and the front end's 3.4 uA leaves room under the 5 uA row for the counter and read port (the bitslice draws about 0.1 uA at 1 MHz). Neither meets the closing's 2 % target. SKY130 keeps 0.48 % of margin to the row and SG13G2 0.12 %, which is too little for extraction. The reason is the same on both kits. The first stage's output X rests at VDD and must fall by the second stage's gate-source voltage (about 0.75 V on SKY130, whose PMOS threshold is near 0.8 V, and about 0.5 V on SG13G2) with only the pair's differential current, which starts from zero at the balance point. Every attempt that shortened that fall either loaded X, moved the trip point with the ramp, or broke the headroom rule at 85 C and 0.9 VDD. At the supply target the delay is 3 to 4 ns, and the Clk pulse adds about 1 ns.
+
+What is left to try, in order of promise:
+
+- A narrower mirror on SG13G2 cuts the dead time to about 3.7 ns at ss/85 C (2.5 %), but needs another 0.14 V of headroom at 85 C, 0.9 VDD, for example from a lower-threshold pair or a cascode-free tail.
+- The tail boost at SKY130's slow corner gives 2.17 %; its fast corner needs the boost gain to track the corner.
+- A shorter toggle width in the counter clock would let the Clk pulse shrink with it.
