@@ -451,7 +451,7 @@ def main(kit_name, workers, netlist_path="hdl21"):
     except (SizingError, frontend.FrontendError, spice.SpiceError, record.RecordError, netlist.NetlistError, MeasureError, ValueError) as error:
         print(f"cotally size: {error}", file=sys.stderr)
         return 1
-    say(f"[{sizing['kit']}] targets")
+    say(f"[{sizing['kit']}] targets, after {spice.STARTED[0]} ngspice runs")
     say(summary(sizing))
     return 0
 

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +28,10 @@ FAULTS = (
 
 class SpiceError(RuntimeError):
     pass
+
+
+STARTED = [0]  # ngspice runs started by this process
+COUNTING = threading.Lock()
 
 
 @dataclass(frozen=True)
@@ -126,6 +131,8 @@ def run(body, kit, corner, folder, expect=(), max_points=None, mismatch_seed=Non
     # ngspice takes .spiceinit from SPICE_USERINIT_DIR ahead of the working folder, so an
     # inherited value would load someone else's init file. Point it at this folder.
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with COUNTING:
+        STARTED[0] += 1
     try:
         process = subprocess.run(
             ["ngspice", "-b", "deck.sp"],

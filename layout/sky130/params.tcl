@@ -40,4 +40,5 @@ set size(reset_p) {2.755 0.150}
 set size(global_p) {0.420 0.150}
 set size(seldelay_n) {0.420 0.600}
 set size(seldelay_p) {0.840 0.600}
-set size(photodiode) {9.850 9.850}
+# width and length in um of each diode
+set diode(photodiode) {9.850 9.850}

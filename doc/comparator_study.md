@@ -20,15 +20,15 @@ SKY130, VREF 0.92 V, pair 2/2 um, mirror 1/1 um:
 
 | Candidate | Corner | Supply (uA) | Dead time at 100 ns (ns) | Nonlinearity (%) | Unweighted (%) | Share of full scale (%) |
 |---|---|---|---|---|---|---|
-| two_stage | tt | 3.57 | 4.81 | 2.38 | 21.6 | 2.44 |
-| two_stage | ss/85 C | 3.57 | 5.44 | 2.40 | 21.9 | 2.46 |
-| two_stage | ff/-40 C | 3.55 | 4.18 | 2.40 | 21.7 | 2.46 |
-| positive_feedback | tt | 3.57 | 5.05 | 2.48 | 22.3 | 2.54 |
-| positive_feedback | ss/85 C | 3.58 | 5.71 | 2.50 | 22.6 | 2.56 |
-| positive_feedback | ff/-40 C | 3.55 | 4.40 | 2.50 | 22.4 | 2.56 |
-| tail_boost | tt | 3.78 | 4.58 | 2.31 | 21.1 | 2.36 |
-| tail_boost | ss/85 C | 3.91 | 4.68 | 2.17 | 20.2 | 2.21 |
-| tail_boost | ff/-40 C | 3.74 | 4.20 | 2.43 | 21.9 | 2.49 |
+| two_stage | tt | 3.57 | 4.79 | 2.41 | 21.8 | 2.47 |
+| two_stage | ss/85 C | 3.58 | 5.42 | 2.43 | 22.1 | 2.49 |
+| two_stage | ff/-40 C | 3.55 | 4.17 | 2.43 | 21.9 | 2.49 |
+| positive_feedback | tt | 3.58 | 5.04 | 2.51 | 22.5 | 2.57 |
+| positive_feedback | ss/85 C | 3.58 | 5.69 | 2.53 | 22.8 | 2.59 |
+| positive_feedback | ff/-40 C | 3.56 | 4.39 | 2.53 | 22.6 | 2.59 |
+| tail_boost | tt | 3.78 | 4.57 | 2.34 | 21.3 | 2.39 |
+| tail_boost | ss/85 C | 3.91 | 4.67 | 2.19 | 20.3 | 2.24 |
+| tail_boost | ff/-40 C | 3.75 | 4.18 | 2.46 | 22.1 | 2.52 |
 
 SG13G2, VREF 0.63 V, pair 1.5/1.5 um, mirror 1/0.5 um:
 
@@ -44,7 +44,7 @@ SG13G2, VREF 0.63 V, pair 1.5/1.5 um, mirror 1/0.5 um:
 | tail_boost | ss/85 C | 4.01 | 5.36 | 2.68 | 21.8 | 2.75 |
 | tail_boost | ff/-40 C | 4.26 | 3.63 | 2.14 | 19.6 | 2.18 |
 
-The positive feedback acts only once CMP has started to rise, which is after the slow part of the delay, and the extra device loads X, so it is slower on both kits. The tail boost takes 0.2 to 0.35 uA more and gains little at the worst corner (2.43 % against 2.40 % on SKY130, equal on SG13G2). We chose the plain two-stage comparator on both kits.
+The positive feedback acts only once CMP has started to rise, which is after the slow part of the delay, and the extra device loads X, so it is slower on both kits. The tail boost takes 0.2 to 0.35 uA more and gains nothing at the worst corner (2.46 % against 2.43 % on SKY130, equal on SG13G2). We chose the plain two-stage comparator on both kits.
 
 ## Earlier attempts
 
@@ -64,14 +64,14 @@ Before the study bench existed the same loop was built in scratch decks (not com
 
 ## Outcome
 
-The closing sizes the bias current within the supply target, and the sign-off runs of this release measure the chosen comparator on the schematic.
+The closing sizes the bias current. On SKY130 no VREF keeps the headroom at the supply limit's current, so the search stays within the supply target and the nonlinearity target is missed. On SG13G2 it moves past the supply target to 3.58 uA, which leaves the supply target missed and the nonlinearity target still missed. Figures from `make size` of this release (`[frontend]` in sizing/KIT.toml); the sign-off runs on the same netlists give the same nonlinearity and a trip sigma from their own seeds.
 
-| Kit | Bias (uA) | Supply at 1 MHz (uA) | Nonlinearity, worst (%) | Trip sigma, worst (mV) |
-|---|---|---|---|---|
-| SKY130 | 3.23 | 3.42 (ss/85 C) | 2.52 (ss/85 C) | 5.9 (ff/-40 C, `make size`); 5.6 (ff/-40 C, sign-off) |
-| SG13G2 | 2.73 | 3.43 (ff/-40 C) | 2.88 (ss/85 C) | 6.9 (ss/85 C) |
+| Kit | VREF (V) | Bias (uA) | Front-end supply at 1 MHz (uA) | Nonlinearity, worst (%) | Trip sigma, worst (mV) |
+|---|---|---|---|---|---|
+| SKY130 | 0.92 | 3.22 | 3.41 (ss/85 C) | 2.56 (ss/85 C) | 5.95 (ff/-40 C) |
+| SG13G2 | 0.65 | 3.58 | 4.32 (ff/-40 C) | 2.79 (ss/85 C) | 6.90 (ss/85 C) |
 
-Both kits meet the 3 % row at every corner, and the front end's 3.4 uA leaves room under the 5 uA row for the counter and read port (the bitslice draws about 0.1 uA at 1 MHz). Neither meets the closing's 2 % target. SKY130 keeps 0.48 % of margin to the row and SG13G2 0.12 %, which is too little for extraction. The reason is the same on both kits. The first stage's output X rests at VDD and must fall by the second stage's gate-source voltage (about 0.75 V on SKY130, whose PMOS threshold is near 0.8 V, and about 0.5 V on SG13G2) with only the pair's differential current, which starts from zero at the balance point. Every attempt that shortened that fall either loaded X, moved the trip point with the ramp, or broke the headroom rule at 85 C and 0.9 VDD. At the supply target the delay is 3 to 4 ns, and the Clk pulse adds about 1 ns.
+Both kits meet the 3 % row at every corner, and the front end leaves room under the 5 uA row for the counter and read port (the bitslice draws about 0.1 uA at 1 MHz). Neither meets the closing's 2 % target. SKY130 keeps 0.44 % of margin to the row and SG13G2 0.21 %, which is likely too little for extraction. The reason is the same on both kits. The first stage's output X rests at VDD and must fall by the second stage's gate-source voltage (about 0.75 V on SKY130, whose PMOS threshold is near 0.8 V, and about 0.5 V on SG13G2) with only the pair's differential current, which starts from zero at the balance point. Every attempt that shortened that fall either loaded X, moved the trip point with the ramp, or broke the headroom rule at 85 C and 0.9 VDD. At the supply target the delay is 3 to 4 ns, and the Clk pulse adds about 1 ns.
 
 What is left to try, in order of promise:
 
