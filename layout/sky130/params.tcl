@@ -23,22 +23,3 @@ set size(ainv_p) {0.420 0.150}
 set size(stack_n) {0.420 0.150}
 set size(ladder_n) {0.420 0.150}
 set size(ladder_p) {0.420 0.150}
-set size(cmp_tail_n) {4.000 1.000}
-set size(cmp_enable_n) {4.000 0.150}
-set size(cmp_pair_n) {2.000 2.000}
-set size(cmp_mirror_p) {1.000 1.000}
-set size(cmp_pullup_p) {0.420 0.150}
-set size(cmp_out_p) {0.420 0.150}
-set size(cmp_out_n) {0.420 0.630}
-set size(logic_n) {0.420 0.150}
-set size(logic_p) {0.840 0.150}
-set size(oneshot_n) {0.420 0.675}
-set size(oneshot_p) {0.840 0.675}
-set size(clkb_n) {0.690 0.150}
-set size(clkb_p) {1.380 0.150}
-set size(reset_p) {2.755 0.150}
-set size(global_p) {0.420 0.150}
-set size(seldelay_n) {0.420 0.600}
-set size(seldelay_p) {0.840 0.600}
-# width and length in um of each diode
-set diode(photodiode) {9.850 9.850}

@@ -13,7 +13,7 @@ make test    # emits the netlists, draws the layouts, runs pytest and both sign-
 
 Both set up what they need first (`make setup` builds `.venv` for cotally and `.venv-hdl21` for hdl21, sky130-hdl21 and ihp-hdl21 7.0.0, all three served by PyPI). `.ci/run` calls `make test`.
 
-`make size` takes about 5 minutes for SKY130 and 10 for SG13G2 on 8 cores. For each kit it sizes the counter cells, then the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such; a simulated figure outside a limit of the specification fails the run.
+`make size` took 16 minutes for both kits on six cores in this release, with 623 ngspice runs for SKY130 and 663 for SG13G2. For each kit it sizes the counter cells, then the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such; a simulated figure outside a limit of the specification fails the run.
 
 ## Sign-off
 

@@ -64,7 +64,7 @@ Before the study bench existed the same loop was built in scratch decks (not com
 
 ## Outcome
 
-The closing sizes the bias current. On SKY130 no VREF keeps the headroom at the supply limit's current, so the search stays within the supply target and the nonlinearity target is missed. On SG13G2 it moves past the supply target to 3.58 uA, which leaves the supply target missed and the nonlinearity target still missed. Figures from `make size` of this release (`[frontend]` in sizing/KIT.toml); the sign-off runs on the same netlists give the same nonlinearity and a trip sigma from their own seeds.
+The closing sizes the bias current. On SKY130 no VREF keeps the headroom at the supply limit's current, so the search stays within the supply target and the nonlinearity target is missed. On SG13G2 it moves past the supply target to 3.58 uA, which leaves the supply target missed and the nonlinearity target still missed. Figures from `make size` of this release (`[frontend]` in sizing/KIT.toml). The sign-off runs on the same netlists gave 2.56 % and 5.60 mV on SKY130 and 2.79 % and 6.90 mV on SG13G2, the trip sigma from their own seeds.
 
 | Kit | VREF (V) | Bias (uA) | Front-end supply at 1 MHz (uA) | Nonlinearity, worst (%) | Trip sigma, worst (mV) |
 |---|---|---|---|---|---|
