@@ -12,7 +12,6 @@ from cotally.measure import linearity as linearity_measure
 from cotally.record import FRONTEND_ROLES
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
 
 # TARGETS
 NONLINEARITY_PCT = 2.0
@@ -54,12 +53,10 @@ def conditions(kit):
 # FLOORPLAN
 def pixel_area(kit):
     """The pixel area row of the kit's locked limits, in um2."""
-    path = ROOT / "signoff" / f"pixel_{kit.name}.limits.toml"
-    try:
-        rows = tomllib.loads(path.read_text())["spec"]
-        return next(row["max"] for row in rows if row["name"] == "pixel_area")
-    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
-        raise FrontendError(f"{path}: no pixel_area row to size the window from ({error})") from None
+    area = limits(kit).get("pixel_area", (None, None))[1]
+    if area is None:
+        raise FrontendError(f"signoff/pixel_{kit.name}.limits.toml: no pixel_area row to size the window from")
+    return area
 
 
 def photodiode_side(kit):
@@ -87,11 +84,9 @@ def write_cells(kit, roles, operating, folder, stages=netlist.CHAIN_STAGES):
 
 
 def bench_body(name, cells):
-    """A deck of benches/ with the cells and the operating point included."""
-    text = (BENCHES / f"{name}.sp").read_text().split("\n", 1)[1].rstrip()
-    if text.endswith(".end"):
-        text = text[: -len(".end")]
-    return netlist.include_lines(cells) + f"\n.include {Path(cells).resolve() / 'operating.spice'}\n" + text
+    """A front-end deck of benches/ with every cell and the operating point included."""
+    operating = Path(cells).resolve() / "operating.spice"
+    return netlist.include_lines(cells) + f"\n.include {operating}\n" + netlist.bench_text(name)
 
 
 # CHARACTERISATION DECKS

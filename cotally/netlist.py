@@ -127,6 +127,12 @@ def write_all(folder, files):
         shutil.rmtree(staging, ignore_errors=True)
 
 
+def bench_text(name):
+    """A deck of benches/ without its title and .end."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1].rstrip()
+    return text[: -len(".end")] if text.endswith(".end") else text
+
+
 def include_lines(folder, cells=CELLS):
     return "\n".join(f".include {Path(folder).resolve() / cell}.spice" for cell in cells)
 

@@ -10,7 +10,6 @@ from cotally.measure import MeasureError
 from cotally.measure import hold as hold_measure
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
 CLOSING_STEPS = 4
 REFERENCE_CAP_UM = 2.0
 STEP_VOLTS = 0.02
@@ -259,11 +258,8 @@ def predicted_droop(points, side):
 
 # HOLD BENCH
 def bench_body(name, cells):
-    """A counter deck of benches/ without its title and .end, with the counter cells included."""
-    text = (BENCHES / f"{name}.sp").read_text().split("\n", 1)[1].rstrip()
-    if text.endswith(".end"):
-        text = text[: -len(".end")]
-    return netlist.include_lines(cells, netlist.COUNTER_CELLS) + "\n" + text
+    """A counter deck of benches/ with the counter cells included."""
+    return netlist.include_lines(cells, netlist.COUNTER_CELLS) + "\n" + netlist.bench_text(name)
 
 
 def simulate_hold(kit, roles, work, workers, places=None):

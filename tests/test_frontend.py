@@ -33,7 +33,10 @@ def test_pixel_area_needs_the_limits_file(monkeypatch, tmp_path):
         frontend.pixel_area(get_kit("sky130"))
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pixel_sky130.limits.toml").write_text('kind = "analog"\n[[spec]\n')
-    with pytest.raises(frontend.FrontendError, match="pixel_area"):
+    with pytest.raises(frontend.FrontendError, match="pixel_sky130.limits.toml: cannot read"):
+        frontend.pixel_area(get_kit("sky130"))
+    (tmp_path / "signoff" / "pixel_sky130.limits.toml").write_text('kind = "analog"\n[[spec]]\nname = "nonlinearity"\nmax = 3\n')
+    with pytest.raises(frontend.FrontendError, match="no pixel_area row"):
         frontend.pixel_area(get_kit("sky130"))
 
 
