@@ -217,3 +217,25 @@ def test_mismatch_equation_against_forty_samples_of_a_pair(kit_name, tmp_path):
     equation = math.sqrt(2) * device
     # 40 samples give the sigma within about 25 % at two sigma, which still catches a factor of 2.
     assert 0.7 < equation / simulated < 1.4, (equation, simulated)
+
+
+# EQUATION AGAINST SIMULATION IN THE RECORD
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("figure", ["nonlinearity_pct", "trip_sigma_mv", "supply_ua"])
+def test_record_equation_within_a_factor_of_two_of_the_simulation(kit_name, figure):
+    row = committed(kit_name)["frontend"][figure]
+    assert 0.5 < row["equation"] / row["simulated"] < 2.0, row
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_record_dead_time_equation_at_its_corner(kit_name):
+    row = committed(kit_name)["frontend"]["dead_ns"]
+    assert abs(row["equation"] / row[f"simulated_{row['equation_at']}"] - 1) <= 0.2, row
+
+
+@pytest.mark.xfail(reason="the exponential settling of R_on C_sense gives 2.1 mV on SKY130 and 0.002 mV on SG13G2 against "
+                          "5.5 and 6.7 mV simulated; what sets the simulated shortfall is not traced yet", strict=True)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_record_reset_equation_within_a_factor_of_two_of_the_simulation(kit_name):
+    row = committed(kit_name)["frontend"]["reset_mv"]
+    assert 0.5 < row["equation"] / row["simulated"] < 2.0, row
