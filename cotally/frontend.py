@@ -42,6 +42,11 @@ class FrontendError(RuntimeError):
     pass
 
 
+def budget(supply_ua):
+    """Bias current in A that the front end may draw under a pixel supply of supply_ua."""
+    return supply_ua * (1 - COUNTER_SHARE) * 1e-6
+
+
 def snap(size_um):
     return snap_nm(size_um) / 1000
 
@@ -466,7 +471,7 @@ def chain_length(kit, widths, toggles, lengths):
 def equation_step(kit, counter_roles, work, workers):
     side = photodiode_side(kit)
     roles = dict(counter_roles, **first_roles(kit, side))
-    top = SUPPLY_UA * (1 - COUNTER_SHARE) * 1e-6
+    top = budget(SUPPLY_UA)
     start = top / 2
     counter_cells = work / "cells_counter"
     netlist.emit(kit, counter_roles, counter_cells, path="jinja2", cells=netlist.COUNTER_CELLS)
@@ -496,10 +501,10 @@ def equation_step(kit, counter_roles, work, workers):
 
     # BIAS CURRENT
     point = comparator_points(kit, roles, vref, start, work / "bias", workers, [kit.corner("ss_85")], with_xnode=True)["ss_85"]
-    budget = NONLINEARITY_PCT / 100 * 2 * PERIODS[0] - slow_gate - slow_width
+    allowed = NONLINEARITY_PCT / 100 * 2 * PERIODS[0] - slow_gate - slow_width
     delay = delay_figure(kit, point, start, PERIODS[0], vref)
     # Weak inversion: gm grows with the current, and the delay with the inverse root of gm.
-    ibias = start * (delay / budget) ** 2 if budget > 0 else top
+    ibias = start * (delay / allowed) ** 2 if allowed > 0 else top
     ibias = float(f"{min(max(ibias, top / 4), top):.3g}")
 
     figures = {
@@ -576,7 +581,7 @@ def close_bias(kit, roles, operating, work, workers, attempts, overhead, reach):
     that misses, the highest current is kept and the miss returned; where the least current
     meets the target, that current is a bound.
     """
-    top = SUPPLY_UA * (1 - COUNTER_SHARE) * 1e-6 - overhead
+    top = budget(SUPPLY_UA) - overhead
     ceiling = max(top, reach - overhead)
     bottom = top / 4
     loops = {}
@@ -635,30 +640,33 @@ def closing(kit, roles, operating, toggles, work, workers):
     report_step("whole loop at the equation sizes", f"nonlinearity {value:.2f} % at {corner}")
 
     # CHAIN
-    length, chain_bound, _ = close_chain(kit, roles, toggles, work / "chain", workers)
+    length, chain_bound, tried = close_chain(kit, roles, toggles, work / "chain", workers)
     roles["oneshot_n"][1] = roles["oneshot_p"][1] = length
+    attempts += [{"step": "chain", "chain_um": trial, "ratio": round(ratio, 4), "worst_at": corner}
+                 for trial, (ratio, corner, _) in tried.items()]
     report_step("delay chain", f"stage length {length} um" + (" (bound)" if chain_bound else ""))
 
     # RESET SWITCH
     reset_attempts = close_reset(kit, roles, operating, work / "reset", workers)
+    attempts += [dict(step="reset", **attempt) for attempt in reset_attempts]
     report_step("reset switch", f"{roles['reset_p'][0]} um, {reset_attempts[-1]['shortfall_mv']:.2f} mV short of VDD at worst")
 
     # VREF AND BIAS
     # VREF is set for the highest current that the bias search may reach, so that the headroom
     # holds whatever current it settles on. Where no VREF keeps the headroom at the supply
     # limit's current, the search stays within the supply target's.
-    reach = limits(kit)["supply_current"][1] * (1 - COUNTER_SHARE) * 1e-6
+    reach = budget(limits(kit)["supply_current"][1])
     try:
         operating["vref"] = lowest_vref(kit, roles, reach, work / "vref", workers)
     except FrontendError:
-        reach = SUPPLY_UA * (1 - COUNTER_SHARE) * 1e-6
+        reach = budget(SUPPLY_UA)
         operating["vref"] = lowest_vref(kit, roles, reach, work / "vref_target", workers)
     operating["qramp"] = float(f"{sense_charge(kit, roles, operating['vref'], operating['ibias'], work / 'charge')[0]:.4g}")
     overhead = max(0.0, max(figure["idd_ua"] for figure in first.values()) * 1e-6 - operating["ibias"])
     operating["ibias"], bias_state = close_bias(kit, roles, operating, work / "bias", workers, attempts, overhead, reach)
     report_step("bias current", f"{operating['ibias'] * 1e6:.3g} uA ({bias_state}), VREF {operating['vref']} V")
 
-    return roles, operating, attempts, {"chain_bound": chain_bound, "bias_state": bias_state, "reset": reset_attempts}
+    return roles, operating, attempts, {"chain_bound": chain_bound, "bias_search": bias_state}
 
 
 def report_step(what, result):
@@ -708,7 +716,7 @@ def final_figures(kit, roles, operating, toggles, work, workers):
         "trip_sigma_mv": {"target": TRIP_SIGMA_V * 1e3, "equation": round(sigma * 1e3, 4), "simulated": round(trip[sigma_sim_at] * 1e3, 4),
                           "worst_at": sigma_sim_at, "samples": TRIP_SAMPLES,
                           **{f"simulated_{name}": round(value * 1e3, 4) for name, value in trip.items()}},
-        "supply_ua": {"target": round(SUPPLY_UA * (1 - COUNTER_SHARE), 4), "simulated": round(supply, 4), "worst_at": supply_at,
+        "supply_ua": {"target": round(budget(SUPPLY_UA) * 1e6, 4), "simulated": round(supply, 4), "worst_at": supply_at,
                       "equation": round(1e6 * equations.supply_current(operating["ibias"], 0.0, 1e6, c_sense, kit.vdd, operating["vref"], 0.0, 0.0), 4)},
         "clk_ratio": {"target_min": RATIO_RANGE[0], "target_max": RATIO_RANGE[1], "simulated": round(ratio, 4), "worst_at": ratio_at,
                       **{f"simulated_{name}": round(value, 4) for name, value in ratios.items()},

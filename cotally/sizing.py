@@ -351,7 +351,7 @@ def size_frontend(kit, counter_roles, work, workers):
         f"mirror {equation_roles['cmp_mirror_p']} um, chain {equation_roles['oneshot_n'][1]} um, reset switch {equation_roles['reset_p'][0]} um")
 
     roles = dict(counter_roles, **equation_roles)
-    top = frontend.SUPPLY_UA * (1 - frontend.COUNTER_SHARE) * 1e-6
+    top = frontend.budget(frontend.SUPPLY_UA)
     say(f"[{kit.name}] front end, comparator study: {len(study.CANDIDATES)} candidates at {len(kit.corners)} corners, "
         f"{top * 1e6:.3g} uA each")
     rows = study.run(kit, roles, dict(operating, ibias=top), work / "study", workers)
@@ -367,9 +367,11 @@ def size_frontend(kit, counter_roles, work, workers):
 
     say(f"[{kit.name}] front end, closing: whole loop at {len(frontend.PERIODS)} slopes and {len(kit.corners)} corners, "
         "chain, reset switch, VREF, bias")
-    closed, closed_operating, attempts, _ = frontend.closing(kit, roles, operating, figures["toggle_s"], work / "closing", workers)
+    closed, closed_operating, attempts, states = frontend.closing(kit, roles, operating, figures["toggle_s"], work / "closing", workers)
     say(f"[{kit.name}] front end, final figures: loop, {frontend.TRIP_SAMPLES} trip samples and reset at every corner, headroom at {len(conditions(kit))} conditions")
     results = frontend.final_figures(kit, closed, closed_operating, figures["toggle_s"], work / "final", workers)
+    results["clk_ratio"]["chain_bound"] = states["chain_bound"]
+    results["nonlinearity_pct"]["bias_search"] = states["bias_search"]
     misses = frontend.limit_misses(kit, results)
     if misses:
         raise SizingError(f"{kit.name}: the closed front end misses the specification: " + "; ".join(misses))
