@@ -13,7 +13,7 @@ from cotally.record import COUNTER_ROLES, ROLES, check_roles
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
-COUNTER_CELLS = ("counterclk", "membit", "dumbit", "graybit", "bitslice")
+COUNTER_CELLS = ("counterclk", "membit", "dumbit", "graybit", "bitslice", "counter")
 FRONTEND_CELLS = ("comparator", "oneshot", "reset", "selgate", "frontend", "photodiode", "biasref")
 CELLS = COUNTER_CELLS + FRONTEND_CELLS
 CHAIN_STAGES = 3

@@ -20,7 +20,7 @@ VENV_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 GENERATOR = ROOT / "cotally" / "hdl21gen.py"
 KITS = ("sky130", "sg13g2")
 CELLS = netlist.CELLS
-COMPARED = ("bitslice", "frontend", "photodiode")  # top cells given to netgen
+COMPARED = ("bitslice", "counter", "frontend", "photodiode")  # top cells given to netgen
 
 SIMULATION = {
     "sky130": {

@@ -1,2 +1,3 @@
-# counterclk, dumbit and graybit abut in schematic order, and their tracks
-# meet at the edges. The ladder input PIN is tied to the VDD rail here.
+# counterclk, dumbit and graybit abut in schematic order. A and AB of the
+# dumbit cross to APREVB and APREV of the graybit in a joint, and PIN is tied
+# to VDD over met3.

@@ -1,1 +1,1 @@
-# A membit alone. COND is tied to the VDD rail over met3, at this level.
+# A membit alone. Its COND is tied to VDD in met1 by a joint at the left edge.
