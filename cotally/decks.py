@@ -180,7 +180,38 @@ def countwrap():
     return lines
 
 
-DECKS = {"togglewidth": togglewidth, "countclk": countclk, "countwrap": countwrap}
+def clocking():
+    lines = head("* clocking: WRITE inside HOLD at both edges, with 100 ps and 1 ns Clk edges")
+    lines += ["VCLR CLR 0 0",
+              "* Two pulses with sharp edges, then two with slow ones",
+              "VSHARP CLK SLOW pulse(0 {vdd} 5n 100p 100p 1n 10n 2)",
+              "VSLOW SLOW 0 pulse(0 {vdd} 25n 1n 1n 1n 10n 2)"]
+    lines += options()
+    lines += ["", ".control",
+              "tran 10p 50n 0 10p",
+              "* The switches isolate A once HOLD is high and HOLDB low, and the stacks",
+              "* conduct while WRITE is high.",
+              "let margin = 1",
+              "let pulse = 1",
+              "while pulse <= 4",
+              "  meas tran hold_rise when v(xdut.hold)=$&half rise=$&pulse",
+              "  meas tran holdb_fall when v(xdut.holdb)=$&half fall=$&pulse",
+              "  meas tran write_rise when v(xdut.write)=$&half rise=$&pulse",
+              "  meas tran write_fall when v(xdut.write)=$&half fall=$&pulse",
+              "  meas tran hold_fall when v(xdut.hold)=$&half fall=$&pulse",
+              "  meas tran holdb_rise when v(xdut.holdb)=$&half rise=$&pulse",
+              "  let opened = max(hold_rise, holdb_fall)",
+              "  let closed = min(hold_fall, holdb_rise)",
+              "  let margin = min(margin, min(write_rise - opened, closed - write_fall))",
+              "  let pulse = pulse + 1",
+              "end",
+              "let margin_ps = margin * 1e12",
+              'echo "margin_ps = $&margin_ps"',
+              ".endc", ".end"]
+    return lines
+
+
+DECKS = {"togglewidth": togglewidth, "countclk": countclk, "countwrap": countwrap, "clocking": clocking}
 
 
 def texts():

@@ -95,37 +95,6 @@ def bench_body(name, cells):
 
 
 # CHARACTERISATION DECKS
-def toggle_body(cells):
-    """Narrowest Clk pulse that toggles Dum and B0 of the bitslice, by bisection."""
-    return netlist.include_lines(cells, netlist.COUNTER_CELLS) + """
-XDUT CLK CLR Q_DUM A_DUM Q_B0 A_B0 VDD 0 bitslice
-VDD VDD 0 {vdd}
-VCLR CLR 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)
-.param width=0.5n
-VCLK CLK 0 pulse(0 {vdd} 20n 50p 50p {width} 40n 1)
-.csparam half={vdd/2}
-.control
-let lower = 20p
-let upper = 1n
-let step = 0
-while step < 10
-  let middle = (lower + upper) / 2
-  alterparam width = $&middle
-  reset
-  tran 5p 40n 0 10p
-  meas tran bit find v(Q_B0) at=38n
-  meas tran dum find v(Q_DUM) at=38n
-  if (bit > half) & (dum > half)
-    let upper = middle
-  else
-    let lower = middle
-  end
-  let step = step + 1
-end
-echo "toggle = $&upper"
-.endc"""
-
-
 def oneshot_body(kit, texts):
     """Gate delay and Clk width of each candidate one-shot, driven by one CMP edge."""
     lines = [texts[name] for name in texts]
@@ -220,9 +189,11 @@ def resistance_body(kit):
 
 # CHARACTERISATION
 def toggle_widths(kit, counter_cells, work, workers):
-    jobs = [dict(body=toggle_body(counter_cells), kit=kit, corner=corner, folder=work / f"toggle_{corner.name}", expect=("toggle",))
+    """Narrowest Clk pulse that sets and clears every bit of the counter, in s, at each corner."""
+    body = netlist.include_lines(counter_cells, netlist.COUNTER_CELLS) + "\n" + netlist.bench_text("togglewidth")
+    jobs = [dict(body=body, kit=kit, corner=corner, folder=work / f"toggle_{corner.name}", expect=("toggle_ps",))
             for corner in kit.corners]
-    return {corner.name: result["toggle"] for corner, result in zip(kit.corners, spice.run_many(jobs, workers))}
+    return {corner.name: result["toggle_ps"] * 1e-12 for corner, result in zip(kit.corners, spice.run_many(jobs, workers))}
 
 
 def oneshot_widths(kit, roles, lengths, work, workers, stages=netlist.CHAIN_STAGES):
@@ -388,7 +359,7 @@ def pick_pair_and_mirror(kit, roles, ibias, work, workers):
     candidates = []
     for side in PAIR_SIDES_UM:
         for shape in MIRROR_SHAPES_UM:
-            trial = dict(roles, cmp_pair_n=[side, side], cmp_mirror_p=[snap(max(shape[0], kit.min_w_um)), shape[1]])
+            trial = dict(roles, cmp_pair_n=[side, side], cmp_mirror_p=[kit.finger(max(shape[0], kit.min_w_um)), shape[1]])
             candidates.append(trial)
 
     # SIGMA AT TT
@@ -493,9 +464,9 @@ def equation_step(kit, counter_roles, work, workers):
     charge, c_sense = sense_charge(kit, roles, vref, start, work)
     slow_gate, slow_width = gate_width["ss_85"][0]
     r_max = equations.reset_on_resistance_max(slow_width, c_sense)
-    reset_width = snap(max(kit.min_w_um, reset_resistance(kit, work) / r_max))
+    reset_width = kit.finger(max(kit.min_w_um, reset_resistance(kit, work) / r_max))
     roles["reset_p"] = [reset_width, kit.min_l_um]
-    roles["clkb_n"] = [snap(max(kit.min_w_um, reset_width / 4)), kit.min_l_um]
+    roles["clkb_n"] = [kit.finger(max(kit.min_w_um, reset_width / 4)), kit.min_l_um]
     roles["clkb_p"] = [snap(2 * roles["clkb_n"][0]), kit.min_l_um]
     charge, c_sense = sense_charge(kit, roles, vref, start, work / "with_reset")
 
@@ -564,8 +535,8 @@ def close_reset(kit, roles, operating, work, workers):
         if worst_mv <= RESET_MV:
             return attempts
         if step < RESET_STEPS:
-            roles["reset_p"] = [snap(1.5 * roles["reset_p"][0]), roles["reset_p"][1]]
-            roles["clkb_n"] = [snap(max(kit.min_w_um, roles["reset_p"][0] / 4)), kit.min_l_um]
+            roles["reset_p"] = [kit.finger(1.5 * roles["reset_p"][0]), roles["reset_p"][1]]
+            roles["clkb_n"] = [kit.finger(max(kit.min_w_um, roles["reset_p"][0] / 4)), kit.min_l_um]
             roles["clkb_p"] = [snap(2 * roles["clkb_n"][0]), kit.min_l_um]
     raise FrontendError(f"{kit.name}: the sense node still ends the reset {worst_mv:.1f} mV short of VDD "
                         f"with a {roles['reset_p'][0]} um switch after {RESET_STEPS} steps")

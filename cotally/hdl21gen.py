@@ -158,12 +158,16 @@ def build(nfet, pfet, diode):
         N1, N2, WRITEB, HDB, HD, WDB, WD = h.Signals(7)
 
         # HOLD NOR
+        # The edges that start a pulse drive nine bits and their wiring, so their devices have two fingers.
         n1 = nfet("nor_n")(d=HOLDB, g=CLK, s=VSS, b=VSS)
+        n1b = nfet("nor_n")(d=HOLDB, g=CLK, s=VSS, b=VSS)
         n2 = nfet("nor_n")(d=HOLDB, g=WD, s=VSS, b=VSS)
         p1 = pfet("nor_p")(d=N1, g=CLK, s=VDD, b=VDD)
         p2 = pfet("nor_p")(d=HOLDB, g=WD, s=N1, b=VDD)
         n3 = nfet("hold_n")(d=HOLD, g=HOLDB, s=VSS, b=VSS)
+        n3b = nfet("hold_n")(d=HOLD, g=HOLDB, s=VSS, b=VSS)
         p3 = pfet("hold_p")(d=HOLD, g=HOLDB, s=VDD, b=VDD)
+        p3b = pfet("hold_p")(d=HOLD, g=HOLDB, s=VDD, b=VDD)
 
         # WRITE NAND
         n4 = nfet("nand_n")(d=N2, g=CLK, s=VSS, b=VSS)
@@ -171,7 +175,9 @@ def build(nfet, pfet, diode):
         p4 = pfet("nand_p")(d=WRITEB, g=CLK, s=VDD, b=VDD)
         p5 = pfet("nand_p")(d=WRITEB, g=HD, s=VDD, b=VDD)
         n6 = nfet("write_n")(d=WRITE, g=WRITEB, s=VSS, b=VSS)
+        n6b = nfet("write_n")(d=WRITE, g=WRITEB, s=VSS, b=VSS)
         p6 = pfet("write_p")(d=WRITE, g=WRITEB, s=VDD, b=VDD)
+        p6b = pfet("write_p")(d=WRITE, g=WRITEB, s=VDD, b=VDD)
 
         # HOLD AND WRITE DELAYS
         n7 = nfet("chain_n")(d=HDB, g=HOLD, s=VSS, b=VSS)

@@ -39,6 +39,8 @@ class Kit:
     min_l_um: float
     size_suffix: str
     corners: tuple
+    narrow_um: float = 0.0  # fingers under this width must lie on narrow_grid_nm
+    narrow_grid_nm: int = GRID_NM
 
     @property
     def pdk_root(self):
@@ -100,6 +102,20 @@ class Kit:
         return ["set num_threads=1"] + [f"osdi '{model}'" for model in models]
 
     # DEVICES
+    def finger(self, w_um):
+        """Width in um on the kit's grid, rounded up to the coarser grid of narrow fingers."""
+        width = snap_nm(w_um)
+        if width < snap_nm(self.narrow_um):
+            width = -(-width // self.narrow_grid_nm) * self.narrow_grid_nm
+        return width / 1000
+
+    def finger_fault(self, w_um):
+        """Why a width cannot be drawn as one finger, or None."""
+        width = snap_nm(w_um)
+        if width < snap_nm(self.narrow_um) and width % self.narrow_grid_nm:
+            return f"{w_um} um is under {self.narrow_um} um and no multiple of {self.narrow_grid_nm} nm"
+        return None
+
     def size_text(self, size_nm):
         digits = 2 if size_nm % 10 == 0 else 3
         return f"{size_nm / 1000:.{digits}f}{self.size_suffix}"
@@ -170,6 +186,9 @@ SG13G2 = Kit(
         Corner("ss_85", "ss", 85, 1.2, "wcs", "wcs"),
         Corner("ff_m40", "ff", -40, 1.2, "bcs", "bcs"),
     ),
+    # The SG13_dev PCell draws such a finger without contacts (design review T4).
+    narrow_um=0.3,
+    narrow_grid_nm=10,
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}

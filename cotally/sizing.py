@@ -15,6 +15,7 @@ REFERENCE_CAP_UM = 2.0
 STEP_VOLTS = 0.02
 INJECTED_CHARGE = 1e-15
 DISTURB_LEVEL = 0.75  # least share of VDD on the high SRAM side while A changes
+CLOCK_MARGIN_PS = 50  # least time by which WRITE lies inside HOLD at either edge
 
 SWITCH_LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)
 START_CAP_UM = {"sky130": 1.0, "sg13g2": 1.0}
@@ -161,8 +162,8 @@ def first_roles(kit, current_n, current_p, switch_lengths):
     roles["switch_n"] = [kit.min_w_um, switch_lengths[0]]
     roles["switch_p"] = [kit.min_w_um, switch_lengths[1]]
     width_p, length_p = roles["sram_p"]
-    roles["stack_n"] = [max(kit.min_w_um, equations.stack_width(width_p, length_p, kit.min_l_um, current_n, current_p)), kit.min_l_um]
-    roles["clear_n"] = [max(kit.min_w_um, equations.stack_width(width_p, length_p, kit.min_l_um, current_n, current_p, depth=1)), kit.min_l_um]
+    roles["stack_n"] = [kit.finger(max(kit.min_w_um, equations.stack_width(width_p, length_p, kit.min_l_um, current_n, current_p))), kit.min_l_um]
+    roles["clear_n"] = [kit.finger(max(kit.min_w_um, equations.stack_width(width_p, length_p, kit.min_l_um, current_n, current_p, depth=1))), kit.min_l_um]
     side = START_CAP_UM[kit.name]
     roles["cap_p"] = [side, side]
     return {role: roles[role] for role in record.COUNTER_ROLES}
@@ -279,6 +280,27 @@ def simulate_hold(kit, roles, work, workers, places=None):
     return worst, where, figures
 
 
+# COUNTER CLOCK
+def clock_margins(kit, roles, work, workers):
+    """Least time in ps by which WRITE lies inside HOLD on the nine-bit counter, at every condition."""
+    cells = work / "cells"
+    netlist.emit(kit, roles, cells, path="jinja2", cells=netlist.COUNTER_CELLS)
+    places = conditions(kit)
+    jobs = [dict(body=bench_body("clocking", cells), kit=kit, corner=place, folder=work / f"clocking_{place.name}", expect=("margin_ps",))
+            for place in places]
+    return {place.name: result["margin_ps"] for place, result in zip(places, spice.run_many(jobs, workers))}
+
+
+def check_clock(margins, floor=CLOCK_MARGIN_PS):
+    if not margins:
+        raise SizingError("no clocking bench figures")
+    where = min(margins, key=margins.get)
+    if margins[where] < floor:
+        raise SizingError(f"WRITE lies only {margins[where]:.1f} ps inside HOLD at {where} on the nine-bit counter "
+                          f"(at least {floor} ps); the counter clock drivers are too weak for its load")
+    return margins[where], where
+
+
 # SIZING RUN
 def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
     kit = get_kit(kit_name)
@@ -309,6 +331,11 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
                               f"best {best['simulated_pct']} % at {best['worst_at']} with a {best['cap_side_um']} um capacitor")
         bound = bound and roles["cap_p"] == equation_roles["cap_p"]
 
+        say(f"[{kit.name}] counter clock: WRITE inside HOLD on nine bits at {len(conditions(kit))} conditions, 100 ps and 1 ns edges")
+        margins = clock_margins(kit, roles, work / "clocking", workers)
+        margin, margin_at = check_clock(margins)
+        say(f"  {kit.name}: least margin {margin:.1f} ps at {margin_at}")
+
         front = size_frontend(kit, roles, work / "frontend", workers)
 
         sizing = {
@@ -327,6 +354,13 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
                 **{f"simulated_{name}_pct": round(value, 4) for name, value in figures.items()},
             },
             "sram_disturb": {"floor": DISTURB_LEVEL, "level": round(disturb_level, 4), "worst_at": disturb_where},
+            "counter": {
+                "clock_margin_floor_ps": CLOCK_MARGIN_PS,
+                "clock_margin_ps": round(margin, 2),
+                "clock_margin_at": margin_at,
+                **{f"clock_margin_{name}_ps": round(value, 2) for name, value in margins.items()},
+                **{f"toggle_{name}_ps": round(value * 1e12, 2) for name, value in front["toggles"].items()},
+            },
             "currents": {name: [float(f"{value:.6g}") for value in pair] for name, pair in currents.items()},
             "dram_point": [{key: (float(f"{value:.6g}") if isinstance(value, float) else value) for key, value in point.items()}
                            for point in points],
@@ -383,11 +417,20 @@ def size_frontend(kit, counter_roles, work, workers):
         "results": results,
         "attempts": attempts,
         "study": rows,
+        "toggles": figures["toggle_s"],
     }
+
+
+def check_fingers(kit, roles):
+    for role, (width, _) in roles.items():
+        fault = kit.finger_fault(width)
+        if fault:
+            raise SizingError(f"{kit.name}: role {role}: a finger of {fault}")
 
 
 def write_outputs(kit, sizing, out_root, netlist_path):
     """Record, netlists and layout parameters, staged so that a failure leaves the old set in place."""
+    check_fingers(kit, sizing["roles"])
     staging = Path(tempfile.mkdtemp(prefix=f"cotally-out-{kit.name}-"))
     try:
         taken = netlist.emit(kit, sizing["roles"], staging / "cells", path=netlist_path)
@@ -408,7 +451,7 @@ FRONTEND_ROWS = (
     ("nonlinearity_pct", "Nonlinearity, weighted fit, whole loop", " %"),
     ("trip_sigma_mv", "Trip sigma, 40 samples", " mV"),
     ("supply_ua", "Front-end supply current at 1 MHz", " uA"),
-    ("clk_ratio", "Clk width over B0 toggle width", ""),
+    ("clk_ratio", "Clk width over the counter toggle width", ""),
     ("one_stage_ratio", "The same with one chain stage", ""),
     ("reset_mv", "Sense node short of VDD after reset", " mV"),
     ("headroom_v", "Comparator headroom over Vdsat + 0.1 V", " V"),
@@ -423,6 +466,12 @@ def summary(sizing):
         ("Write stack width", "", f"{sizing['equation']['stack_n'][0]} um", f"{sizing['roles']['stack_n'][0]} um"),
         ("SRAM high side while A changes", f">= {DISTURB_LEVEL} VDD", "", f"{sizing['sram_disturb']['level']} VDD ({sizing['sram_disturb']['worst_at']})"),
     ]
+    if "counter" in sizing:
+        counter = sizing["counter"]
+        rows.append(("WRITE inside HOLD, nine bits", f">= {counter['clock_margin_floor_ps']:g} ps", "",
+                     f"{counter['clock_margin_ps']:g} ps ({counter['clock_margin_at']})"))
+        toggles = {key[len("toggle_"):-len("_ps")]: value for key, value in counter.items() if key.startswith("toggle_")}
+        rows.append(("Counter toggle width, every bit", "", "", ", ".join(f"{value:g} ps ({name})" for name, value in toggles.items())))
     front = sizing["frontend"]
     for name, label, unit in FRONTEND_ROWS:
         row = front[name]

@@ -23,7 +23,7 @@ def extra_lines(kit, name, roles):
     if name == "tail_boost":
         # The replicas take about a sixth of the pair's width, and the boost mirror gains three,
         # so the loop gain stays near one half.
-        replica = [frontend.snap(max(width, pair_width / 6)), pair_length]
+        replica = [kit.finger(max(width, pair_width / 6)), pair_length]
         return [kit.device("XN10", "nmos", "VDD", "PD", "S", "VSS", *replica),
                 kit.device("XN11", "nmos", "B1", "VREF", "S", "VSS", *replica),
                 kit.device("XP10", "pmos", "B1", "B1", "VDD", "VDD", width, length),

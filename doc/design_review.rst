@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep every finding against the pixel plan here, with the case that fails, the change it caused and the run that covers it. R1 to R11 come from the first design review, S1 to S5 from the second. A finding whose block is not built yet names the step of the order of work that must cover it, and its case stands in the reason of a row of ``signoff/pending``.
+We keep every finding against the pixel plan here, with the case that fails, the change it caused and the run that covers it. R1 to R11 come from the first design review, S1 to S5 from the second and T1 to T5 from the third, which reviewed the changes of the plan. A finding whose block is not built yet names the step of the order of work that must cover it, and its case stands in the reason of a row of ``signoff/pending``.
 
 First review
 ------------
@@ -91,7 +91,7 @@ Second review
    * - S2
      - fixed
      - When HOLD ends the old charge on A is shared with the SRAM node through the DRAM gate, and a large C_A against a weak pull-up can flip the bit back.
-     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. A second path remains. When A changes, the stack device it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The sizing run measures that dip and fails below 0.75 VDD. The worst figures are 0.893 VDD on SKY130 and 0.918 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. A minimum SG13G2 SRAM with a 2 um stack falls to 0.726 VDD at ss/85 C and fails the check.
+     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. A second path remains. When A changes, the stack device it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The sizing run measures that dip and fails below 0.75 VDD. The worst figures are 0.895 VDD on SKY130 and 0.903 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. A minimum SG13G2 SRAM with a 3 um stack falls to 0.624 VDD at ss/85 C and fails the check. With a 2 um stack it fell to 0.726 VDD until the counter clock drove HOLD and WRITE through two devices, and now keeps 0.769 VDD, which is listed as a miss.
      - toggle_errors on bitslice over 8 mismatch samples at every corner (SKY130 extracted, SG13G2 schematic in ``tests/test_toggle_sg13g2.py``), and the disturb check in ``cotally/sizing.py``.
    * - S3
      - fixed in the model
@@ -108,3 +108,41 @@ Second review
      - The plan cuts the first release with the SG13G2 layout rows pending, which no release may do.
      - The SG13G2 layout, extraction and sign-off move ahead of the hand-over views and the release, and only the gain-cell memory stays for the next release.
      - Reason of ``cotally:sg13g2:layout``.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Change
+     - Covered by
+   * - T1
+     - serious
+     - The Select latch, transparent while Clk is low, reopens while the delayed Clk towards the counter is still high. Select falling just after Clk's fall then passes a pulse up to the delay long to the counter, which can toggle Dum alone. Select rising in the same window cuts a running pulse short.
+     - selgate enables its latch by NOR(Clk, Clk delayed), so the latch stays closed until the delayed pulse has ended, and the delay is the latch's closing time plus several resolution time constants at ss/85 C.
+     - The gate is in the front end of both kits (comparator issue). The select bench that sweeps both Select edges around both Clk edges comes with the faults and the runt case (issue 9), and the case stands in the reason of ``cotally:sky130:pixel``.
+   * - T2
+     - serious
+     - Clk = CMP and not CMP delayed is only as wide as CMP's low time before it, so a re-fire after a short drop is a runt, and above the range of light every spike can fall in the band where Dum toggles alone.
+     - The one-shot is a set-reset latch set by CMP's rising edge and cleared by its own output through the three-stage chain, re-armed only after CMP has been low, so every pulse is the chain's width.
+     - ``make size`` records the Clk width over the counter's toggle width at every corner (``[frontend.clk_ratio]``, whose toggle widths now come from the nine-bit counter, ``benches/togglewidth.sp``). The re-fire timer biased from VBN and the overload bench are not built yet (issue 9).
+   * - T3
+     - serious
+     - The CI estimates summed to 66 minutes, and about 90 once the SG13G2 layout, the fault re-runs and the tile were counted.
+     - Every issue measures itself against the allocation in the architecture's Budgets. The counter's own count row runs at 100 ns only, and every fault aims at the cheapest row that it breaks.
+     - The cost of one 255-pulse count on the counter is measured on both kits and given with the CI time in each closing note. The counter's figures are in ``doc/counter.md``.
+   * - T4
+     - minor
+     - The SG13G2 PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts, and the record held 0.175 um stacks.
+     - Widths under 0.3 um are rounded up to 10 nm on SG13G2 wherever sizing makes them (``Kit.finger``), and the record is refused with the role named if one is still off that grid.
+     - ``tests/test_kits.py`` at 0.245 um and a test over every finger of both sizing records (``tests/test_sizing.py``). That a script given 0.175 um refuses it or draws contacts comes with the SG13G2 layout (issue 10).
+   * - T5
+     - minor
+     - With only APREV of B7 tied high, APREVB stays on NOT A6, so in 10000000 with Dum set the condition gate's PMOS is off and its pull-down on, and B7 misses the wrap.
+     - In the counter B7 is a graybit with APREV tied high and APREVB tied low.
+     - count_wrap_errors from 10000000 with Dum set (``benches/countwrap.sp``) on the extracted SKY130 counter and the SG13G2 counter schematic at three corners.

@@ -386,3 +386,11 @@ def test_failure_keeps_earlier_output(venv_python, tmp_path):
 def test_generator_uses_no_other_cotally_module():
     imports = re.findall(r"^\s*(?:from|import)\s+(\S+)", GENERATOR.read_text(), re.M)
     assert not [name for name in imports if name.startswith("cotally")]
+
+
+def test_summary_rows_with_merged_parallel_devices():
+    merged = hdl21_lvs.ROW.match("sky130_fd_pr__nfet_01v8 (37->34)           |sky130_fd_pr__nfet_01v8 (37->34)")
+    plain = hdl21_lvs.ROW.match("sky130_fd_pr__pfet_01v8 (26)           |sky130_fd_pr__pfet_01v8 (26)")
+    assert merged.groups() == ("sky130_fd_pr__nfet_01v8", "34", "sky130_fd_pr__nfet_01v8", "34")
+    assert plain.groups() == ("sky130_fd_pr__pfet_01v8", "26", "sky130_fd_pr__pfet_01v8", "26")
+    assert hdl21_lvs.ROW.match("sky130_fd_pr__nfet_01v8 (37->)  |sky130_fd_pr__nfet_01v8 (37)") is None

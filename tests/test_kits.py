@@ -166,3 +166,26 @@ def test_at_minimum_is_accepted():
 def test_unknown_device_kind():
     with pytest.raises(ValueError, match="MX"):
         get_kit("sky130").device("MX", "bjt", "d", "g", "s", "b", 1, 1)
+
+
+# NARROW FINGERS
+def test_narrow_sg13g2_finger_rounds_up_to_10nm():
+    kit = get_kit("sg13g2")
+    assert kit.finger(0.245) == 0.25
+    assert kit.finger(0.175) == 0.18
+    assert kit.finger(0.25) == 0.25
+    assert kit.finger(0.3) == 0.3
+    assert kit.finger(0.305) == 0.305
+
+
+def test_sky130_keeps_its_5nm_grid():
+    assert get_kit("sky130").finger(0.245) == 0.245
+    assert get_kit("sky130").finger_fault(0.245) is None
+
+
+def test_finger_fault_just_under_and_at_the_narrow_limit():
+    kit = get_kit("sg13g2")
+    assert "no multiple of 10 nm" in kit.finger_fault(0.245)
+    assert kit.finger_fault(0.295) is not None
+    assert kit.finger_fault(0.25) is None
+    assert kit.finger_fault(0.305) is None

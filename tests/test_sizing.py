@@ -153,9 +153,20 @@ def test_disturb_run_catches_a_minimum_sram_on_sg13g2(tmp_path, monkeypatch):
         sizing.disturb_check(points)
 
 
+@pytest.mark.xfail(reason="since the counter clock drives HOLD and WRITE through two devices, a 2 um stack on the minimum "
+                          "SG13G2 SRAM keeps 0.769 VDD at ss/85 C (0.726 VDD before), just over the floor; listed as "
+                          "cotally:miss:disturb_run_catches_a_wide_stack_on_a_minimum_sram", strict=True)
 def test_disturb_run_catches_a_wide_stack_on_a_minimum_sram(tmp_path, monkeypatch):
-    # A 2 um stack gives 0.726 VDD at ss/85 C, just under the floor.
     minimum_sram(monkeypatch, stack_um=2.0)
+    kit = get_kit("sg13g2")
+    _, points, _ = sizing.characterise(kit, tmp_path, 4, [kit.corner("ss_85")])
+    with pytest.raises(sizing.SizingError, match="SRAM disturb"):
+        sizing.disturb_check(points)
+
+
+def test_disturb_run_catches_a_3um_stack_on_a_minimum_sram(tmp_path, monkeypatch):
+    # A 3 um stack gives 0.624 VDD at ss/85 C.
+    minimum_sram(monkeypatch, stack_um=3.0)
     kit = get_kit("sg13g2")
     _, points, _ = sizing.characterise(kit, tmp_path, 4, [kit.corner("ss_85")])
     with pytest.raises(sizing.SizingError, match="SRAM disturb"):
@@ -185,7 +196,7 @@ def test_worst_droop_in_either_order():
 
 @pytest.mark.parametrize("kit_name", ["sg13g2", "sky130"])
 def test_disturb_figure_against_the_hold_bench_at_tt(kit_name, tmp_path):
-    # The characterised dip of one bit against Q_DUM in bitslice, after the first hold pulse.
+    # The characterised dip of one bit against Q_DUM in the counter, after the first hold pulse.
     kit = get_kit(kit_name)
     place = kit.corner("tt")
     _, points, _ = sizing.characterise(kit, tmp_path / "equation", 4, [place])
@@ -213,3 +224,33 @@ def test_failed_ngspice_run_is_named_and_nothing_is_written(tmp_path, monkeypatc
     with pytest.raises(spice.SpiceError, match="currents_tt"):
         sizing.size("sg13g2", workers=2, out_root=tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+# NARROW FINGERS
+def test_a_narrow_finger_off_the_grid_is_refused_with_its_role():
+    kit = get_kit("sg13g2")
+    with pytest.raises(sizing.SizingError, match="role stack_n: a finger of 0.245 um"):
+        sizing.check_fingers(kit, {"sram_n": [0.3, 0.13], "stack_n": [0.245, 0.13]})
+    sizing.check_fingers(kit, {"sram_n": [0.3, 0.13], "stack_n": [0.25, 0.13]})
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_every_finger_of_the_record_can_be_drawn(kit_name):
+    kit = get_kit(kit_name)
+    sizing.check_fingers(kit, record.load(ROOT / "sizing" / f"{kit_name}.toml", kit_name)["roles"])
+
+
+# COUNTER CLOCK
+@pytest.mark.parametrize("order", [0, 1])
+def test_check_clock_takes_the_least_margin_in_either_order(order):
+    pairs = [("tt", 120.0), ("ff_m40", 97.0)]
+    margins = dict(pairs if order == 0 else reversed(pairs))
+    assert sizing.check_clock(margins) == (97.0, "ff_m40")
+
+
+def test_check_clock_fails_just_under_the_floor():
+    sizing.check_clock({"tt": sizing.CLOCK_MARGIN_PS + 0.1})
+    with pytest.raises(sizing.SizingError, match="WRITE lies only"):
+        sizing.check_clock({"tt": 120.0, "ss_85": sizing.CLOCK_MARGIN_PS - 0.1})
+    with pytest.raises(sizing.SizingError):
+        sizing.check_clock({})

@@ -24,8 +24,8 @@ def test_toggle_bench_on_the_sg13g2_schematic(corner, tmp_path):
         assert errors == 0, f"{corner} seed {job['mismatch_seed']}: {errors} toggle errors"
 
 
-@pytest.mark.parametrize("name", ["hold", "toggle"])
-def test_bench_body_keeps_the_deck_without_title_or_end(name):
+@pytest.mark.parametrize("name, cell", [("hold", "counter"), ("toggle", "bitslice")])
+def test_bench_body_keeps_the_deck_without_title_or_end(name, cell):
     body = sizing.bench_body(name, ROOT / "cells" / "sg13g2")
-    assert "XDUT CLK CLR Q_DUM A_DUM Q_B0 A_B0 VDD VSS bitslice" in body
+    assert f" VDD VSS {cell}\n" in body
     assert ".end\n" not in body and not body.rstrip().endswith(".end")

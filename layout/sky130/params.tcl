@@ -17,7 +17,7 @@ set size(buffer_n) {0.420 0.150}
 set size(buffer_p) {0.420 0.150}
 set size(switch_n) {0.420 0.180}
 set size(switch_p) {0.420 0.500}
-set size(cap_p) {0.905 0.905}
+set size(cap_p) {0.985 0.985}
 set size(ainv_n) {0.420 0.150}
 set size(ainv_p) {0.420 0.150}
 set size(stack_n) {0.420 0.150}

@@ -48,7 +48,7 @@ set rule(joint_tie) 100
 # and channel rows aligned. A device finger wider than its band fails the
 # build. The channel has a fixed number of routing rows.
 set frame(n_band) 168       ;# widest nfet finger
-set frame(p_band) 181       ;# widest pfet finger
+set frame(p_band) 197       ;# widest pfet finger
 set frame(rows) 7
 set frame(pitch) 84
 set frame(rail) 62          ;# met1 rail height

@@ -14,7 +14,8 @@ SUBCELLS = (  # flattened into the top cell
     "comparator", "oneshot", "reset", "selgate",
 )
 
-ROW = re.compile(r"^(\S+) \((\d+)\)\s*\|(\S+) \((\d+)\)\s*$")
+# netgen writes "(N->M)" where parallel devices were merged; M is the count compared
+ROW = re.compile(r"^(\S+) \((?:\d+->)?(\d+)\)\s*\|(\S+) \((?:\d+->)?(\d+)\)\s*$")
 
 
 class LvsError(Exception):

@@ -13,11 +13,11 @@ make test    # emits the netlists, draws the layouts, runs pytest and both sign-
 
 Both set up what they need first (`make setup` builds `.venv` for cotally and `.venv-hdl21` for hdl21, sky130-hdl21 and ihp-hdl21 7.0.0, all three served by PyPI). `.ci/run` calls `make test`.
 
-`make size` took 16 minutes for both kits on six cores in this release, with 623 ngspice runs for SKY130 and 663 for SG13G2. For each kit it sizes the counter cells, then the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such; a simulated figure outside a limit of the specification fails the run.
+For this release the two kits were sized side by side (`cotally size --kit KIT --workers 3` each, six cores in all), which took 6 minutes for SKY130 and 14 for SG13G2, with 632 and 672 ngspice runs. For each kit `make size` sizes the counter cells, checks that WRITE lies inside HOLD on the nine-bit counter, then sizes the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such; a simulated figure outside a limit of the specification fails the run.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every cell for DRC, LVS and extraction and runs the benches under `benches/` over corners (hold, toggle, linearity and trip; reset is run by the tests). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its reason. The configurations are `signoff/pixel_sky130.toml` and `signoff/pixel_sg13g2.toml`. SG13G2 has no layout yet, and the SKY130 front end is laid out with the pixel, so those rows are held on the schematic. The front end's reset and headroom checks are held in `tests/test_frontend.py` on the schematic for the same reason, because a project row on a cell with no layout fails sign-off.
+The project needs the `signoff` command, which judges every cell for DRC, LVS and extraction and runs the benches under `benches/` over corners (hold, toggle, countclk, countwrap, clocking, linearity and trip; reset and togglewidth are run by the tests and by `make size`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its reason. The configurations are `signoff/pixel_sky130.toml` and `signoff/pixel_sg13g2.toml`. SG13G2 has no layout yet, and the SKY130 front end is laid out with the pixel, so those rows are held on the schematic. The front end's reset and headroom checks are held in `tests/test_frontend.py` on the schematic for the same reason, because a project row on a cell with no layout fails sign-off.
 
 ## Cells
 
@@ -28,6 +28,7 @@ The project needs the `signoff` command, which judges every cell for DRC, LVS an
 | dumbit | membit whose toggle condition is tied high (Dum toggles on every pulse) |
 | graybit | membit with its ladder stage: PIN passes to COND when APREV is set and on to POUT when it is clear |
 | bitslice | counterclk, Dum and B0, with Q and A of both bits as ports |
+| counter | counterclk, Dum and the graybits B0 to B7 on the prefix ladder, B7 with APREV tied high and APREVB low; Q of every bit, A_DUM and A_B0 are ports |
 | comparator | NMOS pair on a tail from VBN with a PMOS mirror, then a PMOS common source whose trip point is the mirror's own level; GR low turns the tail off and holds the first stage's output high |
 | oneshot | set-reset latch set by a rising CMP and cleared by its own Clk through a three-stage chain, re-armed only after CMP has been low; drives the reset switch |
 | reset | MR, on for the Clk pulse, and MG, on while GR is low |
@@ -38,7 +39,7 @@ The project needs the `signoff` command, which judges every cell for DRC, LVS an
 
 `cells/KIT/operating.spice`, written with the netlists, holds VREF, the bias current and the charge that one ramp takes from the sense node, which the benches read.
 
-The toggle equations, with the B7 condition that wraps at 256, are in `cotally/gray.py`.
+The toggle equations, with the B7 condition that wraps at 256, are in `cotally/gray.py`. The counter's bench decks (togglewidth, countclk, countwrap, clocking) are written by `python -m cotally.decks`, and `cotally.measure.count` compares their samples with the model. See `doc/counter.md`.
 
 ## Layout
 

@@ -11,9 +11,9 @@ counterclk is self-timed. HOLDB is NOR(Clk, WRITE delayed) and HOLD its inverse,
 We met two ways in which the SRAM can be disturbed after a write:
 
 - When HOLD falls, the old charge on A meets the new value. The gate is fed from a buffer, never from Q, so A is recharged by the buffer and the SRAM does not see it.
-- When A changes, the stack device that it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The characterisation run records how far the high side dips while A changes, and sizing fails below 0.75 VDD. The worst figures are 0.893 VDD on SKY130 and 0.918 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. The dip grows with the stack's width. A minimum SG13G2 SRAM keeps 0.946 VDD at ss/85 C with its own 0.505 um stack, and falls to 0.726 VDD with a 2 um one.
+- When A changes, the stack device that it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The characterisation run records how far the high side dips while A changes, and sizing fails below 0.75 VDD. The worst figures are 0.895 VDD on SKY130 and 0.903 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. The dip grows with the stack's width. A minimum SG13G2 SRAM keeps 0.946 VDD at ss/85 C with its own 0.505 um stack, 0.769 VDD with a 2 um one and 0.624 VDD with a 3 um one.
 
-The SRAM has a pull-up three times the minimum length and a pull-down twice the minimum width. The weak pull-up lets the write stack stay narrow (0.175 um on SG13G2, where a minimum cell needs 0.505 um).
+The SRAM has a pull-up three times the minimum length and a pull-down twice the minimum width. The weak pull-up lets the write stack stay narrow (0.18 um on SG13G2, where a minimum cell needs 0.505 um).
 
 The switch lengths come from an off-current run at 85 C and 0.9 VDD on the fast corner. The shortest length within 1.5 times the least leakage, or under 1 pA, is taken. SG13G2's NMOS leaks more as it gets longer (0.48 nA at 0.13 um, 5.8 nA at 1 um), so its NMOS switch stays at the minimum length.
 
@@ -27,24 +27,11 @@ From `make size` (sizing/KIT.toml). Width and length in um.
 |---|---|---|
 | SRAM pull-down | 0.84 / 0.15 | 0.30 / 0.13 |
 | SRAM pull-up | 0.42 / 0.45 | 0.15 / 0.39 |
-| write stack, each device | 0.42 / 0.15 | 0.175 / 0.13 |
+| write stack, each device | 0.42 / 0.15 | 0.18 / 0.13 |
 | switch NMOS | 0.42 / 0.18 | 0.15 / 0.13 |
 | switch PMOS | 0.42 / 0.50 | 0.15 / 0.75 |
-| DRAM capacitor | 0.905 / 0.905 | 2.11 / 2.11 |
+| DRAM capacitor | 0.985 / 0.985 | 2.125 / 2.125 |
 
-## Results
+The SG13G2 stack is 0.175 um by the equation and is rounded up to 0.18 um, because the kit's PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts (design review T4).
 
-Hold droop is the change of A over 1 us from just before the isolating edge, the worst of Dum and B0 storing 0 and 1, as a share of VDD. It is counted in either direction, because the isolation step can move a stored 0 below VSS, and a figure that reads low would hide it.
-
-| Condition | SKY130 schematic (make size) | SKY130 extracted (signoff) | SG13G2 schematic (signoff) |
-|---|---|---|---|
-| tt | 2.74 % | 5.06 % | 0.72 % |
-| ss/85 C | 2.78 % | 4.71 % | 0.42 % |
-| ff/-40 C | 2.60 % | 5.24 % | 1.07 % |
-| tt, 85 C, 0.9 VDD | 2.82 % | 5.17 % | 0.47 % |
-| ss, 85 C, 0.9 VDD | 2.67 % | 4.61 % | 0.54 % |
-| ff, 85 C, 0.9 VDD | 2.76 % | 5.48 % | 2.90 % |
-
-The SKY130 figures after extraction come from `signoff sim signoff/pixel_sky130.toml hold` on the layout of this release. Extraction adds about 0.7 fF from A to each of Q, HOLD and the stack node X, which roughly doubles the isolation step. The row limit is 10 %, so the margin that the 3 % target was meant to keep is smaller than planned. Separating A from those wires is the first layout change to make.
-
-toggle_errors holds at 0 on the extracted bitslice for 8 mismatch samples at each of the three corners, with 100 ps and 1 ns Clk edges. On SG13G2 the same bench runs in `tests/test_toggle_sg13g2.py` on the schematic, nominal and with three mismatch seeds at each corner, until the SG13G2 layout exists.
+Hold droop is the change of A over 1 us from just before the isolating edge, the worst of Dum and B0 storing 0 and 1, as a share of VDD. It is counted in either direction, because the isolation step can move a stored 0 below VSS, and a figure that reads low would hide it. The hold bench runs on the nine-bit counter, and its results are in `doc/counter.md`.
