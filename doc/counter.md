@@ -35,4 +35,77 @@ Two ngspice traps shaped the decks:
 
 ## Results
 
-RESULTS
+### Area
+
+The SKY130 counter is drawn in Magic Tcl from the sizing record, as two device rows a cell with shared diffusion and shared gates, local wiring in li1 and met1 and the clock lines in met2 (`layout/sky130/README.md`). The areas are signoff's `CELL.area_um2` from `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` on this release, where every cell passes.
+
+AREA_TABLE
+
+The 400 um2 target is not met. AREA_LIMITS
+
+### Toggle width
+
+The narrowest Clk pulse that sets and clears every bit, from the togglewidth bisection. The schematic figures are the sizing record's (`[counter]`); the extracted ones are printed by the countclk runs of `signoff run signoff/pixel_sky130.toml --only spec`.
+
+| Corner | SKY130 schematic | SKY130 extracted | SG13G2 schematic |
+|---|---|---|---|
+| tt | 233 ps | 626 ps | 276 ps |
+| ss/85 C | 358 ps | 904 ps | 367 ps |
+| ff/-40 C | 157 ps | 469 ps | 210 ps |
+
+B0 from the clear is not the widest case. Setting B1 and B3, where Dum falls at the same pulse, took 279 ps at tt on the SKY130 schematic against 215 ps for B0, and clearing a bit never needed more than setting it.
+
+The extracted counter needs 2.5 to 3.0 times the pulse of its schematic. The schematic devices carry no drain and source junctions and no wiring, and on the layout Q and QB carry about 3 fF more, which the 0.42/0.45 um SRAM pull-up charges slowly once the write stack lets go. A second device on each clock driver took the extracted tt figure from 837 to 626 ps. The Clk width that the front end's chain was closed on is 808, 988 and 660 ps at tt, ss/85 C and ff/-40 C, so after extraction it would be only 1.29, 1.09 and 1.41 toggle widths against the clk_width_ratio row's 2. The case is listed as `cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record`, and the pixel's clkwidth bench must close it (junction areas in the schematic netlists so that sizing sees them, and a stronger SRAM pull-up or a two-sided write).
+
+### Counter clock
+
+Least time by which WRITE lies inside HOLD at either edge (clocking bench, 100 ps and 1 ns Clk edges).
+
+| Condition | SKY130 schematic | SKY130 extracted | SG13G2 schematic |
+|---|---|---|---|
+| tt | 121 ps | 267 ps | 137 ps |
+| ss/85 C | 151 ps | 331 ps | 176 ps |
+| ff/-40 C | 101 ps | 219 ps | 108 ps |
+| tt, 85 C, 0.9 VDD | 147 ps | | 171 ps |
+| ss, 85 C, 0.9 VDD | 178 ps | | 223 ps |
+| ff, 85 C, 0.9 VDD | 124 ps | | 134 ps |
+
+### DRAM droop
+
+Loss of A over 1 us, worst of Dum and B0 storing 0 and 1, as a share of VDD (hold bench on the counter). SKY130 extracted from the same sign-off run, the others from `make size` and from `signoff run signoff/pixel_sg13g2.toml --only spec`.
+
+| Condition | SKY130 schematic | SKY130 extracted | SG13G2 schematic |
+|---|---|---|---|
+| tt | 2.27 % | 1.71 % | 0.60 % |
+| ss/85 C | 2.79 % | 1.66 % | 0.55 % |
+| ff/-40 C | 2.49 % | 1.71 % | 0.80 % |
+| tt, 85 C, 0.9 VDD | 2.27 % | 1.63 % | 0.49 % |
+| ss, 85 C, 0.9 VDD | 2.25 % | 1.72 % | 0.31 % |
+| ff, 85 C, 0.9 VDD | 2.36 % | 1.67 % | 2.95 % |
+
+On the earlier one-row bitslice the extracted figures were 4.6 to 5.5 %, because A ran beside Q, HOLD and the stack node X (about 0.7 fF to each). The new cells keep A two routing rows off those nets, and the wiring that A gains on the layout is mostly to the supplies, so the extracted loss is below the schematic's. The closing of `make size`, now run on the nine-bit counter with the doubled clock drivers, found 3.15 % at ss/85 C with the earlier 0.905 um capacitor and took it to 0.985 um.
+
+### Count
+
+| Bench | SKY130 extracted | SG13G2 schematic |
+|---|---|---|
+| countclk, 255 pulses, tt / ss/85 C / ff/-40 C | 0 / 0 / 0 errors | 0 / 0 / 0 errors |
+| countwrap, 8 presets of 4 pulses, tt / ss/85 C / ff/-40 C | 0 / 0 / 0 errors | 0 / 0 / 0 errors |
+
+The SG13G2 countclk runs were made with `cotally.spice` on the committed schematic, outside sign-off, because a project row on a cell with no layout fails sign-off. At ff/-40 C the SG13G2 count stopped at about 4 us with a time step too small on HOLDB under trtol=1 alone, with gear, with a 1 ns step and with a smaller gmin, and ran clean with reltol=1e-4, which the countclk deck now sets.
+
+COST
+
+### Draw cases
+
+Each case of the review's mutation draw was planted once in a copy of the SKY130 counter schematic (`tests/faults/draw_*.patch`, in B3 for the graybit cases and in the clock buffer for counterclk) and run at tt, first with countwrap and then with countclk.
+
+| Case | countwrap | countclk | Outcome |
+|---|---|---|---|
+| graybit_pout_n_on: POUT gate NMOS always on | errors | | caught |
+| graybit_pout_pulldown_on: POUT pull-down always on | errors | | caught |
+| graybit_pout_p_open: POUT gate PMOS open | 0 errors | errors | caught |
+| graybit_condition_n_open: condition gate NMOS open at PIN | 0 errors | 0 errors | survived |
+| counterclk_nand_pullup_on: WRITEB pull-up on CLK always on | 0 errors | 0 errors | survived |
+
+Before the bit cells were resized in this release, graybit_pout_p_open survived both benches too. The condition gate's PMOS still carries PIN to COND under the same select, so opening the NMOS leaves the condition working for these states. With the pull-up on CLK always on, WRITEB still falls to 0.36 V and WRITE still reaches VDD. The two survivors stay listed in `signoff/pending` (`cotally:draw:...`), and `tests/test_draw.py` runs every case at tt on each CI run, the survivors with countwrap only.
