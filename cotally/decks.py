@@ -21,13 +21,10 @@ def head(title):
             "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
 
 
-def options(long_run=False):
-    lines = [".csparam half={vdd/2}", ".csparam supply={vdd}",
-             "* A tight truncation error, because the step collapses on HOLDB of the SG13G2 counter otherwise"]
-    if long_run:
-        return lines + ["* and a tighter relative tolerance over 255 pulses, without which it did so at ff/-40 C after 40",
-                        ".option trtol=1 reltol=1e-4"]
-    return lines + [".option trtol=1"]
+def options():
+    return [".csparam half={vdd/2}", ".csparam supply={vdd}",
+            "* A tight truncation error, because the step collapses on HOLDB of the SG13G2 counter otherwise",
+            ".option trtol=1"]
 
 
 def preset_sources():
@@ -133,7 +130,7 @@ def countclk():
     stop = 3 + period * COUNT_PULSES + 0.002
     lines = head(f"* countclk: {COUNT_PULSES} Clk pulses at a {period} ns period from a clear, twice the toggle width wide")
     lines += ["VCLR CLR 0 pulse(0 0 1.2n 50p 50p 0.6n 100u 1)", "VCLK CLK 0 pulse(0 {vdd} 4n 50p 50p 1n 20n 1)"]
-    lines += options(long_run=True) + preset_sources()
+    lines += options() + preset_sources()
     lines += ["", ".control", "set file = count.txt"] + bisection()
     lines += ["",
               "* COUNT",

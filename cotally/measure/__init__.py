@@ -16,6 +16,18 @@ def number(text, where, what):
     return value
 
 
+def supply(fields, line, where, vdd):
+    """Volts of a 'vdd <volts>' line; vdd is the value already read, if any."""
+    if len(fields) != 2:
+        raise MeasureError(f"{where}: expected 'vdd <volts>', got '{line.strip()}'")
+    if vdd is not None:
+        raise MeasureError(f"{where}: vdd is given twice")
+    volts = number(fields[1], where, "vdd")
+    if volts <= 0:
+        raise MeasureError(f"{where}: vdd must be positive, got {fields[1]}")
+    return volts
+
+
 def read_table(path, columns, layout):
     """Supply voltage and the rows after it, each as (where, fields).
 
@@ -36,13 +48,7 @@ def read_table(path, columns, layout):
 
         # SUPPLY
         if fields[0] == "vdd":
-            if len(fields) != 2:
-                raise MeasureError(f"{where}: expected 'vdd <volts>', got '{line.strip()}'")
-            if vdd is not None:
-                raise MeasureError(f"{where}: vdd is given twice")
-            vdd = number(fields[1], where, "vdd")
-            if vdd <= 0:
-                raise MeasureError(f"{where}: vdd must be positive, got {fields[1]}")
+            vdd = supply(fields, line, where, vdd)
             continue
 
         # ROWS

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from cotally import gray
-from cotally.measure import MeasureError, number
+from cotally.measure import MeasureError, number, supply
 
 FILE_NAME = "count.txt"
 HIGH = 0.8  # share of vdd
@@ -55,13 +55,7 @@ def parse(path):
 
         # SUPPLY
         if fields[0] == "vdd":
-            if len(fields) != 2:
-                raise MeasureError(f"{where}: expected 'vdd <volts>', got '{line.strip()}'")
-            if vdd is not None:
-                raise MeasureError(f"{where}: vdd is given twice")
-            vdd = number(fields[1], where, "vdd")
-            if vdd <= 0:
-                raise MeasureError(f"{where}: vdd must be positive, got {fields[1]}")
+            vdd = supply(fields, line, where, vdd)
             continue
 
         # CLOCK

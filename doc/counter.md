@@ -92,7 +92,7 @@ On the earlier one-row bitslice the extracted figures were 4.6 to 5.5 %, because
 | countclk, 255 pulses, tt / ss/85 C / ff/-40 C | 0 / 0 / 0 errors | 0 / 0 / 0 errors |
 | countwrap, 8 presets of 4 pulses, tt / ss/85 C / ff/-40 C | 0 / 0 / 0 errors | 0 / 0 / 0 errors |
 
-The SG13G2 countclk runs were made with `cotally.spice` on the committed schematic, outside sign-off, because a project row on a cell with no layout fails sign-off. At ff/-40 C the SG13G2 count stopped at about 4 us with a time step too small on HOLDB under trtol=1 alone, with gear, with a 1 ns step and with a smaller gmin, and ran clean with reltol=1e-4, which the countclk deck now sets.
+The SG13G2 countclk runs were made with `cotally.spice` on the committed schematic, outside sign-off, because a project row on a cell with no layout fails sign-off. At ff/-40 C the SG13G2 count stopped at about 4 us with a time step too small on HOLDB under trtol=1 alone, with gear, with a 1 ns step and with a smaller gmin, and ran clean with reltol=1e-4 added to the deck for that run. The committed deck keeps the default tolerance, which holds on SKY130 at the three corners in a third of the time. The SG13G2 count row, which comes with the SG13G2 layout, will need the tighter one.
 
 COST
 
