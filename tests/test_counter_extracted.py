@@ -24,8 +24,8 @@ def extracted():
 
 
 # The record's toggle width comes from the schematic, whose devices carry no drain and source
-# junctions and no wiring. On the nine-bit layout Q and QB carry about 3 fF more, which the
-# 0.42/0.45 um SRAM pull-up charges slowly, and HOLD and HOLDB about 32 fF each.
+# junctions and no wiring. On the nine-bit layout Q and QB carry 2 to 3 fF of wiring, which the
+# 0.42/0.45 um SRAM pull-up charges slowly, and HOLD and HOLDB about 30 fF.
 @pytest.mark.xfail(reason="listed as cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record", strict=True)
 def test_counter_toggle_width_after_extraction_within_a_third_of_the_record(extracted, tmp_path):
     kit = get_kit("sky130")

@@ -250,10 +250,13 @@ proc draw_tie {inst child_port rail_net} {
     }
     set x [expr {($x0 + $x1) / 2 + $offsets($cell(name),$inst)}]
     set y [expr {($y0 + $y1) / 2}]
+
+    # The stack sits far enough into the rail to keep its met3 inside the cell.
+    set inset [expr {max($frame(rail), $rule(m3)) / 2}]
     if {$rail_net eq "VDD"} {
-        set rail [expr {$frame(height) - $frame(rail) / 2}]
+        set rail [expr {$frame(height) - $inset}]
     } else {
-        set rail [expr {$frame(rail) / 2}]
+        set rail $inset
     }
     set v [expr {$rule(via1) / 2}]
     rect metal1 [expr {$x - $rule(via_pad_x) / 2}] [expr {$rail - $v}] [expr {$x + $rule(via_pad_x) / 2}] [expr {$rail + $v}]

@@ -6,8 +6,10 @@ proc shared_line {net index} {
 }
 
 # A net on a fixed row that reaches the named edges of the group, so that it
-# meets the same row of the cell that abuts there. A met2 net that reaches
-# the right edge runs on over the instances of its cell.
+# meets the same row of the cell that abuts there. The row is a number, * for
+# any row the search finds, or =CELL:NET for the row of NET in a cell planned
+# before. A met2 net that reaches the right edge runs on over the instances
+# of its cell.
 proc edge {name net index layer args} {
     global edges
     if {$layer ni {metal1 metal2}} {
@@ -137,6 +139,10 @@ proc pin_rects {pin y via pad} {
             }
         }
         lappend rects [list poly $pad_x0 [expr {$y - $half}] $pad_x1 [expr {$y + $half}]]
+        if {abs($pad - $x) > $rule(pad_shift)} {
+            set bridge [expr {$rule(poly_bridge) / 2}]
+            lappend rects [list poly [expr {min($x, $pad)}] [expr {$y - $bridge}] [expr {max($x, $pad)}] [expr {$y + $bridge}]]
+        }
         set half [expr {$rule(li_pad_y) / 2}]
         lappend rects [list locali [expr {$pad - $li}] [expr {$y - $half}] [expr {$pad + $li}] [expr {$y + $half}]]
     }
@@ -254,8 +260,20 @@ proc place_pins {net index} {
         lassign $pin kind side x
         set via [pin_via $net $x]
         set offsets [expr {$kind eq "stub" ? {0} : [pad_offsets $x $side]}]
+        # A pin may share the pad of an earlier pin of its net: a gate
+        # through its poly, a stub where its li1 overlaps the other's.
+        set reach [expr {$kind eq "stub" ? $rule(li) - 1 : $rule(pad_reach)}]
+        foreach other $pads {
+            set offset [expr {$other - $x}]
+            if {abs($offset) <= $reach && $offset ni $offsets} {
+                lappend offsets $offset
+            }
+        }
         set found 0
         foreach offset $offsets {
+            if {![cuts_apart [expr {$x + $offset}] $pads]} {
+                continue
+            }
             set rects [pin_rects $pin $y $via [expr {$x + $offset}]]
             if {[rects_clash $rects $placed 1] || [clashes_placed $rects]} {
                 continue
@@ -276,9 +294,23 @@ proc place_pins {net index} {
     return [list $rects $pads]
 }
 
-# A gate with a stub of its own row on one side has its pad moved to the
-# other side, just far enough for the li1 to clear. A column through the
-# channel is cleared first, since no row passes it.
+# Two pads of one net on a row share their contacts or keep the contact
+# spacing, since the fillers join their metal but not their cuts.
+proc cuts_apart {pad pads} {
+    global rule
+    foreach other $pads {
+        if {$other != $pad && abs($other - $pad) < $rule(cut_pitch)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Pad places for a gate, best first: on the gate, or just clear of a stub on
+# either side. A column through the channel is cleared first, since no row
+# passes it, then the stubs of the gate's own row. A pad further off than
+# rule(pad_shift) needs a poly bridge, so it comes after those that do not,
+# and a stub of the other row may still end below the pad.
 proc pad_offsets {x gate_side} {
     global cell rule
     set reach [expr {$rule(li) + $rule(li_space)}]
@@ -286,42 +318,58 @@ proc pad_offsets {x gate_side} {
     dict for {net list} [dict merge $cell(pins) [dict create "" $cell(columns)]] {
         foreach pin $list {
             lassign $pin kind side other
-            if {$kind ne "stub" || ($side ne "np" && $gate_side ne "np" && $side ne $gate_side)} {
+            if {$kind ne "stub"} {
                 continue
             }
-            if {abs($other - $x) < 2 * $reach} {
-                lappend stubs [list $other [expr {$side eq "np"}]]
+            if {abs($other - $x) < $reach + $rule(pad_reach)} {
+                set own [expr {$side eq "np" || $gate_side eq "np" || $side eq $gate_side}]
+                lappend stubs [list $other [expr {$side eq "np"}] $own]
             }
         }
     }
     set candidates {0}
     foreach stub $stubs {
         set other [lindex $stub 0]
-        if {$other < $x} {
-            lappend candidates [expr {$other + $reach - $x}]
-        } else {
-            lappend candidates [expr {$other - $reach - $x}]
-        }
+        lappend candidates [expr {$other + $reach - $x}] [expr {$other - $reach - $x}]
     }
-    set best {}
-    foreach offset $candidates {
-        if {abs($offset) > $rule(pad_shift)} {
+    set scored {}
+    foreach offset [lsort -integer -unique $candidates] {
+        if {abs($offset) > $rule(pad_reach)} {
             continue
         }
         set walls 0
-        set others 0
+        set own_row 0
+        set other_row 0
         foreach stub $stubs {
-            lassign $stub other wall
+            lassign $stub other wall own
             if {abs($other - $x - $offset) < $reach} {
-                incr [expr {$wall ? "walls" : "others"}]
+                if {$wall} {
+                    incr walls
+                } elseif {$own} {
+                    incr own_row
+                } else {
+                    incr other_row
+                }
             }
         }
-        set score [list $walls $others [expr {abs($offset)}]]
-        if {$best eq {} || [score_less $score [lindex $best 1]]} {
-            set best [list $offset $score]
-        }
+        set bridged [expr {abs($offset) > $rule(pad_shift)}]
+        lappend scored [list $offset [list $walls $own_row $bridged $other_row [expr {abs($offset)}]]]
     }
-    return [lindex $best 0]
+    set result {}
+    foreach item [lsort -command compare_scores $scored] {
+        lappend result [lindex $item 0]
+    }
+    return $result
+}
+
+proc compare_scores {a b} {
+    if {[score_less [lindex $a 1] [lindex $b 1]]} {
+        return -1
+    }
+    if {[score_less [lindex $b 1] [lindex $a 1]]} {
+        return 1
+    }
+    return 0
 }
 
 proc score_less {a b} {
@@ -466,7 +514,7 @@ proc net_span {net} {
 # theirs fixed, and the rest are found by a search that checks each new net
 # against the shapes of the nets already placed.
 proc assign_rows {} {
-    global cell frame rule shared_lines aparts
+    global cell frame rule shared_lines aparts plans
     set name $cell(name)
     set pins [channel_pins]
     set cell(pins) [dict create]
@@ -504,6 +552,12 @@ proc assign_rows {} {
         lassign $hint net index layer reach
         if {![dict exists $cell(pins) $net]} {
             fail "$name: edge net $net has no pin in the group"
+        }
+        if {[regexp {^=(\w+):(\w+)$} $index -> other other_net]} {
+            if {![info exists plans($other)] || ![dict exists [dict get $plans($other) rows] $other_net]} {
+                fail "$name: edge net $net follows $other_net of $other, which has no row"
+            }
+            set index [dict get [dict get $plans($other) rows] $other_net]
         }
         if {$index ne "*"} {
             dict set fixed $net $index

@@ -21,8 +21,9 @@ proc align {name args} {
     lappend aligns($name) $args
 }
 
-# Tap diffusion under a rail at the x of a gate or junction of a row: side n
-# puts a p tap under VSS, side p an n tap under VDD.
+# Tap diffusion under a rail at the x of a gate or junction of a row, or at
+# @X in internal units: side n puts a p tap under VSS, side p an n tap under
+# VDD.
 proc tap {name side device} {
     global taps
     lappend taps($name) [list $side $device]
@@ -476,6 +477,7 @@ proc draw_rows {} {
     set diff(n) ndiff
     set diff(p) pdiff
     foreach side {n p} {
+        set cell(diffusion,$side) {}
         foreach chain [row_chains $side] {
             set last [expr {[llength $chain] - 1}]
             for {set index 0} {$index <= $last} {incr index} {
@@ -486,12 +488,12 @@ proc draw_rows {} {
                     lassign [band $side $width] low high
                     set left [lindex $chain [expr {$index - 1}] end]
                     set right [lindex $chain [expr {$index + 1}] end]
-                    set past [expr {$rule(diff_past_gate) + $length / 2}]
-                    set left [expr {min($left, $x - $past)}]
-                    set right [expr {max($right, $x + $past)}]
-                    rect $diff($side) $left $low $right $high
                     set x0 [expr {$x - $length / 2}]
                     set x1 [expr {$x0 + $length}]
+                    set left [expr {min($left, $x0 - $rule(diff_past_gate))}]
+                    set right [expr {max($right, $x1 + $rule(diff_past_gate))}]
+                    rect $diff($side) $left $low $right $high
+                    lappend cell(diffusion,$side) [list $left $right $width]
                     if {$side eq "n"} {
                         rect poly $x0 [expr {$low - $rule(endcap)}] $x1 $high
                     } else {
@@ -520,6 +522,7 @@ proc draw_rows {} {
                     set x1 [expr {$x + $rule(chain_end)}]
                 }
                 rect $diff($side) $x0 $low $x1 $high
+                lappend cell(diffusion,$side) [list $x0 $x1 $width]
                 if {[junction_contacted $net]} {
                     junction_contacts $side $x $net $width
                 }
@@ -562,14 +565,30 @@ proc draw_rails {width} {
     set t [expr {$rule(tap) / 2}]
     foreach tap $taps($cell(name)) {
         lassign $tap side reference
-        set x [item_x $side $reference]
+        if {![regexp {^@(\d+)$} $reference -> x]} {
+            set x [item_x $side $reference]
+        }
         if {$x eq {}} {
             fail "$cell(name): tap at $reference, which the $side row lacks"
         }
+        tap_clearance $side $x $reference
         if {$side eq "p"} {
             draw_n_tap $x
         } else {
             draw_p_tap $x
+        }
+    }
+}
+
+# A tap shares its strip with the narrow fingers only, so every diffusion
+# wider than frame(tap_finger) keeps the diffusion spacing from it.
+proc tap_clearance {side x reference} {
+    global cell frame rule
+    set reach [expr {$rule(tap) / 2 + $rule(diff_space)}]
+    foreach diffusion $cell(diffusion,$side) {
+        lassign $diffusion x0 x1 width
+        if {$width > $frame(tap_finger) && $x0 < $x + $reach && $x - $reach < $x1} {
+            fail "$cell(name): the $side tap at $reference lies beside a diffusion [expr {$width / 200.0}] um wide"
         }
     }
 }

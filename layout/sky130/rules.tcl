@@ -13,6 +13,7 @@ set rule(li) 34
 set rule(li_space) 34
 set rule(li_licon) 16       ;# li1 past a contact, along the column
 set rule(mcon) 34
+set rule(cut_pitch) 72      ;# mcon and its spacing, the widest cut pitch
 set rule(pad_x) 58          ;# met1 over an mcon
 set rule(pad_y) 46
 set rule(via_pad_x) 64      ;# met1 past a via1 by 0.085 um along the row
@@ -28,7 +29,9 @@ set rule(m3) 66
 set rule(poly_pad_x) 54     ;# poly around a poly contact
 set rule(poly_pad_y) 66
 set rule(li_pad_y) 66       ;# li1 over a poly contact
-set rule(pad_shift) 40      ;# furthest a gate pad moves off its gate
+set rule(pad_shift) 40      ;# furthest a gate pad moves off its gate without a bridge
+set rule(pad_reach) 120     ;# furthest a gate pad moves off its gate
+set rule(poly_bridge) 30    ;# poly from a gate to a distant pad
 set rule(well_diff) 36      ;# nwell past pdiffusion or n tap
 set rule(tap) 82            ;# tap width along the row
 set rule(tap_height) 58
@@ -56,7 +59,7 @@ set frame(rail_li) 46
 set frame(n_top) 196        ;# top of the nfet band, from the cell bottom
 set frame(row_gap) 55       ;# n band edge to the nearest row, for 0.19 um from a poly contact
 set frame(p_row_gap) 64     ;# the same for the p band, where a poly contact keeps 0.235 um
-set frame(p_margin) 232     ;# top of the pfet band to the cell top
+set frame(tap_finger) 84    ;# widest finger beside a tap
 
 proc setup_frame {} {
     global frame rule
@@ -64,10 +67,17 @@ proc setup_frame {} {
     set frame(row0) [expr {$frame(n_top) + $frame(row_gap)}]
     set frame(p_bottom) [expr {$frame(row0) + ($frame(rows) - 1) * $frame(pitch) + $frame(p_row_gap)}]
     set frame(p_top) [expr {$frame(p_bottom) + $frame(p_band)}]
-    set frame(height) [expr {$frame(p_top) + $frame(p_margin)}]
+
+    # The n taps stand above the narrow pfets, so only the wide fingers
+    # reach into the strip under the VDD rail.
+    set over_taps [expr {$frame(p_bottom) + $frame(tap_finger) + $rule(diff_space) + $rule(tap_height) + $rule(well_diff)}]
+    set frame(height) [expr {max($frame(p_top) + $rule(well_diff), $over_taps)}]
     set frame(well_bottom) [expr {$frame(p_bottom) - $rule(well_diff)}]
     if {$frame(n_bottom) - $rule(endcap) < 0} {
         fail "the nfet band leaves no room for the gate ends"
+    }
+    if {$frame(n_top) - $frame(tap_finger) - $rule(diff_space) < $rule(tap_height)} {
+        fail "the p taps do not clear the narrow nfets"
     }
 }
 

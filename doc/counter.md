@@ -12,7 +12,7 @@ The counter memory holds the parity bit Dum and the Gray bits B0 to B7, each a m
 
 ## Counter clock for nine bits
 
-HOLD and HOLDB reach the DRAM switches of nine bits and WRITE their write stacks. On the SKY130 layout each of HOLD and HOLDB carries about 32 fF of wiring, 11 fF of it to the CLR line beside it, and WRITE about 21 fF. The devices that start a pulse (the NOR's pull-down on CLK, the HOLD inverter and the WRITE inverter) therefore have a second device of the same size in parallel. The order of the edges does not depend on the load, because WRITE rises only after HOLD has passed through two inverters and HOLD falls only after WRITE has. `make size` checks it on the nine-bit counter schematic with the clocking bench at the three corners and at 85 C and 0.9 VDD, and fails if WRITE lies less than 50 ps inside HOLD at either edge.
+HOLD and HOLDB reach the DRAM switches of nine bits and WRITE their write stacks. On the SKY130 layout of this release HOLD, HOLDB and WRITE carry 26, 31 and 22 fF of wiring (`signoff extract signoff/pixel_sky130.toml counter`). The devices that start a pulse (the NOR's pull-down on CLK, the HOLD inverter and the WRITE inverter) therefore have a second device of the same size in parallel. The order of the edges does not depend on the load, because WRITE rises only after HOLD has passed through two inverters and HOLD falls only after WRITE has. `make size` checks it on the nine-bit counter schematic with the clocking bench at the three corners and at 85 C and 0.9 VDD, and fails if WRITE lies less than 50 ps inside HOLD at either edge.
 
 ## Benches
 
@@ -39,9 +39,18 @@ Two ngspice traps shaped the decks:
 
 The SKY130 counter is drawn in Magic Tcl from the sizing record, as two device rows a cell with shared diffusion and shared gates, local wiring in li1 and met1 and the clock lines in met2 (`layout/sky130/README.md`). The areas are signoff's `CELL.area_um2` from `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` on this release, where every cell passes.
 
-AREA_TABLE
+| Cell | Transistors | Area (um2) |
+|---|---|---|
+| counterclk | 25 | 63.38 |
+| membit | 16 | 35.73 |
+| dumbit | 16 | 38.42 |
+| graybit | 22 | 51.99 |
+| bitslice | 63 | 162.41 |
+| counter | 217 | 529.05 |
 
-The 400 um2 target is not met. AREA_LIMITS
+The counter is one row of cells 5.385 um tall and 98.2 um long, 2.4 um2 a transistor. The one-row cells of the bit-cell issue took 9.6 um2 a transistor and would have come to about 2,200 um2.
+
+The 400 um2 target is not met. A Gray bit costs 52 um2, Dum 38 um2 and the clock buffer 63 um2. The routing channel is 3.1 um of the 5.385 um height, because each net takes one straight wire on one row and A is kept a free row away from Q, QB, X and HOLD. In the membit the long SRAM and switch pfets (0.45 and 0.5 um) stretch the nfets aligned under them and the capacitor takes 1.3 um of the p row, and the clock buffer's eighteen 0.84 um pfet fingers leave no room for an n tap above them. `layout/sky130/README.md` lists these limits with the changes that would relieve them.
 
 ### Toggle width
 
@@ -49,13 +58,13 @@ The narrowest Clk pulse that sets and clears every bit, from the togglewidth bis
 
 | Corner | SKY130 schematic | SKY130 extracted | SG13G2 schematic |
 |---|---|---|---|
-| tt | 233 ps | 626 ps | 276 ps |
-| ss/85 C | 358 ps | 904 ps | 367 ps |
-| ff/-40 C | 157 ps | 469 ps | 210 ps |
+| tt | 233 ps | 602 ps | 276 ps |
+| ss/85 C | 358 ps | 862 ps | 367 ps |
+| ff/-40 C | 157 ps | 443 ps | 210 ps |
 
 B0 from the clear is not the widest case. Setting B1 and B3, where Dum falls at the same pulse, took 279 ps at tt on the SKY130 schematic against 215 ps for B0, and clearing a bit never needed more than setting it.
 
-The extracted counter needs 2.5 to 3.0 times the pulse of its schematic. The schematic devices carry no drain and source junctions and no wiring, and on the layout Q and QB carry about 3 fF more, which the 0.42/0.45 um SRAM pull-up charges slowly once the write stack lets go. A second device on each clock driver took the extracted tt figure from 837 to 626 ps. The Clk width that the front end's chain was closed on is 808, 988 and 660 ps at tt, ss/85 C and ff/-40 C, so after extraction it would be only 1.29, 1.09 and 1.41 toggle widths against the clk_width_ratio row's 2. The case is listed as `cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record`, and the pixel's clkwidth bench must close it (junction areas in the schematic netlists so that sizing sees them, and a stronger SRAM pull-up or a two-sided write).
+The extracted counter needs 2.4 to 2.8 times the pulse of its schematic. The schematic devices carry no drain and source junctions and no wiring, and on the layout Q and QB of B0 carry 2.2 and 2.8 fF of wiring, which the 0.42/0.45 um SRAM pull-up charges slowly once the write stack lets go. On the first two-row layout a second device on each clock driver took the extracted tt figure from 837 to 626 ps. The Clk width that the front end's chain was closed on is 808, 988 and 660 ps at tt, ss/85 C and ff/-40 C, so after extraction it would be only 1.34, 1.15 and 1.49 toggle widths against the clk_width_ratio row's 2. The case is listed as `cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record`, and the pixel's clkwidth bench must close it (junction areas in the schematic netlists so that sizing sees them, and a stronger SRAM pull-up or a two-sided write).
 
 ### Counter clock
 
@@ -63,9 +72,9 @@ Least time by which WRITE lies inside HOLD at either edge (clocking bench, 100 p
 
 | Condition | SKY130 schematic | SKY130 extracted | SG13G2 schematic |
 |---|---|---|---|
-| tt | 121 ps | 267 ps | 137 ps |
-| ss/85 C | 151 ps | 331 ps | 176 ps |
-| ff/-40 C | 101 ps | 219 ps | 108 ps |
+| tt | 121 ps | 281 ps | 137 ps |
+| ss/85 C | 151 ps | 346 ps | 176 ps |
+| ff/-40 C | 101 ps | 231 ps | 108 ps |
 | tt, 85 C, 0.9 VDD | 147 ps | | 171 ps |
 | ss, 85 C, 0.9 VDD | 178 ps | | 223 ps |
 | ff, 85 C, 0.9 VDD | 124 ps | | 134 ps |
@@ -76,12 +85,12 @@ Loss of A over 1 us, worst of Dum and B0 storing 0 and 1, as a share of VDD (hol
 
 | Condition | SKY130 schematic | SKY130 extracted | SG13G2 schematic |
 |---|---|---|---|
-| tt | 2.27 % | 1.71 % | 0.60 % |
-| ss/85 C | 2.79 % | 1.66 % | 0.55 % |
-| ff/-40 C | 2.49 % | 1.71 % | 0.80 % |
-| tt, 85 C, 0.9 VDD | 2.27 % | 1.63 % | 0.49 % |
-| ss, 85 C, 0.9 VDD | 2.25 % | 1.72 % | 0.31 % |
-| ff, 85 C, 0.9 VDD | 2.36 % | 1.67 % | 2.95 % |
+| tt | 2.27 % | 1.09 % | 0.60 % |
+| ss/85 C | 2.79 % | 1.62 % | 0.55 % |
+| ff/-40 C | 2.49 % | 0.74 % | 0.80 % |
+| tt, 85 C, 0.9 VDD | 2.27 % | 1.27 % | 0.49 % |
+| ss, 85 C, 0.9 VDD | 2.25 % | 1.46 % | 0.31 % |
+| ff, 85 C, 0.9 VDD | 2.36 % | 1.15 % | 2.95 % |
 
 On the earlier one-row bitslice the extracted figures were 4.6 to 5.5 %, because A ran beside Q, HOLD and the stack node X (about 0.7 fF to each). The new cells keep A two routing rows off those nets, and the wiring that A gains on the layout is mostly to the supplies, so the extracted loss is below the schematic's. The closing of `make size`, now run on the nine-bit counter with the doubled clock drivers, found 3.15 % at ss/85 C with the earlier 0.905 um capacitor and took it to 0.985 um.
 

@@ -11,43 +11,56 @@ Every cell has the same vertical frame, so that cells abut with their rails, ban
 | below the n band | 0.14 | VSS rail (0.31 um of met1 over li1, under the band), p taps at the cell bottom |
 | n band | 0.84 | nfet fingers, hanging from the top of the band |
 | channel | 3.115 | seven routing rows on a 0.42 um pitch |
-| p band | 0.905 | pfet fingers, standing on the bottom of the band, in the nwell |
-| above the p band | 1.16 | n taps inside the well, VDD rail at the top |
+| p band | 0.985 | pfet fingers, standing on the bottom of the band, in the nwell |
+| above the p band | 0.18 | VDD rail, n taps inside the well above the narrow pfets |
 
-The cell is 6.16 um tall. The bands are set by the widest fingers, sram_n and cap_p, and are fixed in rules.tcl. A role whose finger no longer fits its band stops the build with a message that names the role, and so does a role whose fingers do not add up to its width within 0.5 %. The pfets of 1.68 um in counterclk are drawn as two fingers.
+The cell is 5.26 um tall. The psdm of the p taps reaches 0.125 um below the cell, so the bounding box that signoff measures is 5.385 um tall. The bands are set by the widest fingers, sram_n and cap_p, and are fixed in rules.tcl. A role whose finger no longer fits its band stops the build with a message that names the role, and so does a role whose fingers do not add up to its width within 0.5 %. The pfets of 1.68 um in counterclk are drawn as two fingers.
+
+A tap shares its strip with fingers of up to 0.42 um (`frame(tap_finger)`), which keep the 0.27 um diffusion spacing below the n taps and above the p taps. The cell top is set by the well's 0.18 um enclosure of the p band, which ends 5 nm above that stack. The build fails where a tap would stand beside a wider diffusion. Every pfet of counterclk is wider, so its n tap stands in a gap left in its p row.
 
 The channel rows carry met1 for the nets of a cell. Four rows also carry a met2 line that runs through every cell for a net shared by all bits:
 
 | Row | met2 shared line | Edge nets |
 |-----|------------------|-----------|
 | 0 | WRITE | |
-| 1 | | PIN (met2) |
-| 2 | HOLDB | COND (met1) |
-| 3 | CLR | AB, APREVB (met1) |
+| 1 | | POUT over the membit (met2) |
+| 2 | HOLDB | AB, APREVB (met1) |
+| 3 | CLR | COND (met1) |
 | 4 | HOLD | |
-| 5 | | POUT over the membit (met2) |
+| 5 | | PIN (met2) |
 | 6 | | A, APREV (met1) |
+
+The rows of A, AB and COND are found by the search in membit, and graybit takes them from its plan (`=membit:A`).
 
 ## Rows and routing
 
-Each per-cell file gives its n row and p row as chains of nets and devices (`row membit n {QB xn2 VSS xn1 Q ...}`), so that series devices share their junction. A net named at two junctions of a chain, a port, or a net that reaches a gate is contacted; a junction between two series devices and nothing else is not. A device named twice is drawn as two fingers. `align` puts an nfet and a pfet (or two junctions) at one x, and gates of one net then share their poly. A net written with `+` widens its junction by 0.13 um, and `@X` sets the least x of a chain.
+Each per-cell file gives its n row and p row as chains of nets and devices (`row membit n {A xn5 QA xn4 VSS ...}`), so that series devices share their junction. A net named at two junctions of a chain, a port, or a net that reaches a gate is contacted; a junction between two series devices and nothing else is not. A device named twice is drawn as two fingers. `align` puts an nfet and a pfet (or two junctions) at one x, and gates of one net then share their poly. A net written with `+` widens its junction by 0.13 um, and `@X` sets the least x of a chain.
 
-Junctions are 0.28 um wide whether contacted or not, so that a gate pad always clears the poly of the next gate. Where the finger width steps, the junction grows by 0.05 um for poly.7. Each contacted junction off the rails has an li1 stub into the channel, up to the row of its net, and each gate runs in poly to a contact on the row of its net. A gate pad moves up to 0.2 um off its gate to clear a stub of its own row, a column through the channel first. A net whose only pin is a column through the channel (QA) needs no row.
+Junctions are 0.28 um wide whether contacted or not, so that a gate pad always clears the poly of the next gate. Where the finger width steps, the junction grows by 0.05 um for poly.7. Each contacted junction off the rails has an li1 stub into the channel, up to the row of its net, and each gate runs in poly to a contact on the row of its net. A gate pad may stand up to 0.2 um off its gate, or up to 0.6 um with a poly bridge of 0.15 um along the row, and the places are tried in order: clear of the columns through the channel, clear of the stubs of its own row, then the nearest. Two pins of one net on a row either share one pad (a gate through its poly, two stubs whose li1 overlaps) or keep their cuts 0.36 um apart, since the fillers join their metal and not their cuts. A net whose only pin is a column through the channel (QA) needs no row.
 
-Every net of the channel gets one row. Shared lines and edge nets have theirs fixed, and a search places the other nets, checking the li1, poly, met1 and met2 shapes of each against those already placed. Shapes of one net that face each other are joined by a filler. `apart` keeps two nets two rows apart wherever they run side by side.
+Every net of the channel gets one row. Nets whose spans do not meet can share a row. Shared lines and edge nets with a row number have theirs fixed, and a search places the other nets, checking the li1, poly, met1 and met2 shapes of each against those already placed. Shapes of one net that face each other are joined by a filler. `apart` keeps two nets two rows apart wherever they run side by side. In membit it keeps A away from Q, QB, X and HOLD.
+
+The device orders of membit and of the ladder were chosen outside the build, by running every split of their devices into two chains (and, for the ladder, a few junction widenings and p offsets) through this placement and search and keeping the narrowest that routes. When cap_p grew to 0.985 um, the search put AB of membit on row 3 with COND, and no ladder order routed beside it. Widening the Q junctions of membit (`Q+`) puts AB back on row 2 at no cost in width.
+
+The rows of counterclk were chosen the same way, over the orders of its six blocks (the HDB and HD chain, the HOLD inverter, the WRITE inverter, the NOR, the NAND and the WDB and WD chain), with the blocks that end on VDD joined into one p chain, and then, for the narrowest orders, over the widening of each VDD junction in that chain and over dropping or adding one alignment. The p row, with 18 fingers, sets the width. Its n tap needs a gap of 0.95 um between wide diffusions, which costs 0.3 um after the long VDD chain, and its two p taps stand under the narrow nfets of the HDB and WD chains:
+
+| Row | Chains |
+|-----|--------|
+| n | `HDB xn7 VSS xn8 HD`, `VSS xn3 HOLD xn3b VSS`, `VSS xn6 WRITE xn6b VSS`, `HOLDB xn1 VSS xn2 HOLDB`, `VSS xn1b HOLDB`, `WRITEB xn5 N2 xn4 VSS`, `WDB xn9 VSS xn10 WD` |
+| p | `HDB xp7 VDD xp8 HD`, `VDD xp3 HOLD xp3 VDD xp3b HOLD xp3b VDD+ xp6 WRITE xp6 VDD xp6b WRITE xp6b VDD+ xp1 N1 xp2 HOLDB xp2 N1 xp1 VDD`, n tap, `WRITEB xp5 VDD xp4 WRITEB`, `WDB xp9 VDD xp10 WD` |
 
 ## Hierarchy
 
-graybit places its ladder left of a membit, and dumbit places a membit alone. bitslice and counter place their instances left to right in schematic order. Where two instances bring different nets to one slot (a layer and a row) of their common edge, a joint is drawn between them:
+graybit places its ladder left of a membit, with the ladder pfets over its nfets, and dumbit places a membit alone. bitslice and counter place their instances left to right in schematic order. Where two instances bring different nets to one slot (a layer and a row) of their common edge, a joint is drawn between them:
 
 - slots with one net on both sides pass straight,
 - two met1 rows that swap nets cross, the upper one dropping in li1 under the lower one (Dum to B0),
 - an edge net that the parent ties to a rail runs in met1 along the joint to that rail (COND of dumbit, APREV and APREVB of B7),
 - every other slot ends at the joint.
 
-A met2 port tied to a rail (PIN of B0) is tied over met3 with stacked vias. POUT crosses the membit of its own bit in met2 on row 5 and moves to row 1 through met3 just before the right edge, where the next graybit takes it as PIN. Every port is labelled on metal in the top cell, on a pin of its net or on a patch over the subcell's label, and is made a port in the order of the `.subckt` line.
+A met2 port tied to a rail (PIN of B0) is tied over met3 with stacked vias. POUT crosses the membit of its own bit in met2 on row 1 and moves to row 5 through met3 just before the right edge, where the next graybit takes it as PIN. Every port is labelled on metal in the top cell, on a pin of its net or on a patch over the subcell's label, and is made a port in the order of the `.subckt` line.
 
-Every nfet is within 5.4 um of a p tap of its own cell and every pfet within 8.5 um of an n tap, well inside the 15 um tap distance (measured on the GDS of counterclk, membit and graybit). The MOS capacitor of membit is an ordinary pfet in the p band, so its well is at VDD.
+Every nfet is within 5.3 um of a p tap of its own cell and every pfet within 8.2 um of an n tap, well inside the 15 um tap distance (measured from gate centres to tap centres on the GDS of counterclk, membit, graybit and counter). The MOS capacitor of membit is an ordinary pfet in the p band, so its well is at VDD.
 
 ## Files
 
@@ -75,17 +88,37 @@ The build writes build/gds/CELL.gds with the top cell named after the cell, in u
 
 ## Results
 
-These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl. All six cells pass drc, lvs and pex.
+These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. All six cells pass drc, lvs and pex. The cells of the configuration without layout (comparator, oneshot, reset, selgate, frontend, photodiode, biasref) were not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes.
 
-| Cell | Transistors | Area (um2) |
-|------|-------------|------------|
-| counterclk | 20 | 65.55 |
-| membit | 16 | 48.02 |
-| dumbit | 16 | 51.16 |
-| graybit | 22 | 71.34 |
-| bitslice | 58 | 198.42 |
-| counter | 212 | 701.70 |
+| Cell | Transistors | Width (um) | Area (um2) | Area at b8af580 (um2) |
+|------|-------------|------------|------------|------------------------|
+| counterclk | 25 | 11.77 | 63.38 | 82.59 |
+| membit | 16 | 6.635 | 35.73 | 48.63 |
+| dumbit | 16 | 7.135 | 38.42 | 51.81 |
+| graybit | 22 | 9.655 | 51.99 | 72.24 |
+| bitslice | 63 | 30.16 | 162.41 | 217.16 |
+| counter | 217 | 98.245 | 529.05 | 726.85 |
 
-The counter takes 3.3 um2 a transistor, against 9.6 um2 for the single-row cells that came before. The 400 um2 target is not met. Half of the height is the channel, because each net takes a whole row and a stub cannot run beside a gate pad in the next column, so a cell needs seven rows. The ladder puts its pfets beside its nfets rather than above them for the same reason, which makes the graybit 3.8 um wider than its membit, and the 0.905 um capacitor band and the 0.84 um nfet band are set by one device each.
+The counter takes 2.4 um2 a transistor. The 400 um2 target is not met. The savings came from four changes: the strip above the p band shrank from 1.16 to 0.18 um once the n taps stood above the narrow pfets (0.98 um of height), the membit went from three n chains to two (7.64 to 6.635 um), the ladder pfets moved over the ladder nfets (3.71 to 3.02 um), and counterclk joined its inverters and NOR pull-up into one p chain (12.975 to 11.77 um).
 
-The DRAM node of B0 in the extracted bitslice (`signoff extract signoff/pixel_sky130.toml bitslice`) has 2.8 fF of wiring capacitance, against 7.4 fF in the single-row cells, and its coupling to Q, HOLD and X fell from 0.70, 0.66 and 0.72 fF to 0.29, 0.14 and 0.01 fF.
+What limits the density now:
+
+- The channel is 3.1 um of the 5.385 um. Each net still takes one straight met1 wire on one row, and A needs a free row between it and Q, QB, X and HOLD. Membit routes in six rows (shared lines on rows 0 to 3), but none of the ladder orders we tried routes beside it, with only the two met2 rows next to A left for PIN and POUT. POUT crossing the membit in met3 could free one of them, for 0.42 um of height.
+- The membit n row is its critical row. sram_p (0.45 um) and switch_p (0.5 um) are aligned over short nfets and stretch them, and cap_p (0.985 um) takes 1.3 um of the p row.
+- counterclk is 11.8 um wide, 12 % of the counter. Its p row holds 18 fingers of 0.84 um, and none leaves room for the n tap above it.
+- The p taps put 0.125 um of psdm below the cell, which counts in the bounding box, and the joints (the crossing between Dum and B0, the ties of dumbit and B7) take 2.6 um of the counter's width.
+
+The DRAM node of B0 in the extracted bitslice (`signoff extract signoff/pixel_sky130.toml bitslice`, read from build/extracted/bitslice.spice) was measured on this layout and on the layout of b8af580, both with the present sizes:
+
+| Capacitance of A_B0 (fF) | b8af580 | Now |
+|--------------------------|---------|-----|
+| total wiring | 2.83 | 3.05 |
+| Q_B0 | 0.28 | 0.23 |
+| QB | 0.18 | 0.35 |
+| HOLD | 0.14 | 0.17 |
+| X | 0.01 | 0.02 |
+| COND | 0.00 | 0.27 |
+
+A now runs the whole width of the membit on row 6, since the switch sits at the left end. QB is kept two rows off A like Q, and its coupling still grew, since the two QB gates shared by an nfet and a pfet cross the whole channel in poly under A. When the SRAM flips, Q and QB move in opposite directions, so the charge on A follows the difference of the two couplings, which is 0.13 fF now against 0.11 fF before. COND settles between pulses, while A is driven.
+
+The single-row cells that came before took 9.6 um2 a transistor, with 7.4 fF on the DRAM node and 0.70, 0.66 and 0.72 fF of coupling to Q, HOLD and X.
