@@ -103,7 +103,7 @@ On the earlier one-row bitslice the extracted figures were 4.6 to 5.5 %, because
 
 The SG13G2 countclk runs were made with `cotally.spice` on the committed schematic, outside sign-off, because a project row on a cell with no layout fails sign-off. At ff/-40 C the SG13G2 count stopped at about 4 us with a time step too small on HOLDB under trtol=1 alone, with gear, with a 1 ns step and with a smaller gmin, and ran clean with reltol=1e-4 added to the deck for that run. The committed deck keeps the default tolerance, which holds on SKY130 at the three corners in a third of the time. The SG13G2 count row, which comes with the SG13G2 layout, will need the tighter one.
 
-COST
+One 255-pulse count at tt, with the toggle width given and the bisection left out, each run alone on one core of this machine: 81.7 s on the extracted SKY130 counter (0.32 s a pulse, model setup included) and 102.2 s on the SG13G2 counter schematic (0.40 s a pulse). The pixel adds the front end and the read port, about 290 transistors against 217, which scales these to about 0.43 and 0.53 s a spike before the ramps between spikes are counted, against the 0.25 and 0.5 s that the Budgets of the architecture allow. Nine such runs a kit would take about 18 minutes on two cores against the 17 allotted, so the pixel's count bench must take its long steps between spikes and save only the probed nets.
 
 ### Draw cases
 
