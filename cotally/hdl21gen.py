@@ -261,65 +261,31 @@ def build(nfet, pfet, diode):
             Q=Q_B0, A=A_B0, AB=AB_B0, VDD=VDD, VSS=VSS,
         )
 
-    @h.module
-    class counter:
-        CLK, CLR, Q_DUM, A_DUM, Q_B0, A_B0 = h.Ports(6)
-        Q_B1, Q_B2, Q_B3, Q_B4, Q_B5, Q_B6, Q_B7 = h.Ports(7)
-        VDD, VSS = h.Ports(2)
-        HOLD, HOLDB, WRITE, AB_DUM = h.Signals(4)
-        A_B1, A_B2, A_B3, A_B4, A_B5, A_B6, A_B7 = h.Signals(7)
-        AB_B0, AB_B1, AB_B2, AB_B3, AB_B4, AB_B5, AB_B6, AB_B7 = h.Signals(8)
-        P1, P2, P3, P4, P5, P6, P7, P8 = h.Signals(8)
+    # The counter is built bit by bit in a loop rather than declared as a class
+    counter = h.Module(name="counter")
+    ports = ["CLK", "CLR", "Q_DUM", "A_DUM", "Q_B0", "A_B0"] + [f"Q_B{bit}" for bit in range(1, 8)] + ["VDD", "VSS"]
+    for name in ports:
+        counter.add(h.Port(name=name))
+    for name in ["HOLD", "HOLDB", "WRITE", "AB_DUM"] + [f"A_B{bit}" for bit in range(1, 8)] \
+            + [f"AB_B{bit}" for bit in range(8)] + [f"P{stage}" for stage in range(1, 9)]:
+        counter.add(h.Signal(name=name))
+    net = counter.get
+    clock = dict(HOLD=net("HOLD"), HOLDB=net("HOLDB"), WRITE=net("WRITE"))
+    supplies = dict(VDD=net("VDD"), VSS=net("VSS"))
+    counter.add(counterclk(CLK=net("CLK"), **clock, **supplies), name="ck")
+    counter.add(dumbit(CLR=net("CLR"), Q=net("Q_DUM"), A=net("A_DUM"), AB=net("AB_DUM"), **clock, **supplies), name="dum")
 
-        ck = counterclk(CLK=CLK, HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, VDD=VDD, VSS=VSS)
-        dum = dumbit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR,
-            Q=Q_DUM, A=A_DUM, AB=AB_DUM, VDD=VDD, VSS=VSS,
-        )
-
-        # PREFIX LADDER
-        b0 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=VDD,
-            APREV=AB_DUM, APREVB=A_DUM, POUT=P1,
-            Q=Q_B0, A=A_B0, AB=AB_B0, VDD=VDD, VSS=VSS,
-        )
-        b1 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=P1,
-            APREV=A_B0, APREVB=AB_B0, POUT=P2,
-            Q=Q_B1, A=A_B1, AB=AB_B1, VDD=VDD, VSS=VSS,
-        )
-        b2 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=P2,
-            APREV=A_B1, APREVB=AB_B1, POUT=P3,
-            Q=Q_B2, A=A_B2, AB=AB_B2, VDD=VDD, VSS=VSS,
-        )
-        b3 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=P3,
-            APREV=A_B2, APREVB=AB_B2, POUT=P4,
-            Q=Q_B3, A=A_B3, AB=AB_B3, VDD=VDD, VSS=VSS,
-        )
-        b4 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=P4,
-            APREV=A_B3, APREVB=AB_B3, POUT=P5,
-            Q=Q_B4, A=A_B4, AB=AB_B4, VDD=VDD, VSS=VSS,
-        )
-        b5 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=P5,
-            APREV=A_B4, APREVB=AB_B4, POUT=P6,
-            Q=Q_B5, A=A_B5, AB=AB_B5, VDD=VDD, VSS=VSS,
-        )
-        b6 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=P6,
-            APREV=A_B5, APREVB=AB_B5, POUT=P7,
-            Q=Q_B6, A=A_B6, AB=AB_B6, VDD=VDD, VSS=VSS,
-        )
-
-        # B7 leaves A6 out of its condition
-        b7 = graybit(
-            HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=P7,
-            APREV=VDD, APREVB=VSS, POUT=P8,
-            Q=Q_B7, A=A_B7, AB=AB_B7, VDD=VDD, VSS=VSS,
-        )
+    # PREFIX LADDER
+    # B0 takes NOT Dum from a ladder input tied high, and B7 leaves A6 out of its condition.
+    previous = (net("AB_DUM"), net("A_DUM"))
+    for bit in range(8):
+        select = (net("VDD"), net("VSS")) if bit == 7 else previous
+        counter.add(graybit(
+            CLR=net("CLR"), PIN=net("VDD") if bit == 0 else net(f"P{bit}"),
+            APREV=select[0], APREVB=select[1], POUT=net(f"P{bit + 1}"),
+            Q=net(f"Q_B{bit}"), A=net(f"A_B{bit}"), AB=net(f"AB_B{bit}"), **clock, **supplies,
+        ), name=f"b{bit}")
+        previous = (net(f"A_B{bit}"), net(f"AB_B{bit}"))
 
     @h.module
     class comparator:

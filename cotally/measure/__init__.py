@@ -16,6 +16,17 @@ def number(text, where, what):
     return value
 
 
+def lines(path):
+    """(where, fields, line) of every line of a file that is not blank."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if fields:
+            yield f"{path}:{line_number}", fields, line
+
+
 def supply(fields, line, where, vdd):
     """Volts of a 'vdd <volts>' line; vdd is the value already read, if any."""
     if len(fields) != 2:
@@ -34,18 +45,9 @@ def read_table(path, columns, layout):
     The file holds one 'vdd <volts>' line ahead of rows of exactly the given
     number of columns. Blank lines are skipped and anything else is an error.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file is missing")
-
     vdd = None
     rows = []
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
-        where = f"{path}:{line_number}"
-        fields = line.split()
-        if not fields:
-            continue
-
+    for where, fields, line in lines(path):
         # SUPPLY
         if fields[0] == "vdd":
             vdd = supply(fields, line, where, vdd)

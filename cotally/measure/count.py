@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from cotally import gray
-from cotally.measure import MeasureError, number, supply
+from cotally.measure import MeasureError, lines, number, supply
 
 FILE_NAME = "count.txt"
 HIGH = 0.8  # share of vdd
@@ -40,19 +40,10 @@ STARTS.update({f"fall_b{bit}": first_change(bit, 0) for bit in range(gray.WIDTH)
 
 def parse(path):
     """Supply voltage, {run: Clk pulses simulated} and {run: [samples]}, each sample the nine voltages from Dum to B7."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file is missing")
-
     vdd = None
     clk = {}
     runs = {}
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
-        where = f"{path}:{line_number}"
-        fields = line.split()
-        if not fields:
-            continue
-
+    for where, fields, line in lines(path):
         # SUPPLY
         if fields[0] == "vdd":
             vdd = supply(fields, line, where, vdd)
