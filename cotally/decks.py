@@ -59,6 +59,7 @@ def bisection():
         "* and 3 2^i - 1 pulses (255 for B7).",
         "set lower = 20p",
         "set upper = 1n",
+        "set unresolved = 0",
         "* made ahead of the first tran, so that they outlive its plot",
         "let middle = 0",
         "let step = 0",
@@ -82,6 +83,7 @@ def bisection():
               "    set changed = 1",
               "  end",
               "  if ($case = 0) | ($changed = 0)",
+              "    set passed = $changed",
               "    if $case > 0",
               "      set lower = $upper",
               "      set upper = 1n",
@@ -93,15 +95,24 @@ def bisection():
     lines += ["      " + line for line in trial]
     lines += [f"      if {check}",
               '        set upper = "$&middle"',
+              "        set passed = 1",
               "      else",
               '        set lower = "$&middle"',
               "      end",
               "      let step = step + 1",
               "    end",
+              "    if $passed = 0",
+              "      set unresolved = 1",
+              "    end",
               "  end",
               "end",
-              "let toggle_ps = $upper * 1e12",
-              'echo "toggle_ps = $&toggle_ps"']
+              "* A case that no pulse up to 1 ns moves leaves no width to report.",
+              "if $unresolved = 1",
+              '  echo "toggle_ps = failed"',
+              "else",
+              "  let toggle_ps = $upper * 1e12",
+              '  echo "toggle_ps = $&toggle_ps"',
+              "end"]
     return lines
 
 

@@ -208,3 +208,17 @@ def test_countwrap_presets_are_the_model_states():
         values = {line.split()[1][2:]: line.split()[-1] != "0" for line in block.splitlines() if line.strip().startswith("alter VP")}
         state = state_at(STARTS[f"fall_b{bit}"])
         assert values == {"DUM": bool(state.dum), **{f"B{index}": bool(value) for index, value in enumerate(state.bits)}}
+
+
+def test_toggle_width_that_nothing_reaches_fails(tmp_path):
+    # B0's case alone, with a Clk of zero height: no width up to 1 ns moves the bit.
+    from cotally import netlist, spice
+    from cotally.kits import get_kit
+
+    deck = netlist.bench_text("togglewidth")
+    deck = deck.replace("foreach case " + " ".join(str(number) for number in range(16)), "foreach case 0")
+    deck = deck.replace("alter @VCLK[pulse] = [ 0 $&supply", "alter @VCLK[pulse] = [ 0 0")
+    assert "foreach case 0\n" in deck and "[ 0 $&supply" not in deck
+    body = netlist.include_lines(ROOT / "cells" / "sky130", netlist.COUNTER_CELLS) + "\n" + deck
+    with pytest.raises(spice.SpiceError, match="toggle_ps"):
+        spice.run(body, get_kit("sky130"), "tt", tmp_path / "run", expect=("toggle_ps",))
