@@ -231,3 +231,23 @@ def trip_sigma(kit_name, pair_w_um, pair_l_um, mirror_w_um, mirror_l_um, gm_n, g
     mirror = device_sigma(mismatch.threshold_sigma(kit_name, "pmos", mirror_w_um, mirror_l_um),
                           mismatch.current_factor_sigma(kit_name, "pmos", mirror_w_um, mirror_l_um), gm_p / drain)
     return combine_trip_sigma(pair, mirror, gm_n, gm_p)
+
+
+# READ PORT
+def bus_load(drivers, drain_each, wire_length, wire_per_length, edge):
+    """Capacitance of one column line: every driver's drains, the wire and the reader at the edge."""
+    require_positive(drivers=drivers, wire_length=wire_length, wire_per_length=wire_per_length)
+    require_not_negative(drain_each=drain_each, edge=edge)
+    return drivers * drain_each + wire_length * wire_per_length + edge
+
+
+def bus_settle_time(load, vdd, current, depth=2):
+    """Time for a stack of depth equal devices, each carrying current when on alone, to swing the line by VDD/2."""
+    require_positive(load=load, vdd=vdd, current=current, depth=depth)
+    return load * vdd / 2 / (current / depth)
+
+
+def driver_width(load, vdd, current_per_um, time, min_width_um, depth=2):
+    """Least width of a stack of depth devices that swings the line by VDD/2 within time."""
+    require_positive(load=load, vdd=vdd, current_per_um=current_per_um, time=time, min_width_um=min_width_um)
+    return max(min_width_um, load * vdd / 2 * depth / (current_per_um * time))

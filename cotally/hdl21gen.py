@@ -20,6 +20,7 @@ from sky130_hdl21.primitives import NMOS_1p8V_STD, PMOS_1p8V_STD
 CELLS = (
     "counterclk", "membit", "dumbit", "graybit", "bitslice", "counter",
     "comparator", "oneshot", "reset", "selgate", "frontend", "photodiode", "biasref",
+    "readport", "pixel",
 )
 GRID = Decimal("0.005")  # um
 
@@ -423,6 +424,46 @@ def build(nfet, pfet, diode):
         # Copy of the comparator tail
         n1 = nfet("cmp_tail_n")(d=VBN, g=VBN, s=VSS, b=VSS)
 
+    # READ PORT
+    # Each bit drives NOT Q onto its line, with the enable devices next to the bus.
+    readport = h.Module(name="readport")
+    for name in ["RS", "CS"] + [f"Q_B{bit}" for bit in range(8)] + [f"D{bit}" for bit in range(8)] + ["VDD", "VSS"]:
+        readport.add(h.Port(name=name))
+    for name in ["SELB", "N1", "SEL"] + [f"R{bit}" for bit in range(8)] + [f"U{bit}" for bit in range(8)]:
+        readport.add(h.Signal(name=name))
+    net = readport.get
+    vdd, vss = net("VDD"), net("VSS")
+    readport.add(nfet("logic_n")(d=net("SELB"), g=net("RS"), s=net("N1"), b=vss), name="n1")
+    readport.add(nfet("logic_n")(d=net("N1"), g=net("CS"), s=vss, b=vss), name="n2")
+    readport.add(pfet("logic_p")(d=net("SELB"), g=net("RS"), s=vdd, b=vdd), name="p1")
+    readport.add(pfet("logic_p")(d=net("SELB"), g=net("CS"), s=vdd, b=vdd), name="p2")
+    readport.add(nfet("logic_n")(d=net("SEL"), g=net("SELB"), s=vss, b=vss), name="n3")
+    readport.add(pfet("logic_p")(d=net("SEL"), g=net("SELB"), s=vdd, b=vdd), name="p3")
+    for bit in range(8):
+        line, q = net(f"D{bit}"), net(f"Q_B{bit}")
+        readport.add(nfet("read_n")(d=line, g=net("SEL"), s=net(f"R{bit}"), b=vss), name=f"n{10 + 2 * bit}")
+        readport.add(nfet("read_n")(d=net(f"R{bit}"), g=q, s=vss, b=vss), name=f"n{11 + 2 * bit}")
+        readport.add(pfet("read_p")(d=line, g=net("SELB"), s=net(f"U{bit}"), b=vdd), name=f"p{10 + 2 * bit}")
+        readport.add(pfet("read_p")(d=net(f"U{bit}"), g=q, s=vdd, b=vdd), name=f"p{11 + 2 * bit}")
+
+    # PIXEL
+    # The probe nets keep their names here, so that benches reach them alike on the
+    # schematic and on the extracted layout.
+    pixel = h.Module(name="pixel")
+    for name in ["VDD", "VSS", "PD", "VREF", "VBN", "GR", "CLR", "RS", "CS"] + [f"D{bit}" for bit in reversed(range(8))]:
+        pixel.add(h.Port(name=name))
+    for name in ["CLK", "CLK_INT", "Q_DUM", "A_DUM", "A_B0"] + [f"Q_B{bit}" for bit in range(8)]:
+        pixel.add(h.Signal(name=name))
+    net = pixel.get
+    supplies = dict(VDD=net("VDD"), VSS=net("VSS"))
+    pixel.add(frontend(PD=net("PD"), VREF=net("VREF"), VBN=net("VBN"), GR=net("GR"), RS=net("RS"), CS=net("CS"),
+                       CLK=net("CLK"), CLK_INT=net("CLK_INT"), **supplies), name="fe")
+    pixel.add(counter(CLK=net("CLK_INT"), CLR=net("CLR"), Q_DUM=net("Q_DUM"), A_DUM=net("A_DUM"), A_B0=net("A_B0"),
+                      **{f"Q_B{bit}": net(f"Q_B{bit}") for bit in range(8)}, **supplies), name="cnt")
+    pixel.add(readport(RS=net("RS"), CS=net("CS"), **{f"Q_B{bit}": net(f"Q_B{bit}") for bit in range(8)},
+                       **{f"D{bit}": net(f"D{bit}") for bit in range(8)}, **supplies), name="rd")
+    pixel.add(photodiode(PD=net("PD"), VSS=net("VSS")), name="pd")
+
     return {
         "counterclk": counterclk,
         "membit": membit,
@@ -437,6 +478,8 @@ def build(nfet, pfet, diode):
         "frontend": frontend,
         "photodiode": photodiode,
         "biasref": biasref,
+        "readport": readport,
+        "pixel": pixel,
     }
 
 

@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from cotally import equations, frontend, netlist, record, spice, study
+from cotally import equations, frontend, netlist, readport, record, spice, study
 from cotally.kits import get_kit
 from cotally.measure import MeasureError
 from cotally.measure import hold as hold_measure
@@ -338,11 +338,15 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
 
         front = size_frontend(kit, roles, work / "frontend", workers)
 
+        read_roles, read_figures = readport.size(kit, currents)
+        say(f"  {kit.name}: read port {read_roles['read_n'][0]} and {read_roles['read_p'][0]} um, "
+            f"{read_figures['access_n_ns']:.3g} and {read_figures['access_p_ns']:.3g} ns on {read_figures['bus_load_ff']:.3g} fF")
+
         sizing = {
             "kit": kit.name,
             "vdd": kit.vdd,
-            "roles": dict(roles, **front["roles"]),
-            "equation": dict(equation_roles, **front["equation"]),
+            "roles": dict(roles, **front["roles"], **read_roles),
+            "equation": dict(equation_roles, **front["equation"], **read_roles),
             "operating": front["operating"],
             "operating_equation": front["operating_equation"],
             "dram_droop": {
@@ -366,6 +370,7 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
                            for point in points],
             "closing": attempts,
             "frontend": front["results"],
+            "readport": read_figures,
             "frontend_closing": front["attempts"],
             "study": front["study"],
         }
@@ -552,15 +557,16 @@ def check_main(kit_name, workers):
     work = Path(tempfile.mkdtemp(prefix=f"cotally-check-{kit.name}-"))
     try:
         sizing = record.load(ROOT / "sizing" / f"{kit.name}.toml", kit.name)
-        roles, *_ = equation_step(kit, work, workers)
+        roles, _, currents, *_ = equation_step(kit, work, workers)
         counter = {role: sizing["roles"][role] for role in record.COUNTER_ROLES}
         front, operating, _ = frontend.equation_step(kit, counter, work / "frontend", workers)
+        read_roles, _ = readport.size(kit, currents)
     except (record.RecordError, SizingError, frontend.FrontendError, spice.SpiceError, ValueError) as error:
         print(f"cotally check: {error}", file=sys.stderr)
         return 1
     finally:
         shutil.rmtree(work, ignore_errors=True)
-    differ = compare_roles(dict(roles, **front), sizing["equation"])
+    differ = compare_roles(dict(roles, **front, **read_roles), sizing["equation"])
     differ += compare_operating(operating, sizing.get("operating_equation", {}))
     if differ:
         print(f"cotally check: the equation step no longer gives sizing/{kit.name}.toml:\n  " + "\n  ".join(differ), file=sys.stderr)
