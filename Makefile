@@ -5,6 +5,7 @@ PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: setup size emit check-record layout pytest signoff test clean
 
@@ -36,6 +37,9 @@ check-record: setup
 layout:
 	mkdir -p build/gds
 	$(MAGIC) layout/sky130/build.tcl
+
+check-guard-ring:
+	$(PYTHON_EXE) layout/checks/guard_ring.py build/gds/pixel.gds --kit sky130 --cell pixel
 
 # TESTS
 pytest: setup
