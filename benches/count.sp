@@ -1,0 +1,78 @@
+* count: 255 spikes of the pixel from a clear, Select low, codes sampled after each fall of CLK_INT
+XDUT VDD VSS PD VREF VBN GR CLR RS CS D7 D6 D5 D4 D3 D2 D1 D0 pixel
+XREF VBN VSS biasref
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VREF VREF 0 {vref}
+VBIAS VBIAS 0 {vdd}
+IBIAS VBIAS VBN {ibias}
+VGR GR 0 pwl(0 0 20n 0 20.1n {vdd})
+VCLR CLR 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+VRS RS 0 0
+VCS CS 0 0
+.param period=1u
+IPH PD VSS {qramp / period}
+.csparam half={vdd/2}
+.csparam supply={vdd}
+.csparam spacing={period}
+.save v(xdut.CLK_INT) v(xdut.Q_DUM) v(xdut.Q_B0) v(xdut.Q_B1) v(xdut.Q_B2) v(xdut.Q_B3) v(xdut.Q_B4) v(xdut.Q_B5) v(xdut.Q_B6) v(xdut.Q_B7)
+* Gear with a tight truncation error and reltol 1e-4, because looser settings miscount
+* within twenty spikes at 100 ns to 10 us on the SKY130 pixel (trapezoidal stopped spiking).
+* The step is held to a fortieth of the period, since the loop's own pulses have no breakpoint.
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e15
+
+.control
+set file = count.txt
+let step = spacing / 40
+
+* PERIOD
+* Three spikes first, so that the long run ends half a period after the 255th
+let stop = 20n + 4 * spacing * 1.5
+tran $&step $&stop 0 $&step
+meas tran second when v(xdut.CLK_INT)=$&half fall=2
+meas tran third when v(xdut.CLK_INT)=$&half fall=3
+let taken = third - second
+let stop = second + 253.5 * taken
+let late = taken / 4
+
+* COUNT
+tran $&step $&stop 0 $&step
+echo "vdd $&supply" > $file
+meas tran v0 find v(xdut.Q_DUM) at=19n
+meas tran v1 find v(xdut.Q_B0) at=19n
+meas tran v2 find v(xdut.Q_B1) at=19n
+meas tran v3 find v(xdut.Q_B2) at=19n
+meas tran v4 find v(xdut.Q_B3) at=19n
+meas tran v5 find v(xdut.Q_B4) at=19n
+meas tran v6 find v(xdut.Q_B5) at=19n
+meas tran v7 find v(xdut.Q_B6) at=19n
+meas tran v8 find v(xdut.Q_B7) at=19n
+echo "count 0 $&v0 $&v1 $&v2 $&v3 $&v4 $&v5 $&v6 $&v7 $&v8" >> $file
+
+* SAMPLES
+* A quarter period after each fall of CLK_INT. A fall that is not found leaves fell
+* at -1, and the count of falls found goes to the measure after the samples.
+let found = 0
+let index = 1
+while index < 256
+  let fell = -1
+  meas tran fell when v(xdut.CLK_INT)=$&half fall=$&index
+  if fell > 0
+    let found = found + 1
+  end
+  let at = fell + late
+  meas tran v0 find v(xdut.Q_DUM) at=$&at
+  meas tran v1 find v(xdut.Q_B0) at=$&at
+  meas tran v2 find v(xdut.Q_B1) at=$&at
+  meas tran v3 find v(xdut.Q_B2) at=$&at
+  meas tran v4 find v(xdut.Q_B3) at=$&at
+  meas tran v5 find v(xdut.Q_B4) at=$&at
+  meas tran v6 find v(xdut.Q_B5) at=$&at
+  meas tran v7 find v(xdut.Q_B6) at=$&at
+  meas tran v8 find v(xdut.Q_B7) at=$&at
+  echo "count $&index $&v0 $&v1 $&v2 $&v3 $&v4 $&v5 $&v6 $&v7 $&v8" >> $file
+  let index = index + 1
+end
+echo "clk count $&found" >> $file
+.endc
+.end
