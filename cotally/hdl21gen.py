@@ -406,9 +406,9 @@ def build(nfet, pfet, diode):
         PD, VREF, VBN, GR, RS, CS, CLK, CLK_INT, VDD, VSS = h.Ports(10)
         CMP, CLKB = h.Signals(2)
 
+        rst = reset(PD=PD, CLKB=CLKB, GR=GR, VDD=VDD)
         cmp = comparator(PD=PD, VREF=VREF, VBN=VBN, GR=GR, CMP=CMP, VDD=VDD, VSS=VSS)
         os = oneshot(CMP=CMP, CLK=CLK, CLKB=CLKB, VDD=VDD, VSS=VSS)
-        rst = reset(PD=PD, CLKB=CLKB, GR=GR, VDD=VDD)
         sel = selgate(CLK=CLK, RS=RS, CS=CS, CLK_INT=CLK_INT, VDD=VDD, VSS=VSS)
 
     @h.module

@@ -1,4 +1,4 @@
-set layout_cells {counterclk membit dumbit graybit bitslice counter}
+set layout_cells {counterclk membit dumbit graybit bitslice counter comparator reset oneshot selgate frontend readport}
 
 # Magic in batch mode exits 0 after a Tcl error, so every step is caught.
 if {[catch {

@@ -238,6 +238,72 @@ proc draw_rails_between {x0 x1} {
     rect nwell $x0 $frame(well_bottom) $x1 $top
 }
 
+# BRIDGES
+# A net that leaves an instance on a slot and meets a later instance on the
+# same slot, with the instances between them bringing nothing to that slot,
+# is carried over them by a straight wire on the slot.
+proc draw_bridges {} {
+    global cell rule offsets extent
+    set items $cell(instances)
+    set count [llength $items]
+    for {set index 0} {$index < $count - 2} {incr index} {
+        lassign [lindex $items $index] inst child nets
+        set right [edge_nets $inst $child $nets right]
+        lassign [lindex $items [expr {$index + 1}]] next_inst next_child next_nets
+        set next_left [edge_nets $next_inst $next_child $next_nets left]
+        dict for {slot net} $right {
+            if {[string match */* $net] || $net in {VDD VSS} || [dict exists $next_left $slot]} {
+                continue
+            }
+            set between {}
+            for {set later [expr {$index + 1}]} {$later < $count} {incr later} {
+                lassign [lindex $items $later] other other_child other_nets
+                set left [edge_nets $other $other_child $other_nets left]
+                if {[dict exists $left $slot]} {
+                    if {[dict get $left $slot] eq $net && $between ne {}} {
+                        draw_bridge $net $slot $inst $other $between
+                    }
+                    break
+                }
+                if {[dict exists [edge_nets $other $other_child $other_nets right] $slot]} {
+                    break
+                }
+                lappend between $other
+            }
+        }
+    }
+}
+
+proc draw_bridge {net slot from to between} {
+    global cell rule offsets extent plans frame
+    lassign [split $slot :] layer index
+    set y [row_y $index]
+    set half [expr {$layer eq "metal1" ? $rule(pad_y) / 2 : $rule(m2) / 2}]
+    set space [expr {$layer eq "metal1" ? $rule(m1_space) : $rule(m2_space)}]
+    foreach inst $between {
+        set child [dict get $cell(children) $inst]
+        array set plan $plans($child)
+        if {$plan(instances) ne {}} {
+            fail "$cell(name): $net cannot be carried over $inst, which holds instances"
+        }
+        dict for {other rects} $plan(rects) {
+            if {[string match "reserved *" $other]} {
+                continue
+            }
+            foreach item $rects {
+                lassign $item other_layer x0 y0 x1 y1
+                if {$other_layer eq $layer && $y0 < $y + $half + $space && $y - $half - $space < $y1} {
+                    fail "$cell(name): $net cannot be carried over $inst on $slot, which $other of $child uses"
+                }
+            }
+        }
+        array unset plan
+    }
+    set x0 [expr {$offsets($cell(name),$from) + $extent([dict get $cell(children) $from])}]
+    set x1 $offsets($cell(name),$to)
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
 # TIES
 # Ties a subcell's met2 port to a rail through met3. A met1 port is tied in
 # a joint instead, since a via stack on its row could meet a shared line.
@@ -393,6 +459,8 @@ proc draw_cell {name} {
         incr x $extent($child)
     }
     set extent($name) $x
+    draw_bridges
+
 
     # met2 nets of the group that run on over the instances, moving to their
     # exit row through met3 just before the right edge

@@ -25,6 +25,13 @@ proc leave {name net index} {
     dict set exits($name) $net $index
 }
 
+# Ports that the level above reaches with a via stack from met3 or met4.
+# Their met1 on the channel row is at least rule(landing) long.
+proc landing {name args} {
+    global landings
+    lappend landings($name) {*}$args
+}
+
 # Rows of net kept two apart from those of the others where they run side by
 # side, to keep the coupling off a storage node.
 proc apart {name net args} {
@@ -209,7 +216,7 @@ proc net_reach {net} {
 # Horizontal wires of a net on the row at y: met1 joining its pins, and met2
 # for a shared line or a met2 edge net.
 proc wire_rects {net y pads} {
-    global cell rule shared_lines
+    global cell rule shared_lines landings
     set xs [lsort -integer $pads]
     set width $cell(group_width)
     set px [expr {$rule(pad_x) / 2}]
@@ -226,10 +233,14 @@ proc wire_rects {net y pads} {
             set x1 $width
         }
     }
-    if {$x1 - $x0 < $rule(m1_area)} {
+    set least $rule(m1_area)
+    if {[info exists landings($cell(name))] && $net in $landings($cell(name))} {
+        set least [expr {max($least, $rule(landing))}]
+    }
+    if {$x1 - $x0 < $least} {
         set middle [expr {($x0 + $x1) / 2}]
-        set x0 [expr {$middle - $rule(m1_area) / 2}]
-        set x1 [expr {$x0 + $rule(m1_area)}]
+        set x0 [expr {$middle - $least / 2}]
+        set x1 [expr {$x0 + $least}]
     }
     lappend rects [list metal1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
     set half [expr {$rule(m2) / 2}]

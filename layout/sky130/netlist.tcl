@@ -1,4 +1,4 @@
-# NETLIST
+# SCHEMATIC
 proc read_text {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
@@ -36,17 +36,111 @@ proc spice_lines {path} {
     return $result
 }
 
+# TEMPLATE ROLES
+# Arguments of a template call, split at the commas outside quotes and
+# brackets.
+proc call_arguments {text} {
+    set arguments {}
+    set depth 0
+    set quoted 0
+    set current ""
+    foreach char [split $text ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char in {( [}} {
+            incr depth
+        } elseif {!$quoted && $char in {) ]}} {
+            incr depth -1
+        } elseif {!$quoted && $depth == 0 && $char eq ","} {
+            lappend arguments [string trim $current]
+            set current ""
+            continue
+        }
+        append current $char
+    }
+    lappend arguments [string trim $current]
+    return $arguments
+}
+
+# Device name of a call: a literal, or a format such as "XN%d" % (10 + 2 * bit)
+# evaluated for one value of the loop variable.
+proc call_device {name argument variable value} {
+    if {[regexp {^"([^"%]+)"$} $argument -> device]} {
+        return $device
+    }
+    if {$variable ne "" && [regexp {^"([^"]+)"\s*%\s*(.+)$} $argument -> pattern formula]} {
+        set formula [regsub -all "\\m$variable\\M" $formula $value]
+        if {[regexp {^[0-9+*() -]+$} $formula]} {
+            return [format $pattern [expr $formula]]
+        }
+    }
+    fail "$name: cannot read the device name $argument in its template"
+}
+
+# Role of each device of a template, by lower-case name. A loop over a
+# literal range runs that often. A loop over a template variable runs as
+# long as the schematic holds a device that the loop names.
+proc template_roles {name devices} {
+    set calls {}
+    set variable ""
+    set bound ""
+    foreach line [split [read_text cotally/templates/$name.spice.j2] "\n"] {
+        if {[regexp {\{%\s*for\s+(\w+)\s+in\s+range\(\s*(\w+)\s*\)\s*%\}} $line -> variable bound]} {
+            continue
+        }
+        if {[regexp {\{%\s*endfor\s*%\}} $line]} {
+            set variable ""
+            continue
+        }
+        if {[regexp {\{\{\s*[np]fet\((.*)\)\s*\}\}} $line -> text]} {
+            set arguments [call_arguments $text]
+            if {![regexp {^"([^"]+)"$} [lindex $arguments end] -> role]} {
+                fail "$name: no literal role in the template line $line"
+            }
+            lappend calls [list [lindex $arguments 0] $role $variable $bound]
+        }
+    }
+
+    set roles [dict create]
+    foreach call $calls {
+        lassign $call argument role variable bound
+        if {$variable eq ""} {
+            dict set roles [string tolower [call_device $name $argument "" ""]] $role
+        }
+    }
+    foreach call $calls {
+        lassign $call argument role variable bound
+        if {$variable eq ""} {
+            continue
+        }
+        for {set value 0} {$value < 1000} {incr value} {
+            if {[string is integer -strict $bound] && $value >= $bound} {
+                break
+            }
+            set device [string tolower [call_device $name $argument $variable $value]]
+            if {![string is integer -strict $bound] && $device ni $devices} {
+                break
+            }
+            if {[dict exists $roles $device]} {
+                fail "$name: the template names $device twice"
+            }
+            dict set roles $device $role
+        }
+    }
+    return $roles
+}
+
+# NETLIST
 # Ports, devices and subcells from the schematic, and each device's role
 # from its template. Device names are matched without regard to case.
 proc read_netlist {name} {
-    set roles [dict create]
-    set template [read_text cotally/templates/$name.spice.j2]
-    foreach {all call device role} [regexp -all -inline \
-            {(nfet|pfet)\(\s*"([^"]+)"(?:\s*,\s*"[^"]*"){4}\s*,\s*"([^"]+)"\s*\)} $template] {
-        dict set roles [string tolower $device] $role
-    }
-
     set path cells/sky130/$name.spice
+    set names {}
+    foreach words [spice_lines $path] {
+        lappend names [string tolower [lindex $words 0]]
+    }
+    set roles [template_roles $name $names]
+
     set ports {}
     set devices {}
     set instances {}

@@ -18,6 +18,7 @@ set rule(pad_x) 58          ;# met1 over an mcon
 set rule(pad_y) 46
 set rule(via_pad_x) 64      ;# met1 past a via1 by 0.085 um along the row
 set rule(m1_area) 74        ;# length of a lone met1 pad, for met1.6
+set rule(landing) 84        ;# met1 of a port that takes a via stack from above
 set rule(m1_space) 28
 set rule(via1) 52
 set rule(via2) 56

@@ -88,7 +88,7 @@ The build writes build/gds/CELL.gds with the top cell named after the cell, in u
 
 ## Results
 
-These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. All six cells pass drc, lvs and pex. The cells of the configuration without layout (comparator, oneshot, reset, selgate, frontend, photodiode, biasref) were not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes.
+These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. All twelve cells pass drc, lvs and pex. The two cells of the configuration without layout (photodiode, biasref) were not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes, before the front-end cells and the read port were drawn.
 
 | Cell | Transistors | Width (um) | Area (um2) | Area at b8af580 (um2) |
 |------|-------------|------------|------------|------------------------|
@@ -98,6 +98,12 @@ These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc
 | graybit | 22 | 9.655 | 51.99 | 72.24 |
 | bitslice | 63 | 30.16 | 162.41 | 217.16 |
 | counter | 217 | 98.245 | 529.05 | 726.85 |
+| comparator | 9 (23 fingers) | 25.425 | 136.91 | |
+| reset | 2 (4 fingers) | 2.71 | 14.26 | |
+| oneshot | 30 (31 fingers) | 13.635 | 73.42 | |
+| selgate | 28 | 11.94 | 64.30 | |
+| frontend | 69 (86 fingers) | 53.71 | 289.23 | |
+| readport | 38 | 12.32 | 66.34 | |
 
 The counter takes 2.4 um2 a transistor. The 400 um2 target is not met. The savings came from four changes: the strip above the p band shrank from 1.16 to 0.18 um once the n taps stood above the narrow pfets (0.98 um of height), the membit went from three n chains to two (7.64 to 6.635 um), the ladder pfets moved over the ladder nfets (3.71 to 3.02 um), and counterclk joined its inverters and NOR pull-up into one p chain (12.975 to 11.77 um).
 
@@ -122,3 +128,59 @@ The DRAM node of B0 in the extracted bitslice (`signoff extract signoff/pixel_sk
 A now runs the whole width of the membit on row 6, since the switch sits at the left end. QB is kept two rows off A like Q, and its coupling still grew, since the two QB gates shared by an nfet and a pfet cross the whole channel in poly under A. When the SRAM flips, Q and QB move in opposite directions, so the charge on A follows the difference of the two couplings, which is 0.13 fF now against 0.11 fF before. COND settles between pulses, while A is driven.
 
 The single-row cells that came before took 9.6 um2 a transistor, with 7.4 fF on the DRAM node and 0.70, 0.66 and 0.72 fF of coupling to Q, HOLD and X.
+
+## Front-end cells and read port
+
+The comparator, reset, oneshot, selgate and readport cells are drawn in the same frame as the counter cells, so they abut in one row. The pixel places the frontend and the readport as a second row above the counter, mirrored so that the two rows share the VDD rail and the n well. Every net of these cells stays in li1 and met1, except CMP and CLKB, which cross between instances in met2 on rows 5 and 6. No met3 is drawn.
+
+Wide roles are split into fingers of their band, and the build checks that the fingers add up to the role's width within 0.5 %:
+
+| Role | Size (um) | Fingers |
+|------|-----------|---------|
+| cmp_tail_n | 4 / 1 | 5 of 0.8 |
+| cmp_enable_n | 4 / 0.15 | 5 of 0.8 |
+| cmp_pair_n | 2 / 2 | 3 of 0.665 (1.995 um) |
+| cmp_mirror_p | 1 / 1 | 2 of 0.5 |
+| reset_p | 2.595 / 0.15 | 3 of 0.865 |
+| clkb_p | 1.3 / 0.15 | 2 of 0.65 |
+
+The long gates (0.6, 0.63, 0.7, 1 and 2 um) needed no change to the library, since a gate longer than a pad already narrows to the pad's width in the channel. The roles of the readport bits and of the oneshot delay chain come from loops in their templates. netlist.tcl evaluates the name format of each call in a loop for every value of the loop variable, over the literal range, or for a range given by a template variable, as long as the schematic holds the device named.
+
+### Rows
+
+| Cell | n row | p row | Width set by |
+|------|-------|-------|--------------|
+| comparator | `D xn3 S xn4 X xn4 S xn3 D xn3 S xn4 X`, p tap, `CMP xn5 VSS xn1 T xn2 S ...` (ten tail and enable fingers) | `D xp1 VDD xp2 X xp2 VDD xp1 D`, n tap, `CMP xp4 VDD xp3 X` | the n row: 12 um of pair gate and 5 um of tail gate |
+| reset | | `VDD xp2 PD xp1 VDD xp1 PD xp1 VDD` | the four p fingers and the n tap at the left end |
+| oneshot | CMPB inverter, both NORs and the SB NAND in one chain, the CLK and QB NANDs, the delay chain and the CLKB inverter | the same, with a gap for the n tap before the CLK NAND | both rows, of 15 and 16 gates, and the tap gap |
+| selgate | NOR and delay inputs, second delay stage, ENB inverter and counter gate, SELL inverter, latch, select NAND | the same, with a gap for the n tap before the NAND | the breaks between its six n chains and the tap gap |
+| readport | select NAND and inverter, then four chains of two bits (`D0 xn10 R0 xn11 VSS xn13 R1 xn12 D1`) | the same, gate over gate | the n row: 19 gates in five chains |
+
+The input pair is interleaved as ABBAAB and the mirror as ABBA. The comparator's pair, tail and mirror fingers and every pfet of oneshot and selgate are wider than 0.42 um, so their taps stand in gaps left between chains (`@X`). In the latch of selgate the n chain runs two places right of the p chain. Aligned gate for gate, EN and ENB would cross twice between the bands, which no row order allows.
+
+### Hierarchy
+
+The frontend places the reset switch, the comparator, the one-shot and the select gate in this order, which is the order of the schematic. PD and GR leave the reset switch on met1 rows 0 and 2 and meet the input pair at the left end of the comparator, so PD runs 12.6 um in all, over the reset switch and the pair. CMP passes to the one-shot on met2 row 5 and CLK to the select gate on met1 row 5.
+
+CLKB runs from the one-shot back to the reset switch. The parent carries it over the comparator as a bridge. Where a net leaves an instance on a slot and a later instance takes it on the same slot, the parent draws a straight wire over the instances between them. The build fails if one of those holds instances or draws on that layer near the row. The comparator draws no met2 on row 6, so CLKB crosses there.
+
+### Ports for the pixel
+
+Ports listed by `landing` get at least 0.42 um of met1 on their row, so that a via stack from met3 or met4 can land on them. Every port below lies on met1 in a channel row, and met2 and met3 are free over it. Coordinates are in um in the cell as drawn, before the pixel mirrors it, and the rows are at y = 1.255 + 0.42 r.
+
+| Cell | Port | Row | y | x |
+|------|------|-----|---|---|
+| frontend | PD | 0 | 1.255 | 0.815 to 13.445 |
+| frontend | VREF | 3 | 2.515 | 6.315 to 15.725 |
+| frontend | VBN | 0 | 1.255 | 18.27 to 26.755 |
+| frontend | GR | 2 | 2.095 | 0.47 to 27.055 |
+| frontend | CLK | 5 | 3.355 | 34.095 to 43.8 |
+| frontend | CLK_INT | 0 | 1.255 | 47.49 to 48.335 |
+| frontend | RS | 0 | 1.255 | 52.40 to 52.82 |
+| frontend | CS | 2 | 2.095 | 52.83 to 53.25 |
+| readport | RS | 0 | 1.255 | 0.46 to 0.88 |
+| readport | CS | 2 | 2.095 | 0.89 to 1.31 |
+| readport | Q_B0 to Q_B7 | 2 | 2.095 | 0.42 um pieces centred at 3.20, 4.06, 5.73, 6.59, 8.26, 9.12, 10.79, 11.65 |
+| readport | D0 to D7 | 1 | 1.675 | 0.42 um pieces centred at 2.43, 4.40, 4.96, 6.93, 7.49, 9.46, 10.02, 11.99 |
+
+The met2 of the frontend lies on row 5 from x = 17.8 to 28.965 (CMP) and on row 6 from x = 2.13 to 41.295 (CLKB). The readport has no met2.
