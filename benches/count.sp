@@ -34,6 +34,8 @@ meas tran third when v(xdut.CLK_INT)=$&half fall=3
 let taken = third - second
 let stop = second + 253.5 * taken
 let late = taken / 4
+* a shell variable, because a vector made before a tran is lost with its plot
+set late = "$&late"
 
 * COUNT
 tran $&step $&stop 0 $&step
@@ -60,7 +62,7 @@ while index < 256
   if fell > 0
     let found = found + 1
   end
-  let at = fell + late
+  let at = fell + $late
   meas tran v0 find v(xdut.Q_DUM) at=$&at
   meas tran v1 find v(xdut.Q_B0) at=$&at
   meas tran v2 find v(xdut.Q_B1) at=$&at

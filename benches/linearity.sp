@@ -1,6 +1,5 @@
-* linearity: spike period at seven photocurrents, 100 ns to 10 us
-XDUT PD VREF VBN GR RS CS CLK CLK_INT VDD VSS frontend
-XPD PD VSS photodiode
+* linearity: spike period of the pixel at seven photocurrents, 100 ns to 10 us
+XDUT VDD VSS PD VREF VBN GR CLR RS CS D7 D6 D5 D4 D3 D2 D1 D0 pixel
 XREF VBN VSS biasref
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -8,6 +7,7 @@ VREF VREF 0 {vref}
 VBIAS VBIAS 0 {vdd}
 IBIAS VBIAS VBN {ibias}
 VGR GR 0 pwl(0 0 5n 0 5.1n {vdd})
+VCLR CLR 0 0
 VRS RS 0 0
 VCS CS 0 0
 .param iph=1n
@@ -36,16 +36,16 @@ while point < 7
   alterparam iph = $&current
   reset
   tran $&step $&stop 0 $&step
-  meas tran first when v(CLK)=$&half rise=2
-  meas tran last when v(CLK)=$&half rise=5
+  meas tran first when v(xdut.CLK_INT)=$&half rise=2
+  meas tran last when v(xdut.CLK_INT)=$&half rise=5
   let measured = (last - first) / 3
   echo "$&current $&measured" >> linearity.txt
 
   * DEAD TIME AND CLK WIDTH AT 100 NS
   if point = 0
     meas tran crossed when v(PD)=$&threshold fall=2
-    meas tran cleared when v(CLK)=$&half fall=1 td=$&crossed
-    meas tran raised when v(CLK)=$&half rise=1 td=$&crossed
+    meas tran cleared when v(xdut.CLK_INT)=$&half fall=1 td=$&crossed
+    meas tran raised when v(xdut.CLK_INT)=$&half rise=1 td=$&crossed
     let dead = 1e9 * (cleared - crossed)
     let width = 1e9 * (cleared - raised)
     echo "dead_ns = $&dead"

@@ -222,7 +222,59 @@ def clocking():
     return lines
 
 
-DECKS = {"togglewidth": togglewidth, "countclk": countclk, "countwrap": countwrap, "clocking": clocking}
+def clkwidth():
+    lines = head("* clkwidth: Clk width of the pixel at 100 ns and 10 us, over the toggle width of the counter")
+    lines += ["VCLR CLR 0 0", "VCLK CLK 0 pulse(0 {vdd} 4n 50p 50p 1n 20n 1)",
+              "",
+              "* PIXEL",
+              "* It integrates from 20 ns, so it stays idle through every toggle trial.",
+              "XPIX VDD VSS PD VREF VBN GR CLR RS CS D7 D6 D5 D4 D3 D2 D1 D0 pixel",
+              "XREF VBN VSS biasref",
+              "VREF VREF 0 {vref}",
+              "VBIAS VBIAS 0 {vdd}",
+              "IBIAS VBIAS VBN {ibias}",
+              "VGR GR 0 pwl(0 0 20n 0 20.1n {vdd})",
+              "VRS RS 0 0",
+              "VCS CS 0 0",
+              "IPH PD VSS 1n",
+              ".csparam half={vdd/2}", ".csparam supply={vdd}", ".csparam charge={qramp}",
+              "* The options of the count bench, because the pixel's own pulses have no breakpoint",
+              ".option method=gear reltol=1e-4 trtol=1 rshunt=1e15"]
+    lines += preset_sources()
+    lines += ["", ".control"] + bisection()
+    lines += ["",
+              "* CLK WIDTH",
+              "* The second pulse on CLK_INT at each period, a fortieth of the period as the step",
+              "* Shell variables, because a vector made before a tran is lost with its plot",
+              "set narrowest = 1",
+              "foreach period 100n 10u",
+              "  let spacing = $period",
+              "  let current = charge / spacing",
+              "  alter IPH dc = $&current",
+              "  let step = spacing / 40",
+              "  let stop = 20n + 4 * spacing * 1.5",
+              "  tran $&step $&stop 0 $&step",
+              "  meas tran raised when v(xpix.CLK_INT)=$&half rise=2",
+              "  meas tran cleared when v(xpix.CLK_INT)=$&half fall=2",
+              "  let width = cleared - raised",
+              "  let width_ps = width * 1e12",
+              '  echo "clk_ps_$period = $&width_ps"',
+              "  if width < $narrowest",
+              '    set narrowest = "$&width"',
+              "  end",
+              "end",
+              "if $unresolved = 1",
+              '  echo "ratio = failed"',
+              "else",
+              "  let ratio = $narrowest / $upper",
+              '  echo "ratio = $&ratio"',
+              "end",
+              ".endc", ".end"]
+    return lines
+
+
+DECKS = {"togglewidth": togglewidth, "countclk": countclk, "countwrap": countwrap, "clocking": clocking,
+         "clkwidth": clkwidth}
 
 
 def texts():

@@ -266,7 +266,7 @@ def run_loop(kit, roles, operating, work, workers, places=None, name="loop", cel
     """The linearity bench at each corner: nonlinearity, dead time, Clk width and supply current."""
     places = places or list(kit.corners)
     cells = cells or write_cells(kit, roles, operating, work / f"cells_{name}")
-    jobs = [dict(body=bench_body("linearity", cells), kit=kit, corner=place, folder=work / f"{name}_{place.name}",
+    jobs = [dict(body=bench_body("linearity_frontend", cells), kit=kit, corner=place, folder=work / f"{name}_{place.name}",
                  expect=("dead_ns", "wclk_ns", "idd_ua")) for place in places]
     figures = {}
     for place, result in zip(places, spice.run_many(jobs, workers)):

@@ -1,6 +1,7 @@
 import math
 
 from cotally import equations
+from cotally.kits import GRID_NM
 
 # COLUMN OF THE 4X4 TILE
 BUS_DRIVERS = 4  # pixels on one column line
@@ -29,7 +30,9 @@ def size(kit, currents):
         if not (math.isfinite(current) and current > 0):
             raise ValueError(f"read port: {kind}fet current at {weakest} is not a positive number: {current}")
         per_um = current / kit.min_w_um
-        width = kit.finger(equations.snap(equations.driver_width(load, kit.vdd, per_um, time, kit.min_w_um)))
+        # up to the grid, so that the drawn width still meets the target
+        needed = equations.driver_width(load, kit.vdd, per_um, time, kit.min_w_um)
+        width = kit.finger(math.ceil(round(needed * 1000 / GRID_NM, 6)) * GRID_NM / 1000)
         roles[role] = [width, kit.min_l_um]
         settle = equations.bus_settle_time(load, kit.vdd, per_um * width) * 1e9
         figures[f"access_{kind}_ns"] = round(settle, 4)

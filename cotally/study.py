@@ -51,7 +51,7 @@ def run(kit, roles, operating, work, workers):
     for name in CANDIDATES:
         cells = frontend.write_cells(kit, roles, operating, work / f"cells_{name}")
         (cells / "comparator.spice").write_text(comparator_text(kit, name, roles))
-        body = frontend.bench_body("linearity", cells)
+        body = frontend.bench_body("linearity_frontend", cells)
         jobs += [(name, corner, dict(body=body, kit=kit, corner=corner, folder=work / name / corner.name,
                                      expect=("dead_ns", "wclk_ns", "idd_ua"))) for corner in kit.corners]
 

@@ -1,0 +1,64 @@
+* linearity_frontend: spike period of the front end alone at seven photocurrents, 100 ns to 10 us
+XDUT PD VREF VBN GR RS CS CLK CLK_INT VDD VSS frontend
+XPD PD VSS photodiode
+XREF VBN VSS biasref
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VREF VREF 0 {vref}
+VBIAS VBIAS 0 {vdd}
+IBIAS VBIAS VBN {ibias}
+VGR GR 0 pwl(0 0 5n 0 5.1n {vdd})
+VRS RS 0 0
+VCS CS 0 0
+.param iph=1n
+IPH PD VSS {iph}
+.csparam charge={qramp}
+.csparam half={vdd/2}
+.csparam supply={vdd}
+.csparam threshold={vref}
+* A Clk pulse that the loop makes itself has no breakpoint, so the step is held to T/400.
+* Gear and a tight truncation error (trtol 1), because looser steps collapse on SG13G2's
+* diode nodes in a long ramp; rshunt (1 fA at 1 V)
+* because the tail's series node has almost no capacitance on the schematic.
+.option method=gear reltol=1e-5 trtol=1 rshunt=1e15
+
+.control
+echo "vdd $&supply" > linearity.txt
+let point = 0
+while point < 7
+  let period = 100n * 10^(point/3)
+  let current = charge / period
+  let step = period / 400
+  if step > 2.5n
+    let step = 2.5n
+  end
+  let stop = 6 * period + 60n
+  alterparam iph = $&current
+  reset
+  tran $&step $&stop 0 $&step
+  meas tran first when v(CLK)=$&half rise=2
+  meas tran last when v(CLK)=$&half rise=5
+  let measured = (last - first) / 3
+  echo "$&current $&measured" >> linearity.txt
+
+  * DEAD TIME AND CLK WIDTH AT 100 NS
+  if point = 0
+    meas tran crossed when v(PD)=$&threshold fall=2
+    meas tran cleared when v(CLK)=$&half fall=1 td=$&crossed
+    meas tran raised when v(CLK)=$&half rise=1 td=$&crossed
+    let dead = 1e9 * (cleared - crossed)
+    let width = 1e9 * (cleared - raised)
+    echo "dead_ns = $&dead"
+    echo "wclk_ns = $&width"
+  end
+
+  * SUPPLY CURRENT AT 1 MHZ
+  if point = 3
+    meas tran drawn avg i(VDD) from=$&first to=$&last
+    let mean = -1e6 * drawn
+    echo "idd_ua = $&mean"
+  end
+  let point = point + 1
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+* power: mean supply current of the pixel over ten spikes at a 1 us period
+XDUT VDD VSS PD VREF VBN GR CLR RS CS D7 D6 D5 D4 D3 D2 D1 D0 pixel
+XREF VBN VSS biasref
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VREF VREF 0 {vref}
+VBIAS VBIAS 0 {vdd}
+IBIAS VBIAS VBN {ibias}
+VGR GR 0 pwl(0 0 20n 0 20.1n {vdd})
+VCLR CLR 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+VRS RS 0 0
+VCS CS 0 0
+IPH PD VSS {qramp / 1u}
+.csparam half={vdd/2}
+.save v(xdut.CLK_INT) i(VDD)
+* The options of the count bench, and a step of a four-hundredth of the period, because
+* the pixel's own pulses have no breakpoint
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e15
+
+.control
+tran 2.5n 18u 0 2.5n
+meas tran first when v(xdut.CLK_INT)=$&half fall=2
+meas tran last when v(xdut.CLK_INT)=$&half fall=12
+meas tran drawn avg i(VDD) from=$&first to=$&last
+let idd_mean_ua = -1e6 * drawn
+let spike_ns = 1e9 * (last - first) / 10
+echo "spike_ns = $&spike_ns"
+echo "idd_mean_ua = $&idd_mean_ua"
+.endc
+.end

@@ -4,7 +4,7 @@ The comparator sets both the nonlinearity row (at most 3 % from 100 ns to 10 us)
 
 ## Bench
 
-Every candidate runs through `benches/linearity.sp` on the frontend cell with the photodiode and the bias reference, at tt, ss/85 C and ff/-40 C. The photocurrents give periods of 100 ns to 10 us at tt, seven points spaced by a factor of 10^(1/3). The bench prints the dead time at 100 ns (PD crossing VREF to the end of the Clk pulse) and the mean supply current at the 1 us point, and `cotally.measure.linearity` fits the periods. The nonlinearity is the weighted figure; the unweighted figure and the deviation as a share of full scale are given beside it.
+Every candidate runs through `benches/linearity_frontend.sp` on the frontend cell with the photodiode and the bias reference, at tt, ss/85 C and ff/-40 C. The photocurrents give periods of 100 ns to 10 us at tt, seven points spaced by a factor of 10^(1/3). The bench prints the dead time at 100 ns (PD crossing VREF to the end of the Clk pulse) and the mean supply current at the 1 us point, and `cotally.measure.linearity` fits the periods. The nonlinearity is the weighted figure; the unweighted figure and the deviation as a share of full scale are given beside it.
 
 ## Candidates from `make size`
 
