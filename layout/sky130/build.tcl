@@ -2,7 +2,7 @@ set layout_cells {counterclk membit dumbit graybit bitslice counter}
 
 # Magic in batch mode exits 0 after a Tcl error, so every step is caught.
 if {[catch {
-    foreach part {params rules netlist rows channel cells floorplan} {
+    foreach part {params rules netlist rows channel cells floorplan photodiode} {
         source layout/sky130/$part.tcl
     }
     foreach name $layout_cells {
@@ -19,10 +19,11 @@ if {[catch {
     foreach name $layout_cells {
         draw_cell $name
     }
-    foreach name $layout_cells {
+    draw_photodiode
+    foreach name [list {*}$layout_cells photodiode] {
         write_gds $name build/gds
     }
-    puts "layout: wrote $layout_cells"
+    puts "layout: wrote $layout_cells photodiode"
 } message]} {
     puts stderr "layout: build failed: $message"
     puts stderr $::errorInfo
