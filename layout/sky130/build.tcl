@@ -2,7 +2,7 @@ set layout_cells {counterclk membit dumbit graybit bitslice counter comparator r
 
 # Magic in batch mode exits 0 after a Tcl error, so every step is caught.
 if {[catch {
-    foreach part {params rules netlist rows channel cells floorplan photodiode} {
+    foreach part {params rules netlist rows channel cells floorplan photodiode pixel} {
         source layout/sky130/$part.tcl
     }
     foreach name $layout_cells {
@@ -20,10 +20,11 @@ if {[catch {
         draw_cell $name
     }
     draw_photodiode
-    foreach name [list {*}$layout_cells photodiode] {
+    draw_pixel
+    foreach name [list {*}$layout_cells photodiode pixel] {
         write_gds $name build/gds
     }
-    puts "layout: wrote $layout_cells photodiode"
+    puts "layout: wrote $layout_cells photodiode pixel"
 } message]} {
     puts stderr "layout: build failed: $message"
     puts stderr $::errorInfo

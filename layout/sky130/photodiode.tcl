@@ -7,7 +7,7 @@ set window(cut_pitch) 100   ;# largest contact pitch along the edge
 set window(ring_li) 46
 set window(tab) 60          ;# diode edge to the centre of the PD stack
 set window(tab_li) 46
-set window(tab_y) 1420      ;# PD stack above the diode bottom
+set window(tab_y) 1786      ;# PD stack above the diode bottom
 
 proc photodiode_side {} {
     global size

@@ -7,6 +7,7 @@ set pixel(riser) 68         ;# met3 riser width
 set pixel(track) 68         ;# met4 track width
 set pixel(track_pitch) 128
 set pixel(strap) 100        ;# met1 from a ring to a VSS rail
+set pixel(rail_split) 10    ;# between the two VDD rails, for the mcon spacing of their contacts
 
 # PLACEMENT
 # Each instance is kept as {child x y mirrored}. A mirrored instance is
@@ -118,6 +119,28 @@ proc route {net track pins} {
         set x1 [expr {$x0 + 4 * $pixel(track)}]
     }
     rect metal4 $x0 [expr {$track - $t}] $x1 [expr {$track + $t}]
+}
+
+# A net whose pins share one height runs straight between them in met2.
+proc row_route {net pins} {
+    global rule
+    set v [expr {$rule(via1) / 2}]
+    set pad [expr {$rule(via_pad_x) / 2}]
+    set y [lindex $pins 0 2]
+    set xs {}
+    foreach pin $pins {
+        lassign $pin layer x height
+        if {$height != $y} {
+            fail "pixel: the pins of $net are not at one height"
+        }
+        if {$layer eq "metal1"} {
+            rect metal1 [expr {$x - $pad}] [expr {$y - $v}] [expr {$x + $pad}] [expr {$y + $v}]
+            via_at via1 $x $y $rule(via1)
+        }
+        lappend xs $x
+    }
+    set xs [lsort -integer $xs]
+    rect metal2 [expr {[lindex $xs 0] - $pad}] [expr {$y - $v}] [expr {[lindex $xs end] + $pad}] [expr {$y + $v}]
 }
 
 # TRACKS
@@ -343,13 +366,18 @@ proc draw_pixel {} {
     set window_x [expr {$w + $gap}]
     set x0 [expr {$window_x + $extent(photodiode) + 2 * ($gap + $w) + $pixel(rings_apart)}]
     set y0 [expr {$w + $gap}]
-    set top [expr {$y0 + 2 * $frame(height)}]
-    set window_y [expr {($top + $gap + $w - $side) / 2}]
+    set middle [expr {$y0 + $frame(height) + $pixel(rail_split)}]
+    set top [expr {$middle + $frame(height)}]
 
     place_block xcnt counter $x0 $y0 0
-    set middle [expr {$y0 + $frame(height)}]
     place_block xfe frontend $x0 $middle 1
     place_block xrd readport [expr {$x0 + $extent(frontend)}] $middle 1
+
+    # The window stands where the PD tab meets the PD row of the front end.
+    set window_y [expr {[lindex [block_pin xfe PD] 2] - [lindex $window(stack) 1]}]
+    if {$window_y - $gap - $w < 0 || $window_y + $side + $gap > $top + $gap} {
+        fail "pixel: the window does not fit beside the rows where PD meets the front end"
+    }
     place_block xpd photodiode $window_x $window_y 0
     set pixel_rings(window) [list [expr {$window_x - $gap}] [expr {$window_y - $gap}] \
         [expr {$window_x + $extent(photodiode) + $gap}] [expr {$window_y + $side + $gap}]]
@@ -357,6 +385,11 @@ proc draw_pixel {} {
         [expr {$x0 + $width + $gap}] [expr {$top + $gap}]]
 
     # RAILS
+    set split [expr {$y0 + $frame(height)}]
+    foreach layer {metal1 locali nwell} {
+        rect $layer $x0 $split [expr {$x0 + $row_width}] $middle
+    }
+
     # The upper row's VSS rail runs on to the end of the counter, where a
     # riser joins it to the counter's VSS rail.
     set rail_top [expr {$top - $frame(rail)}]
@@ -381,8 +414,11 @@ proc draw_pixel {} {
     lappend blocks $riser
     set base [lindex [q_tap 0 $x0 $y0] 2]
     set first [expr {$base - (($base - $low) / $pixel(track_pitch)) * $pixel(track_pitch)}]
-    foreach item [assign_tracks [pixel_routes $x0 $y0 $window_x $window_y] $blocks $first $high] {
+    foreach item [assign_tracks [pixel_routes $x0 $y0] $blocks $first $high] {
         route {*}$item
+    }
+    foreach item [pixel_rows] {
+        row_route {*}$item
     }
 
     set straps {}
@@ -454,17 +490,24 @@ proc block_pin {inst port} {
     return [rect_centre [block_port $inst $port]]
 }
 
-# Each route is {net pins}.
-proc pixel_routes {x0 y0 window_x window_y} {
-    global window
+# Each route is {net pins}. PD, RS and CS run in met2 along their rows,
+# and the others over met4 tracks.
+proc pixel_routes {x0 y0} {
     set routes {}
     for {set bit 0} {$bit < 8} {incr bit} {
         lappend routes [list Q_B$bit [list [q_tap $bit $x0 $y0] [block_pin xrd Q_B$bit]]]
     }
     lappend routes [list CLK_INT [list [block_pin xcnt CLK] [block_pin xfe CLK_INT]]]
-    lappend routes [list RS [list [block_pin xfe RS] [block_pin xrd RS]]]
-    lappend routes [list CS [list [block_pin xfe CS] [block_pin xrd CS]]]
-    lassign $window(stack) x y
-    lappend routes [list PD [list [list metal2 [expr {$window_x + $x}] [expr {$window_y + $y}]] [block_pin xfe PD]]]
+    return $routes
+}
+
+proc pixel_rows {} {
+    global window pixel_blocks
+    lassign $pixel_blocks(xpd) child x y
+    lassign $window(stack) dx dy
+    set routes [list [list PD [list [list metal2 [expr {$x + $dx}] [expr {$y + $dy}]] [block_pin xfe PD]]]]
+    foreach net {RS CS} {
+        lappend routes [list $net [list [block_pin xfe $net] [block_pin xrd $net]]]
+    }
     return $routes
 }
