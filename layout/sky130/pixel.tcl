@@ -6,7 +6,12 @@ set pixel(ring_pitch) 140   ;# largest cut pitch along a ring
 set pixel(riser) 68         ;# met3 riser width
 set pixel(track) 68         ;# met4 track width
 set pixel(track_pitch) 128
+set pixel(via3) 64          ;# via3 with its met3 and met4 enclosure
+set pixel(via3_end) 6       ;# met3 past a via3 along its riser
+set pixel(m3_space) 60
+set pixel(m4_space) 60
 set pixel(strap) 100        ;# met1 from a ring to a VSS rail
+set pixel(strap_pitch) 4000
 set pixel(rail_split) 10    ;# between the two VDD rails, for the mcon spacing of their contacts
 
 # PLACEMENT
@@ -83,14 +88,16 @@ proc stack_from_li {x y} {
 proc riser {x y track} {
     global pixel
     set h [expr {$pixel(riser) / 2}]
-    set v3 32
-    set low [expr {min($y, $track) - $v3 - 6}]
-    set high [expr {max($y, $track) + $v3 + 6}]
+    set end [expr {$pixel(via3) / 2 + $pixel(via3_end)}]
+    set low [expr {min($y, $track) - $end}]
+    set high [expr {max($y, $track) + $end}]
+
+    # met3 area of at least 0.24 um2
     if {$high - $low < 2 * $pixel(riser) + 8} {
         set high [expr {$low + 2 * $pixel(riser) + 8}]
     }
     rect metal3 [expr {$x - $h}] $low [expr {$x + $h}] $high
-    via_at via3 $x $track 64
+    via_at via3 $x $track $pixel(via3)
     set t [expr {$pixel(track) / 2}]
     rect metal4 [expr {$x - $t}] [expr {$track - $t}] [expr {$x + $t}] [expr {$track + $t}]
 }
@@ -148,15 +155,19 @@ proc row_route {net pins} {
 # riser must keep the met3 spacing from the risers of other nets, from
 # their pin stacks and from the met3 of the blocks.
 proc met3_clash {a b} {
+    global pixel
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
-    set space 60
+    set space $pixel(m3_space)
     return [expr {$ax0 < $bx1 + $space && $bx0 < $ax1 + $space && $ay0 < $by1 + $space && $by0 < $ay1 + $space}]
 }
 
+# The met3 of a riser and of the via2 pads at its foot.
 proc riser_rect {x y track} {
-    set h 37
-    return [list [expr {$x - $h}] [expr {min($y, $track) - 38}] [expr {$x + $h}] [expr {max($y, $track) + 38}]]
+    global pixel rule
+    set h [expr {$rule(via2_pad) / 2}]
+    set end [expr {$pixel(via3) / 2 + $pixel(via3_end)}]
+    return [list [expr {$x - $h}] [expr {min($y, $track) - $end}] [expr {$x + $h}] [expr {max($y, $track) + $end}]]
 }
 
 proc route_span {pins} {
@@ -213,7 +224,7 @@ proc assign_tracks {routes blocks low high} {
             if {[dict exists $used $y]} {
                 foreach span [dict get $used $y] {
                     lassign $span s0 s1
-                    if {$x0 < $s1 + 60 && $s0 < $x1 + 60} {
+                    if {$x0 < $s1 + $pixel(m4_space) && $s0 < $x1 + $pixel(m4_space)} {
                         set free 0
                     }
                 }
@@ -298,25 +309,27 @@ proc guard_ring {x0 y0 x1 y1} {
 }
 
 # The window ring and the circuit ring are separate loops. The circuit ring
-# is strapped in met1 to the VSS rails of both rows, and the window ring
-# reaches it by a met2 bridge, over which no other net crosses.
+# is strapped in met1 to the VSS rails of both rows, and a met2 bridge joins
+# the window ring to it.
 proc draw_guard_rings {} {
-    global pixel pixel_rings rule frame
+    global pixel pixel_rings rule
     foreach name {window circuit} {
         guard_ring {*}$pixel_rings($name)
     }
 
+    # straps to the rails
+    set gap $pixel(ring_gap)
     lassign $pixel_rings(circuit) x0 y0 x1 y1
     set s [expr {$pixel(strap) / 2}]
-    foreach rail $pixel_rings(straps) {
-        lassign $rail x bottom top
-        rect metal1 [expr {$x - $s}] $bottom [expr {$x + $s}] $top
+    foreach x [spaced [expr {$x0 + $gap + 200}] [expr {$x1 - $gap - 200}] $pixel(strap_pitch)] {
+        rect metal1 [expr {$x - $s}] $y0 [expr {$x + $s}] [expr {$y0 + $gap}]
+        rect metal1 [expr {$x - $s}] [expr {$y1 - $gap}] [expr {$x + $s}] $y1
     }
 
-    lassign $pixel_rings(window) wx0 wy0 wx1 wy1
-    set y $pixel_rings(bridge)
+    # bridge between the rings
     set w $pixel(ring)
-    set a [expr {$wx1 + $w / 2}]
+    set y [expr {$y0 + $gap + 200}]
+    set a [expr {[lindex $pixel_rings(window) 2] + $w / 2}]
     set b [expr {$x0 - $w / 2}]
     set v [expr {$rule(via1) / 2}]
     set pad [expr {$rule(via_pad_x) / 2}]
@@ -391,15 +404,12 @@ proc draw_pixel {} {
     }
 
     # The upper row's VSS rail runs on to the end of the counter, where a
-    # riser joins it to the counter's VSS rail.
+    # met3 riser joins it to the counter's, clear of the POUT jog of B7.
+    # The rings join them too, but the pixel must hold together without them.
     set rail_top [expr {$top - $frame(rail)}]
     if {$row_width < $width} {
         rect metal1 [expr {$x0 + $row_width}] $rail_top [expr {$x0 + $width}] $top
     }
-
-    # VSS RISER
-    # The upper row's VSS rail is joined to the counter's near the right
-    # end, clear of the POUT jog of B7.
     set rail [expr {$frame(rail) / 2}]
     set x [expr {$x0 + $extent(counter) - 250}]
     set low [expr {$y0 + $rail}]
@@ -421,12 +431,7 @@ proc draw_pixel {} {
         row_route {*}$item
     }
 
-    set straps {}
-    foreach x [spaced [expr {$x0 + 200}] [expr {$x0 + $width - 200}] 4000] {
-        lappend straps [list $x [expr {$y0 - $gap}] $y0] [list $x $top [expr {$top + $gap}]]
-    }
-    set pixel_rings(straps) $straps
-    set pixel_rings(bridge) [expr {$y0 + 200}]
+    # GUARD RINGS
     draw_guard_rings
 
     # LABELS
