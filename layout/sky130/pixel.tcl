@@ -10,6 +10,8 @@ set pixel(via3) 64          ;# via3 with its met3 and met4 enclosure
 set pixel(via3_end) 6       ;# met3 past a via3 along its riser
 set pixel(m3_space) 60
 set pixel(m4_space) 60
+set pixel(quiet) {CLK_INT}  ;# nets that keep the tracks beside them free
+set pixel(quiet_tracks) 2
 set pixel(strap) 100        ;# met1 from a ring to a VSS rail
 set pixel(strap_pitch) 4000
 set pixel(rail_split) 10    ;# between the two VDD rails, for the mcon spacing of their contacts
@@ -151,9 +153,10 @@ proc row_route {net pins} {
 }
 
 # TRACKS
-# Each route takes the free met4 track that keeps its risers shortest. A
-# riser must keep the met3 spacing from the risers of other nets, from
-# their pin stacks and from the met3 of the blocks.
+# Each route takes the free met4 track that keeps its risers shortest, and
+# of those the highest, so that risers from the upper row stay off the
+# counter. A riser must keep the met3 spacing from the risers of other
+# nets, from their pin stacks and from the met3 of the blocks.
 proc met3_clash {a b} {
     global pixel
     lassign $a ax0 ay0 ax1 ay1
@@ -218,11 +221,20 @@ proc assign_tracks {routes blocks low high} {
             lappend choices [list $cost $y]
         }
         set found {}
-        foreach choice [lsort -integer -index 0 $choices] {
+        foreach choice [lsort -integer -index 0 [lsort -integer -decreasing -index 1 $choices]] {
             set y [lindex $choice 1]
             set free 1
-            if {[dict exists $used $y]} {
-                foreach span [dict get $used $y] {
+            set near [list $y]
+            if {$net in $pixel(quiet)} {
+                for {set k 1} {$k <= $pixel(quiet_tracks)} {incr k} {
+                    lappend near [expr {$y - $k * $pixel(track_pitch)}] [expr {$y + $k * $pixel(track_pitch)}]
+                }
+            }
+            foreach track $near {
+                if {![dict exists $used $track]} {
+                    continue
+                }
+                foreach span [dict get $used $track] {
                     lassign $span s0 s1
                     if {$x0 < $s1 + $pixel(m4_space) && $s0 < $x1 + $pixel(m4_space)} {
                         set free 0
@@ -246,7 +258,9 @@ proc assign_tracks {routes blocks low high} {
         if {$found eq {}} {
             fail "pixel: no met4 track is free for $net"
         }
-        dict lappend used $found [list $x0 $x1]
+        foreach track $near {
+            dict lappend used $track [list $x0 $x1]
+        }
         foreach riser $risers {
             lappend placed [list $net $riser]
         }
