@@ -73,6 +73,8 @@ Every nfet is within 5.3 um of a p tap of its own cell and every pfet within 8.2
 | cells.tcl | instances, edges, joints, ties, ports and GDS output |
 | floorplan.tcl | rows of the shared lines |
 | CELL.tcl | rows, alignments, taps and edge nets of each cell |
+| photodiode.tcl | the photodiode, its contact ring and PD tab |
+| pixel.tcl | the pixel floorplan, guard rings, routes and labels |
 | build.tcl | the build, which exits 1 on any error |
 
 ## Rebuilding
@@ -88,7 +90,7 @@ The build writes build/gds/CELL.gds with the top cell named after the cell, in u
 
 ## Results
 
-These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. All twelve cells pass drc, lvs and pex. The two cells of the configuration without layout (photodiode, biasref) were not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes, before the front-end cells and the read port were drawn.
+These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. All twelve cells pass drc, lvs and pex. The photodiode and the pixel are covered in the Pixel section, and biasref, which has no layout, was not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes, before the front-end cells and the read port were drawn.
 
 | Cell | Transistors | Width (um) | Area (um2) | Area at b8af580 (um2) |
 |------|-------------|------------|------------|------------------------|
@@ -184,3 +186,66 @@ Ports listed by `landing` get at least 0.42 um of met1 on their row, so that a v
 | readport | D0 to D7 | 1 | 1.675 | 0.42 um pieces centred at 2.43, 4.40, 4.96, 6.93, 7.49, 9.46, 10.02, 11.99 |
 
 The met2 of the frontend lies on row 5 from x = 17.8 to 28.965 (CMP) and on row 6 from x = 2.13 to 41.295 (CLKB). The readport has no met2.
+
+## Pixel
+
+The pixel (top cell `pixel`, drawn by pixel.tcl, with the photodiode cell of photodiode.tcl) has two rows of the frame. The counter is the lower row as drawn. The frontend and the readport form the upper row, flipped in y so that their VDD rail and n well meet the counter's. The photodiode window stands left of both rows, beside the end of the frontend that holds the reset switch and the comparator's input pair. A p-tap guard ring surrounds the window and a second one surrounds both rows.
+
+### Floorplan
+
+Coordinates are in um from the lower left corner of the window ring. Heights include the 0.125 um of implant that the cells draw below their VSS rails.
+
+| Block | x | y | Width (um) | Height (um) |
+|-------|---|---|------------|-------------|
+| photodiode cell (diode and PD tab) | 0.56 | 0.945 | 10.31 | 9.85 |
+| window ring, outside | 0 | 0.385 | 11.43 | 10.97 |
+| counter | 12.26 | 0.56 | 98.245 | 5.385 |
+| frontend (flipped) | 12.26 | 5.87 | 53.71 | 5.385 |
+| readport (flipped) | 65.97 | 5.87 | 12.32 | 5.385 |
+| circuit ring, outside | 11.70 | 0 | 99.365 | 11.69 |
+| pixel | -0.125 | -0.125 | 111.315 | 11.94 |
+
+The two VDD rails stand 0.05 um apart, with met1, li1 and n well filling the gap. Abutted, the mcons of the two rails' contacts would be 0.14 um apart, under the 0.19 um of mcon.2. The upper row's VSS rail runs on in met1 over the empty 32.2 um beyond the readport to the end of the counter, and a met3 riser 1.25 um from that end joins it to the counter's VSS rail.
+
+The window sits at the height where the PD tab of the photodiode cell meets the PD row of the frontend (row 0 of the flipped cell, y = 9.875), and the build fails if the window ring would then leave the height of the circuit ring.
+
+### Window and guard rings
+
+The diode is one square of ndiode, 9.85 um on a side, which Magic extracts as sky130_fd_pr__diode_pw2nd_05v5 with area 97.0225 and perimeter 39.4, as in the schematic. Its contacts run along its edge at a pitch of at most 0.5 um, 0.12 um inside it, under a 0.23 um li1 ring, with no cut at the corners, where li1 could not pass a cut by 0.08 um on two opposite sides. PD leaves through an li1 tab on the right side, and its mcon, met1, via1 and met2 stand 0.14 um or more outside the diode, so no metal lies over it. The anode is the substrate, so the photodiode cell names VSS with a substrate label.
+
+Both rings have the same section:
+
+| Part | Value |
+|------|-------|
+| tap (psdm), li1 and met1 width | 0.29 um |
+| licon and mcon | one of each at every cut, on the ring's centre line, at most 0.7 um apart |
+| ring to the blocks inside | 0.27 um |
+| window ring to circuit ring | 0.27 um |
+
+The cuts at the corners move along the bottom and top sides, to keep 0.12 um of tap beyond them (licon.7). The circuit ring is strapped in met1 to both VSS rails every 20 um or less, a met2 bridge 1 um above the bottom of the counter joins the window ring to it, and the met1 of each ring carries a VSS label. The rings stay separate loops.
+
+Both rings, the straps, the bridge and the labels are drawn by the single call `draw_guard_rings` in draw_pixel. Without that call the pixel still builds and holds together in metal, since the VSS riser joins the rails, and only the guard ring check fails.
+
+### Wiring
+
+| Net | Route |
+|-----|-------|
+| PD | met2 straight along the frontend's row 0, from the tab to a via1 on the PD landing (1.95 um into the frontend), 3.5 um in all |
+| RS, CS | met2 along rows 0 and 2, from the frontend's landing to the readport's |
+| CLK_INT | stack on the counter's CLK at row 3 of counterclk, met3 riser, met4 track at y = 9.28, riser to the frontend's CLK_INT landing |
+| Q_B0 to Q_B7 | mcon over the Q contact of each membit's p row, stack, riser, met4 track at y = 5.44 to 8.64, riser to the readport's landing on row 2 |
+| VDD | the shared rail |
+| VSS | both rails, the met3 riser at the right end, and the rings |
+
+pixel.tcl chooses the met4 tracks on a 0.64 um pitch. Each route takes the free track that keeps its risers shortest, and among those the highest, so the Q risers climb from the counter's p band into the upper row and the other risers stay in it. A riser keeps the met3 spacing from other nets' risers and stacks and from the counter's POUT jogs and its PIN tie. CLK_INT keeps two free tracks on either side. Nothing is drawn above met4 or over the diode.
+
+In `signoff extract signoff/pixel_sky130.toml pixel` (build/extracted/pixel.spice), CLK_INT has 8.96 fF of wiring, of which 0.90 fF couples to Q_B0 along the parallel tracks, 39.5 aF to PD where its riser crosses the frontend's PD row, and 7.1 aF to A_B0. PD has 8.7 fF of wiring capacitance.
+
+Every port is labelled on metal in the top cell, on the port of the first instance that carries it (PD on the photodiode tab, VDD and VSS on the counter's rails). CLK_INT, Q_DUM, Q_B0 to Q_B7 and A_B0 are labelled the same way for the benches.
+
+### Results
+
+`signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) passes drc, lvs and pex on all fourteen laid-out cells, with photodiode.area_um2 = 105.49 and pixel.area_um2 = 1329.1 (pixel.wiring_fF = 321.5). The guard ring check of the guard-ring branch (layout/checks/guard_ring.py) passes on build/gds/pixel.gds: the window ring holds the photodiode and no gate, the circuit ring holds all 347 gates, and both have their cuts at most 0.70 um apart with mcon to a VSS-labelled met1. With the call of draw_guard_rings deleted, signoff's drc on the pixel and `signoff extract` still pass and the guard ring check fails for both rings.
+
+The counter's length sets the width. Of the 111.315 um, 98.245 um are the counter, 11.7 um the window column with its ring and the space to the next ring, and the rest the circuit ring and its clearance. The height is two frame rows with the 0.05 um split, the ring and its clearance on both sides. The upper row is 66.03 um long, so 32.2 um of it (170 um2) is empty. The diode cannot use that space, since a square of 9.85 um is taller than a row, and a rectangle with the schematic's area and perimeter is that square. The pixel_area stretch goal of 702.25 um2 is not met, and the counter alone takes 529 um2 of it.
+
