@@ -1,5 +1,5 @@
 # PIXEL
-set pixel(ring) 58          ;# guard ring width, tap, li1 and met1
+set pixel(ring) 50          ;# guard ring width, tap, li1 and met1
 set pixel(ring_gap) 54      ;# block edge to the inside of its ring
 set pixel(rings_apart) 54
 set pixel(ring_pitch) 140   ;# largest cut pitch along a ring
@@ -349,6 +349,7 @@ proc draw_guard_rings {} {
     set pad [expr {$rule(via_pad_x) / 2}]
     foreach x [list $a $b] {
         via_at via1 $x $y $rule(via1)
+        rect metal1 [expr {$x - $v}] [expr {$y - $pad}] [expr {$x + $v}] [expr {$y + $pad}]
     }
     rect metal2 [expr {$a - $pad}] [expr {$y - $v}] [expr {$b + $pad}] [expr {$y + $v}]
 

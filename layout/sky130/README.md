@@ -193,21 +193,21 @@ The pixel (top cell `pixel`, drawn by pixel.tcl, with the photodiode cell of pho
 
 ### Floorplan
 
-Coordinates are in um from the lower left corner of the window ring. Heights include the 0.125 um of implant that the cells draw below their VSS rails.
+Coordinates are in um in the pixel cell, whose origin lies at the left edge of the window ring and the bottom edge of the circuit ring. The heights of the rows include the 0.125 um of implant that the cells draw beyond their VSS rails.
 
 | Block | x | y | Width (um) | Height (um) |
 |-------|---|---|------------|-------------|
-| photodiode cell (diode and PD tab) | 0.56 | 0.945 | 10.31 | 9.85 |
-| window ring, outside | 0 | 0.385 | 11.43 | 10.97 |
-| counter | 12.26 | 0.56 | 98.245 | 5.385 |
-| frontend (flipped) | 12.26 | 5.87 | 53.71 | 5.385 |
-| readport (flipped) | 65.97 | 5.87 | 12.32 | 5.385 |
-| circuit ring, outside | 11.70 | 0 | 99.365 | 11.69 |
-| pixel | -0.125 | -0.125 | 111.315 | 11.94 |
+| photodiode cell (diode and PD tab) | 0.52 | 0.905 | 10.31 | 9.85 |
+| window ring, outside | 0 | 0.385 | 11.35 | 10.89 |
+| counter | 12.14 | 0.52 | 98.245 | 5.385 |
+| frontend (flipped) | 12.14 | 5.83 | 53.71 | 5.385 |
+| readport (flipped) | 65.85 | 5.83 | 12.32 | 5.385 |
+| circuit ring, outside | 11.62 | 0 | 99.285 | 11.61 |
+| pixel | -0.125 | -0.125 | 111.155 | 11.86 |
 
 The two VDD rails stand 0.05 um apart, with met1, li1 and n well filling the gap. Abutted, the mcons of the two rails' contacts would be 0.14 um apart, under the 0.19 um of mcon.2. The upper row's VSS rail runs on in met1 over the empty 32.2 um beyond the readport to the end of the counter, and a met3 riser 1.25 um from that end joins it to the counter's VSS rail.
 
-The window sits at the height where the PD tab of the photodiode cell meets the PD row of the frontend (row 0 of the flipped cell, y = 9.875), and the build fails if the window ring would then leave the height of the circuit ring.
+The window sits at the height where the PD tab of the photodiode cell meets the PD row of the frontend (row 0 of the flipped cell, y = 9.835), and the build fails if the window ring would then leave the height of the circuit ring.
 
 ### Window and guard rings
 
@@ -217,7 +217,7 @@ Both rings have the same section:
 
 | Part | Value |
 |------|-------|
-| tap (psdm), li1 and met1 width | 0.29 um |
+| tap (psdm), li1 and met1 width | 0.25 um |
 | licon and mcon | one of each at every cut, on the ring's centre line, at most 0.7 um apart |
 | ring to the blocks inside | 0.27 um |
 | window ring to circuit ring | 0.27 um |
@@ -230,22 +230,22 @@ Both rings, the straps, the bridge and the labels are drawn by the single call `
 
 | Net | Route |
 |-----|-------|
-| PD | met2 straight along the frontend's row 0, from the tab to a via1 on the PD landing (1.95 um into the frontend), 3.5 um in all |
+| PD | met2 straight along the frontend's row 0, from the tab to a via1 on the PD landing (1.95 um into the frontend), 3.4 um in all |
 | RS, CS | met2 along rows 0 and 2, from the frontend's landing to the readport's |
-| CLK_INT | stack on the counter's CLK at row 3 of counterclk, met3 riser, met4 track at y = 9.28, riser to the frontend's CLK_INT landing |
-| Q_B0 to Q_B7 | mcon over the Q contact of each membit's p row, stack, riser, met4 track at y = 5.44 to 8.64, riser to the readport's landing on row 2 |
+| CLK_INT | stack on the counter's CLK at row 3 of counterclk, met3 riser, met4 track at y = 9.24, riser to the frontend's CLK_INT landing |
+| Q_B0 to Q_B7 | mcon over the Q contact of each membit's p row, stack, riser, met4 track at y = 5.40 to 8.60, riser to the readport's landing on row 2 |
 | VDD | the shared rail |
 | VSS | both rails, the met3 riser at the right end, and the rings |
 
 pixel.tcl chooses the met4 tracks on a 0.64 um pitch. Each route takes the free track that keeps its risers shortest, and among those the highest, so the Q risers climb from the counter's p band into the upper row and the other risers stay in it. A riser keeps the met3 spacing from other nets' risers and stacks and from the counter's POUT jogs and its PIN tie. CLK_INT keeps two free tracks on either side. Nothing is drawn above met4 or over the diode.
 
-In `signoff extract signoff/pixel_sky130.toml pixel` (build/extracted/pixel.spice), CLK_INT has 8.96 fF of wiring, of which 0.90 fF couples to Q_B0 along the parallel tracks, 39.5 aF to PD where its riser crosses the frontend's PD row, and 7.1 aF to A_B0. PD has 8.7 fF of wiring capacitance.
+In `signoff extract signoff/pixel_sky130.toml pixel` (build/extracted/pixel.spice), CLK_INT has 8.96 fF of wiring, of which 0.90 fF couples to Q_B0 along the parallel tracks, 40.2 aF to PD where its riser crosses the frontend's PD row, and 7.1 aF to A_B0. PD has 8.7 fF of wiring capacitance.
 
 Every port is labelled on metal in the top cell, on the port of the first instance that carries it (PD on the photodiode tab, VDD and VSS on the counter's rails). CLK_INT, Q_DUM, Q_B0 to Q_B7 and A_B0 are labelled the same way for the benches.
 
 ### Results
 
-`signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) passes drc, lvs and pex on all fourteen laid-out cells, with photodiode.area_um2 = 105.49 and pixel.area_um2 = 1329.1 (pixel.wiring_fF = 321.5). The guard ring check of the guard-ring branch (layout/checks/guard_ring.py) passes on build/gds/pixel.gds: the window ring holds the photodiode and no gate, the circuit ring holds all 347 gates, and both have their cuts at most 0.70 um apart with mcon to a VSS-labelled met1. With the call of draw_guard_rings deleted, signoff's drc on the pixel and `signoff extract` still pass and the guard ring check fails for both rings.
+`signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) passes drc, lvs and pex on all fourteen laid-out cells, with photodiode.area_um2 = 105.49 and pixel.area_um2 = 1318.3 (pixel.wiring_fF = 321.4). The guard ring check of the guard-ring branch (layout/checks/guard_ring.py) passes on build/gds/pixel.gds: the window ring holds the photodiode and no gate, the circuit ring holds all 347 gates, and both have their cuts at most 0.70 um apart with mcon to a VSS-labelled met1. With the call of draw_guard_rings deleted, the pixel still passes signoff's drc and lvs (a run with `--only lvs` on the whole configuration, pixel.area_um2 = 1190.1), and the guard ring check fails for both rings.
 
-The counter's length sets the width. Of the 111.315 um, 98.245 um are the counter, 11.7 um the window column with its ring and the space to the next ring, and the rest the circuit ring and its clearance. The height is two frame rows with the 0.05 um split, the ring and its clearance on both sides. The upper row is 66.03 um long, so 32.2 um of it (170 um2) is empty. The diode cannot use that space, since a square of 9.85 um is taller than a row, and a rectangle with the schematic's area and perimeter is that square. The pixel_area stretch goal of 702.25 um2 is not met, and the counter alone takes 529 um2 of it.
+The counter's length sets the width. Of the 111.155 um, 98.245 um are the counter, 11.62 um the window column with its ring and the space to the circuit ring, 1.04 um the circuit ring and its clearance on the right and left, and 0.25 um the implant beyond the rings. The height is two frame rows (10.52 um), the 0.05 um split, 0.52 um of ring and clearance on either side and the implant. The upper row is 66.03 um long, so 32.2 um of it (170 um2) is empty. The diode cannot use that space, since a square of 9.85 um is taller than a row, and a rectangle with the schematic's area and perimeter is that square. The pixel_area stretch goal of 702.25 um2 is not met, and the counter alone takes 529 um2 of it.
 
