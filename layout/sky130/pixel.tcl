@@ -1,4 +1,4 @@
-# PIXEL
+# DIMENSIONS
 set pixel(ring) 50          ;# guard ring width, tap, li1 and met1
 set pixel(ring_gap) 54      ;# block edge to the inside of its ring
 set pixel(rings_apart) 54
@@ -106,7 +106,7 @@ proc riser {x y track} {
 
 # ROUTES
 # A net joins its pins over one met4 track, with a met3 riser at each pin.
-# A pin is {layer x y}, where layer is li1, metal1 or metal2.
+# A pin is {layer x y}, where layer is locali, metal1 or metal2.
 proc route {net track pins} {
     global pixel
     set xs {}
@@ -362,7 +362,7 @@ proc draw_guard_rings {} {
     }
 }
 
-# PIXEL
+# TOP CELL
 proc label_spot {name spot {port 0}} {
     rect {*}$spot
     label $name c [lindex $spot 0]
@@ -372,7 +372,7 @@ proc label_spot {name spot {port 0}} {
 }
 
 proc draw_pixel {} {
-    global pixel pixel_rings extent frame ports plans window rule
+    global pixel pixel_rings extent frame window
     foreach child {counter frontend readport photodiode} {
         if {![info exists extent($child)]} {
             fail "pixel: $child is not built before it"
