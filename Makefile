@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup size emit check-record layout pytest signoff test clean
+.PHONY: setup size emit check-record layout check-guard-ring pytest signoff test clean
 
 # SETUP
 setup: $(VENV)/.installed $(HDL21_VENV)/.installed
@@ -52,7 +52,7 @@ signoff:
 	signoff run signoff/pixel_sg13g2.toml || status=1; \
 	exit $$status
 
-test: emit check-record layout pytest signoff
+test: emit check-record layout check-guard-ring pytest signoff
 
 clean:
 	rm -rf build

@@ -35,6 +35,7 @@ VREF_STEPS = 6
 RESET_STEPS = 3
 PERIODS = tuple(100e-9 * 10 ** (point / 3) for point in range(7))
 TAIL_SHAPE = (4.0, 1.0)  # tail W and L in um; the bench's bias current sets the current
+SIZED_CELLS = netlist.COUNTER_CELLS + netlist.FRONTEND_CELLS  # the read port and the pixel are left out of the closing
 ANALOG_DEVICES = {"XN1": "nmos", "XN3": "nmos", "XN4": "nmos", "XP1": "pmos", "XP2": "pmos"}
 
 
@@ -80,7 +81,7 @@ def operating_text(kit, operating):
 
 
 def write_cells(kit, roles, operating, folder, stages=netlist.CHAIN_STAGES):
-    texts = netlist.render(kit, roles, stages=stages)
+    texts = netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS)
     files = {f"{cell}.spice": text for cell, text in texts.items()}
     if operating is not None:
         files["operating.spice"] = operating_text(kit, operating)
@@ -91,7 +92,7 @@ def write_cells(kit, roles, operating, folder, stages=netlist.CHAIN_STAGES):
 def bench_body(name, cells):
     """A front-end deck of benches/ with every cell and the operating point included."""
     operating = Path(cells).resolve() / "operating.spice"
-    return netlist.include_lines(cells) + f"\n.include {operating}\n" + netlist.bench_text(name)
+    return netlist.include_lines(cells, SIZED_CELLS) + f"\n.include {operating}\n" + netlist.bench_text(name)
 
 
 # CHARACTERISATION DECKS
@@ -110,7 +111,7 @@ def oneshot_body(kit, texts):
 
 
 def renamed_oneshot(kit, roles, stages, name):
-    text = netlist.render(kit, roles, stages=stages)["oneshot"]
+    text = netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS)["oneshot"]
     return text.replace(".subckt oneshot ", f".subckt {name} ", 1)
 
 
@@ -120,7 +121,7 @@ def comparator_body(kit, roles, cells, vref, ibias):
     The replica pair XT/XU is the second stage alone, biased from VBN, so its
     gate sits where the second stage trips.
     """
-    lines = [netlist.include_lines(cells),
+    lines = [netlist.include_lines(cells, SIZED_CELLS),
              "XDUT PD VREF VBN GR CMP VDD VSS comparator", "XREF VBN VSS biasref",
              "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VREF VREF 0 {vref:.6g}", "VBIAS VBIAS 0 {vdd}",
              f"IBIAS VBIAS VBN {ibias:.6g}", "VGR GR 0 {vdd}", "VPD PD VREF 0",
@@ -158,7 +159,7 @@ def xnode_body(kit, roles, cells, vref, ibias, level, frequency=100e6):
 
 def capacitance_body(cells, levels):
     """Small-signal capacitance of the sense node at each level, frontend and photodiode attached."""
-    lines = [netlist.include_lines(cells),
+    lines = [netlist.include_lines(cells, SIZED_CELLS),
              "XDUT PD VREF VBN GR RS CS CLK CLK_INT VDD VSS frontend", "XPD PD VSS photodiode", "XREF VBN VSS biasref",
              "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VREF VREF 0 {levels[0]:.6g}", "VBIAS VBIAS 0 {vdd}", "IBIAS VBIAS VBN 1u",
              "VGR GR 0 {vdd}", "VRS RS 0 0", "VCS CS 0 0", f"VPD PD 0 dc {levels[-1]:.6g} ac 1", ".control"]
@@ -170,7 +171,7 @@ def capacitance_body(cells, levels):
 
 def feedthrough_body(cells, vref, ibias, current):
     """Highest level of the sense node just after the first reset pulse ends."""
-    return "\n".join([netlist.include_lines(cells),
+    return "\n".join([netlist.include_lines(cells, SIZED_CELLS),
                       "XDUT PD VREF VBN GR RS CS CLK CLK_INT VDD VSS frontend", "XPD PD VSS photodiode", "XREF VBN VSS biasref",
                       "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VREF VREF 0 {vref:.6g}", "VBIAS VBIAS 0 {vdd}", f"IBIAS VBIAS VBN {ibias:.6g}",
                       "VGR GR 0 pwl(0 0 5n 0 5.1n {vdd})", "VRS RS 0 0", "VCS CS 0 0", f"IPH PD VSS {current:.6g}",

@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 
 from cotally.kits import get_kit
-from cotally.record import COUNTER_ROLES, ROLES, check_roles
+from cotally.record import COUNTER_ROLES, FRONTEND_ROLES, ROLES, check_roles
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -27,9 +27,15 @@ class NetlistError(RuntimeError):
 
 # JINJA2 PATH
 def render(kit, roles, stages=CHAIN_STAGES, cells=CELLS):
-    """Text of the cells from the templates, keyed by cell name. The counter cells need only the counter's roles."""
+    """Text of the cells from the templates, keyed by cell name. The counter cells need only the counter's
+    roles, and the front end only those and its own."""
     kit = get_kit(kit)
-    required = COUNTER_ROLES if set(cells) <= set(COUNTER_CELLS) else ROLES
+    if set(cells) <= set(COUNTER_CELLS):
+        required = COUNTER_ROLES
+    elif set(cells) <= set(COUNTER_CELLS + FRONTEND_CELLS):
+        required = COUNTER_ROLES + FRONTEND_ROLES
+    else:
+        required = ROLES
     check_roles(roles, f"sizes for {kit.name}", required)
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True, keep_trailing_newline=True, undefined=jinja2.StrictUndefined

@@ -34,7 +34,7 @@ def extra_lines(kit, name, roles):
 
 
 def comparator_text(kit, name, roles):
-    text = netlist.render(kit, roles)["comparator"]
+    text = netlist.render(kit, roles, cells=frontend.SIZED_CELLS)["comparator"]
     extra = extra_lines(kit, name, roles)
     if not extra:
         return text

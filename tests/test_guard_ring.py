@@ -112,3 +112,11 @@ def test_missing_top_cell(layouts):
 
 def test_unknown_kit(layouts):
     assert_cannot_run(run(layouts / "good.gds", "--kit", "nokit"), "unknown kit nokit")
+
+
+# THE PIXEL
+# make test draws the layout before pytest runs; a missing GDS fails here like any other input.
+def test_pixel_layout_passes():
+    result = run(ROOT / "build" / "gds" / "pixel.gds", "--kit", "sky130", "--cell", "pixel")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert verdict(result) == "guard ring: PASS"
