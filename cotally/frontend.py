@@ -17,8 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 NONLINEARITY_PCT = 2.0
 TRIP_SIGMA_V = 0.006
 SUPPLY_UA = 4.0
-RATIO_AIM = 2.75  # Clk width over the B0 toggle width at the worst corner, inside 2.5 to 3.0
-RATIO_RANGE = (2.5, 3.0)
+# Clk width over the toggle width at the worst corner. After extraction the counter's toggle
+# width grows 2.4 to 2.8 times and the Clk width 1.6 to 1.7 times, so a schematic ratio of 2.76
+# fell to 1.91 at ss/85 C on the extracted pixel (doc/pixel.md); the schematic aims at 3.3.
+RATIO_AIM = 3.3
+RATIO_RANGE = (3.0, 3.6)
 ONE_STAGE_RATIO = 2.0
 RESET_MV = 10.0
 TRIP_SAMPLES = 40

@@ -76,11 +76,12 @@ def test_headroom_takes_the_least_in_either_order(order):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_chain_length_is_set_by_the_narrowest_corner_in_either_order(order):
-    # Widths grow 1 ns per um from 0.5 ns at 0.15 um; ss needs 2.75 * 0.4 = 1.1 ns, so 0.75 um
+    # Widths grow 1 ns per um from 0.5 ns at 0.15 um; ss needs 3.3 * 0.4 = 1.32 ns, so 0.97 um
     widths = [("tt", [(0, 0.5e-9), (0, 1.35e-9)]), ("ss_85", [(0, 0.5e-9), (0, 1.35e-9)])]
     toggles = {"tt": 0.2e-9, "ss_85": 0.4e-9}
     length = frontend.chain_length(get_kit("sky130"), dict(widths[index] for index in order), toggles, (0.15, 1.0))
-    assert length == pytest.approx(0.75)
+    assert frontend.RATIO_AIM == 3.3
+    assert length == pytest.approx(0.97)
 
 
 def test_chain_length_refuses_a_width_that_does_not_grow():

@@ -222,3 +222,25 @@ def test_toggle_width_that_nothing_reaches_fails(tmp_path):
     body = netlist.include_lines(ROOT / "cells" / "sky130", netlist.COUNTER_CELLS) + "\n" + deck
     with pytest.raises(spice.SpiceError, match="toggle_ps"):
         spice.run(body, get_kit("sky130"), "tt", tmp_path / "run", expect=("toggle_ps",))
+
+
+# PIXEL COUNT FILES
+# The pixel bench writes its count of CLK_INT falls after the samples.
+def test_clk_line_after_the_samples_is_read(tmp_path):
+    lines = count_lines()
+    path = write(tmp_path, [lines[0]] + lines[2:] + [lines[1]])
+    assert found(path) == 0
+
+
+def test_a_fall_that_the_pixel_bench_did_not_find_fails(tmp_path):
+    lines = count_lines(clk=254)
+    path = write(tmp_path, [lines[0]] + lines[2:] + [lines[1]])
+    with pytest.raises(MeasureError, match="holds 254.00 Clk pulses where 255 are needed"):
+        found(path)
+
+
+def test_pixel_count_deck_probes_the_labelled_nets():
+    deck = (ROOT / "benches" / "count.sp").read_text()
+    assert "pixel" in deck.splitlines()[1]
+    for net in ["CLK_INT", "Q_DUM"] + [f"Q_B{bit}" for bit in range(8)]:
+        assert f"v(xdut.{net})" in deck

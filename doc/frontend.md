@@ -22,7 +22,7 @@ The delay on a ramp comes from X having to fall from VDD to the second stage's t
 
 ### One-shot
 
-CMP's rising edge sets the pulse latch through the arming latch, and the latch clears itself through the three-stage chain, so every pulse is the chain's width whatever CMP does meanwhile. The arming latch is set only once CMP has been low with Clk low, so a CMP that stays high after a pulse cannot start another one. Each chain stage is a minimum-width inverter of longer channel, whose length is closed so that the Clk width is 2.75 times the narrowest Clk pulse that toggles B0 at the narrowest corner. The same chain cut to one stage gives less than twice that pulse, which the chain fault relies on.
+CMP's rising edge sets the pulse latch through the arming latch, and the latch clears itself through the three-stage chain, so every pulse is the chain's width whatever CMP does meanwhile. The arming latch is set only once CMP has been low with Clk low, so a CMP that stays high after a pulse cannot start another one. Each chain stage is a minimum-width inverter of longer channel, whose length is closed so that the Clk width is 3.3 times the narrowest Clk pulse that toggles every bit at the narrowest corner. The aim is that high because extraction widens the toggle width more than the Clk width (doc/pixel.md). The same chain cut to one stage gives less than twice that pulse, which the chain fault relies on.
 
 Note that the one-shot does not yet fire again while CMP stays high (design review S4). That case is built with the pixel.
 
@@ -49,7 +49,7 @@ The closing then runs the whole loop at seven photocurrents and three corners, c
 | Nonlinearity, weighted fit, whole loop, worst corner | at most 2 % |
 | Trip sigma, 40 samples, worst corner | at most 6 mV |
 | Front-end supply current at 1 MHz | at most 3.4 uA |
-| Clk width over B0 toggle width, narrowest corner | 2.5 to 3.0 |
+| Clk width over the toggle width, narrowest corner | 3.0 to 3.6 |
 | The same with the chain cut to one stage | under 2.0 |
 | Sense node short of VDD when the pulse ends | at most 10 mV |
 | Headroom of the comparator's analog devices | at least V_dsat + 0.1 V |
