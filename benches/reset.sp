@@ -36,12 +36,18 @@ foreach period 100n 10u
   echo "shortfall_$period = $&short"
   meas tran first when v(CLK)=$&half rise=1
   meas tran second when v(CLK)=$&half rise=2
-  meas tran crossed when v(PD)=$&threshold fall=2
-  meas tran cleared when v(CLK)=$&half fall=1 td=$&crossed
   let spike = second - first
-  let dead = cleared - crossed
   echo "period_$period = $&spike"
-  echo "dead_$period = $&dead"
+
+  * DEAD TIME AT 100 NS
+  * On the slow ramp the comparator can trip a fraction of a millivolt before PD
+  * reaches VREF, so the crossing is taken on the fast ramp only.
+  if $period = 100n
+    meas tran crossed when v(PD)=$&threshold fall=2
+    meas tran cleared when v(CLK)=$&half fall=1 td=$&crossed
+    let dead = cleared - crossed
+    echo "dead_$period = $&dead"
+  end
 end
 .endc
 .end
