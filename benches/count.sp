@@ -18,12 +18,16 @@ IPH PD VSS {qramp / period}
 .save v(xdut.CLK_INT) v(xdut.Q_DUM) v(xdut.Q_B0) v(xdut.Q_B1) v(xdut.Q_B2) v(xdut.Q_B3) v(xdut.Q_B4) v(xdut.Q_B5) v(xdut.Q_B6) v(xdut.Q_B7)
 * Gear with a tight truncation error and reltol 1e-4, because looser settings miscount
 * within twenty spikes at 100 ns to 10 us on the SKY130 pixel (trapezoidal stopped spiking).
-* The step is held to a fortieth of the period, since the loop's own pulses have no breakpoint.
+* The step is held to a fortieth of the period and to 25 ns, since the loop's own pulses have
+* no breakpoint. At 10 us a 250 ns step miscounted from the 57th spike on the extracted pixel.
 .option method=gear reltol=1e-4 trtol=1 rshunt=1e15
 
 .control
 set file = count.txt
 let step = spacing / 40
+if step > 25n
+  let step = 25n
+end
 
 * PERIOD
 * Three spikes first, so that the long run ends half a period after the 255th

@@ -20,7 +20,7 @@ VENV_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 GENERATOR = ROOT / "cotally" / "hdl21gen.py"
 KITS = ("sky130", "sg13g2")
 CELLS = netlist.CELLS
-COMPARED = ("bitslice", "counter", "frontend", "photodiode")  # top cells given to netgen
+COMPARED = ("bitslice", "counter", "frontend", "photodiode", "readport", "pixel")  # top cells given to netgen
 
 SIMULATION = {
     "sky130": {
@@ -87,6 +87,8 @@ def diode_model(kit):
 def device_models(kit, cell):
     if cell == "photodiode":
         return {diode_model(kit)}
+    if cell == "pixel":
+        return {get_kit(kit).nmos, get_kit(kit).pmos, diode_model(kit)}
     return {get_kit(kit).nmos, get_kit(kit).pmos}
 
 

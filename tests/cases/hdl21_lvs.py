@@ -12,6 +12,7 @@ SETUPS = {
 SUBCELLS = (  # flattened into the top cell
     "counterclk", "dumbit", "graybit", "membit",
     "comparator", "oneshot", "reset", "selgate",
+    "counter", "frontend", "readport", "photodiode",
 )
 
 # netgen writes "(N->M)" where parallel devices were merged; M is the count compared
