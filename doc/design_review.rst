@@ -19,12 +19,12 @@ First review
      - serious
      - A five-transistor comparator on a 3 uA tail trips 5 to 7 ns late on the 100 ns ramp, and the loop then reads 3.3 to 6.7 % nonlinear on SKY130 and 3.2 to 4.1 % on SG13G2. The dead time left out the Clk width.
      - Dead time is the comparator delay plus the gate plus the Clk width. A set-reset one-shot keeps the comparator recovery out of it, VREF sits as low as headroom allows, and three comparator candidates are compared on both kits before any front-end layout (``doc/comparator_study.md``).
-     - The nonlinearity row on the frontend schematic at three corners in both sign-off runs (``benches/linearity.sp``), the study and closing of ``make size`` (``[[study]]`` and ``[frontend.nonlinearity_pct]`` of each sizing record), and ``tests/test_frontend.py``, which holds the dead-time equation within 20 % of the loop at tt and the period equation within 5 % of the transient.
+     - The nonlinearity row on the extracted SKY130 pixel (``benches/linearity.sp``) and on the SG13G2 front-end schematic (``benches/linearity_frontend.sp``) at three corners, the study and closing of ``make size`` (``[[study]]`` and ``[frontend.nonlinearity_pct]`` of each sizing record), and ``tests/test_frontend.py``, which holds the dead-time equation within 20 % of the loop at tt and the period equation within 5 % of the transient.
    * - R2
      - serious
      - Clk ends when the comparator releases, so its width is about 6 ns with three inverters and 4.5 ns with one, and the one-stage fault cannot fail the width row.
      - Clk comes from a set-reset one-shot cleared by its own output through the three-stage chain, so the chain sets the width (T2 replaced the earlier CMP and not CMP delayed). The chain stage length is closed so that the Clk width is 2.75 toggle widths at the narrowest corner. MR meets R_on C_sense at most W_clk / 5.
-     - ``make size`` records the Clk width over the toggle width at every corner, and the same with the chain cut to one stage (``[frontend.clk_ratio]`` and ``[frontend.one_stage_ratio]``). ``tests/test_frontend.py`` holds the sense node within 10 mV of VDD after the reset at every corner at 100 ns and 10 us, standing in for the project row until the front end is laid out. The clkwidth bench and the chain fault follow with the pixel (steps 4 and 5).
+     - ``make size`` records the Clk width over the toggle width at every corner, and the same with the chain cut to one stage (``[frontend.clk_ratio]`` and ``[frontend.one_stage_ratio]``). ``tests/test_frontend.py`` holds the sense node within 10 mV of VDD after the reset at every corner at 100 ns and 10 us, standing in for the project row until the front end is laid out. The clk_width_ratio row runs on the extracted SKY130 pixel (``benches/clkwidth.sp``), which led the closing to aim at 3.3 toggle widths (``doc/pixel.md``). The chain fault follows in step 5.
    * - R3
      - serious
      - Without a capacitor the A node loses at most 1.5 % in 1 us at ss/85 C, yet 44 % at ff/85 C and 0.9 VDD, so the locked corners alone cannot size it.
@@ -39,7 +39,7 @@ First review
      - serious
      - Under a layout fault the count bench can only probe labelled nets, and reading through the bus needs Select, which blocks Clk.
      - Q of every bit and Dum are labelled in the top cell, and the count bench samples them at each fall of CLK_INT with Select low.
-     - bitslice exposes Q_DUM, A_DUM, Q_B0 and A_B0 as ports. The pixel labels follow in step 4.
+     - The SKY130 pixel labels CLK_INT, Q_DUM, Q_B0 to Q_B7 and A_B0 in its top cell, and the extracted netlist keeps those names. The count bench (``benches/count.sp``) samples them. Its nine runs do not fit CI and are made by hand (``doc/pixel.md``), so count_errors stays in ``signoff/pending``.
    * - R6
      - serious
      - Model loading on SKY130, 255-pulse count runs, fault reruns and the slower PSP model add up to at least 87 minutes of CI on two cores.
@@ -49,7 +49,7 @@ First review
      - serious
      - One mismatch figure taken from a minimum pair oversizes a 2/1 pair about fivefold, and a 1/4 mirror leaves the input pair in triode.
      - Each device type uses the kit's own mismatch formula at its drawn size, read from the kit's model files (``cotally/mismatch.py``), and every analog device of the comparator keeps V_DS at least V_dsat + 0.1 V. VREF is the lowest level that keeps it at the three corners and at 85 C, 0.9 VDD.
-     - The trip_sigma row on the comparator schematic, 40 samples at three corners in both sign-off runs (``benches/trip.sp``). ``tests/test_frontend.py`` holds the mismatch equation against 40 samples of the pair and the headroom at six conditions, standing in for the project row until the comparator is laid out.
+     - The trip_sigma row, 40 samples at three corners, on the extracted SKY130 comparator (the cell placed in the pixel) and on the SG13G2 comparator schematic (``benches/trip.sp``). ``tests/test_frontend.py`` holds the mismatch equation against 40 samples of the pair and the headroom at six conditions, standing in for the project row until the comparator is laid out.
    * - R8
      - minor
      - The opened Dum feedback leaves a floating gate, which is a singular matrix on SKY130 and an arbitrary 0.7 V on SG13G2.
@@ -69,7 +69,7 @@ First review
      - minor
      - The window and two guard rings leave about 440 um2 for some 260 transistors against the stretch area row.
      - A floorplan estimate comes before the pixel is assembled.
-     - Step 4.
+     - ``doc/floorplan.md`` gives the estimate and the SKY130 pixel as built (1318.3 um2, pixel.area_um2 of the sign-off run). The blocks alone take 884 um2, so the stretch row is out of reach with the present cells.
 
 Second review
 -------------
@@ -135,7 +135,7 @@ Third review
      - serious
      - The CI estimates summed to 66 minutes, and about 90 once the SG13G2 layout, the fault re-runs and the tile were counted.
      - Every issue measures itself against the allocation in the architecture's Budgets. The counter's own count row runs at 100 ns only, and every fault aims at the cheapest row that it breaks.
-     - The cost of one 255-pulse count on the counter is measured on both kits and given with the CI time in each closing note. The counter's figures are in ``doc/counter.md``.
+     - The cost of one 255-pulse count on the counter is measured on both kits and given with the CI time in each closing note. The counter's figures are in ``doc/counter.md``. On the extracted SKY130 pixel one count run took 13 to 20 minutes on one core, about 3 s a spike against the 0.25 s allocated, because the loop needs gear, trtol 1 and reltol 1e-4 to count right (``doc/pixel.md``). The nine pixel count runs are made outside CI and count_errors stays pending.
    * - T4
      - minor
      - The SG13G2 PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts, and the record held 0.175 um stacks.
