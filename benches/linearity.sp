@@ -32,7 +32,8 @@ while point < 7
   if step > 2.5n
     let step = 2.5n
   end
-  let stop = 6 * period + 60n
+  * Five spikes must fit, and the extracted pixel runs 1.28 times the nominal period at ss/85 C
+  let stop = 7 * period + 60n
   alterparam iph = $&current
   reset
   tran $&step $&stop 0 $&step

@@ -145,7 +145,7 @@ def reset_runs(request, tmp_path_factory):
     kit = get_kit(request.param)
     work = tmp_path_factory.mktemp(f"reset_{kit.name}")
     body = frontend.bench_body("reset", committed_cells(kit.name))
-    expect = [f"{name}_{period}" for name in ("shortfall", "period", "dead") for period in ("100n", "10u")]
+    expect = [f"{name}_{period}" for name in ("shortfall", "period") for period in ("100n", "10u")] + ["dead_100n"]
     jobs = [dict(body=body, kit=kit, corner=corner, folder=work / corner.name, expect=expect) for corner in kit.corners]
     return kit, dict(zip((corner.name for corner in kit.corners), spice.run_many(jobs, 4))), work
 
@@ -175,9 +175,10 @@ def test_period_equation_against_the_transient_at_tt(reset_runs):
     operating = committed(kit.name)["operating"]
     swing = kit.vdd - operating["vref"]
     capacitance = operating["qramp"] / swing
+    # The bench takes the dead time on the fast ramp only; at 10 us it is under a thousandth of the period.
     for period, seconds in (("100n", 100e-9), ("10u", 10e-6)):
         current = operating["qramp"] / seconds
-        equation = equations.spike_period(capacitance, kit.vdd, operating["vref"], current, runs["tt"][f"dead_{period}"])
+        equation = equations.spike_period(capacitance, kit.vdd, operating["vref"], current, runs["tt"]["dead_100n"])
         simulated = runs["tt"][f"period_{period}"]
         assert abs(equation / simulated - 1) <= 0.05, (period, equation, simulated)
 
