@@ -13,11 +13,13 @@ make test    # emits the netlists, draws the layouts, runs pytest and both sign-
 
 Both set up what they need first (`make setup` builds `.venv` for cotally and `.venv-hdl21` for hdl21, sky130-hdl21 and ihp-hdl21 7.0.0, all three served by PyPI). `.ci/run` calls `make test`.
 
-For this release the two kits were sized side by side (`cotally size --kit KIT --workers 3` each, six cores in all), which took 6 minutes for SKY130 and 14 for SG13G2, with 632 and 672 ngspice runs. For each kit `make size` sizes the counter cells, checks that WRITE lies inside HOLD on the nine-bit counter, then sizes the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such; a simulated figure outside a limit of the specification fails the run.
+For this release the two kits were sized side by side (`cotally size --kit KIT --workers 3` each, six cores in all, while other simulations shared the machine), which took 9 minutes for SKY130 and 16 for SG13G2, with 635 and 672 ngspice runs. For each kit `make size` sizes the counter cells, checks that WRITE lies inside HOLD on the nine-bit counter, then sizes the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It also sizes the read port from an equation for one column of the 4x4 tile. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such; a simulated figure outside a limit of the specification fails the run.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every cell for DRC, LVS and extraction and runs the benches under `benches/` over corners (hold, toggle, countclk, countwrap, clocking, linearity and trip; reset and togglewidth are run by the tests and by `make size`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its reason. The configurations are `signoff/pixel_sky130.toml` and `signoff/pixel_sg13g2.toml`. SG13G2 has no layout yet, and the SKY130 front end is laid out with the pixel, so those rows are held on the schematic. The front end's reset and headroom checks are held in `tests/test_frontend.py` on the schematic for the same reason, because a project row on a cell with no layout fails sign-off.
+The project needs the `signoff` command, which judges every cell for DRC, LVS and extraction and runs the benches under `benches/` over corners (hold, toggle, countclk, countwrap, clocking, clkwidth, power, linearity and trip; reset and togglewidth are run by the tests and by `make size`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its reason. The configurations are `signoff/pixel_sky130.toml` and `signoff/pixel_sg13g2.toml`. The SKY130 pixel is laid out, so its rows are judged on the extracted netlist. The pixel count bench is run by hand (`pixelcount`, see `doc/pixel.md`), because its nine runs take over an hour on two cores. SG13G2 has no layout yet, so its rows are held on the schematic, the front-end loop on the frontend cell alone.
+
+`make check-guard-ring` runs our own guard ring check (`layout/checks/guard_ring.py`, KLayout Python under `$PYTHON_EXE`) on the SKY130 pixel, because signoff judges no guard ring.
 
 ## Cells
 
@@ -36,6 +38,8 @@ The project needs the `signoff` command, which judges every cell for DRC, LVS an
 | frontend | comparator, oneshot, reset and selgate, with PD, VREF, VBN, GR, RS, CS, CLK and CLK_INT |
 | photodiode | the kit's n+ diode (pw2nd_05v5 on SKY130, dantenna on SG13G2), sized from 20 % of the pixel area row less a 1 um ring |
 | biasref | the diode-connected copy of the comparator tail that the benches feed with the bias current |
+| readport | Select from RS and CS, and eight tri-state inverters that drive NOT Q onto D0 to D7 while Select is high |
+| pixel | frontend, counter, readport and photodiode; CLK_INT, Q_DUM, Q_B0 to Q_B7 and A_B0 keep their names for the benches |
 
 `cells/KIT/operating.spice`, written with the netlists, holds VREF, the bias current and the charge that one ramp takes from the sense node, which the benches read.
 
@@ -47,4 +51,4 @@ The toggle equations, with the B7 condition that wraps at 256, are in `cotally/g
 make layout   # build/gds/*.gds from layout/sky130/*.tcl and params.tcl
 ```
 
-See `layout/sky130/README.md`.
+See `layout/sky130/README.md`, `doc/floorplan.md` and `doc/pixel.md`.
