@@ -1,9 +1,13 @@
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from cotally import equations, readport
+from cotally import equations, readport, spice
 from cotally.kits import get_kit
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SKY130 = get_kit("sky130")
 
@@ -48,3 +52,30 @@ def test_a_current_just_too_weak_for_the_target_widens_the_device():
 def test_missing_or_garbled_currents_fail(currents):
     with pytest.raises(ValueError):
         readport.size(SKY130, currents)
+
+
+# EQUATION AGAINST A SECOND SIMULATION
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_bus_time_within_a_factor_of_two_of_the_simulation_at_tt(kit_name, tmp_path):
+    kit = get_kit(kit_name)
+    sizing = tomllib.loads((ROOT / "sizing" / f"{kit_name}.toml").read_text())
+    load = readport.bus_load_ff() * 1e-15
+    for line, kind, index in (("0", "n", 0), ("1", "p", 1)):
+        # D0 starts at the far rail and is driven while Select rises; Q_B0 decides the sense
+        start, level = ("{vdd}", "{vdd}") if kind == "n" else ("0", "0")
+        body = "\n".join([
+            f".include {ROOT / 'cells' / kit_name / 'readport.spice'}",
+            "XRD RS CS Q0 Q0 Q0 Q0 Q0 Q0 Q0 Q0 D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 readport",
+            "VDD VDD 0 {vdd}", f"VQ Q0 0 {level}", "VRS RS 0 {vdd}",
+            "VCS CS 0 pwl(0 0 1n 0 1.01n {vdd})",
+            f"CBUS D0 0 {load:.4g}", f".ic v(D0)={start}", ".csparam half={vdd/2}",
+            ".control", "tran 2p 20n uic",
+            "meas tran enabled when v(XRD.SEL)=$&half rise=1",
+            f"meas tran crossed when v(D0)=$&half {'fall' if kind == 'n' else 'rise'}=1",
+            "let taken = crossed - enabled", 'echo "taken = $&taken"', ".endc",
+        ])
+        result = spice.run(body, kit, "tt", tmp_path / kind, expect=("taken",))
+        simulated = result["taken"]
+        current = sizing["currents"]["tt"][index] / kit.min_w_um * sizing["roles"][f"read_{kind}"][0]
+        equation = equations.bus_settle_time(load, kit.vdd, current)
+        assert 0.5 <= equation / simulated <= 2, (kind, equation, simulated)
