@@ -1,9 +1,16 @@
 # DEVICE ROWS
 # The input pair interleaved as ABBAAB, the output nfet, then the tail and
-# enable devices in one chain. The mirror pfets are interleaved as ABBA, and
-# the pullup and output pfets stand over the output nfet.
+# enable devices in one chain. The mirror pfets are interleaved as ABBA over
+# the left half of the pair, and the pullup and output pfets stand over the
+# pair's right end, so that both X junctions of the p row share a column
+# with an X junction of the pair.
+# An alignment moves a junction but not the chain before it, so the mirror's
+# start (@466) is set to put its X junction over the pair's first one. It
+# must move with the pair.
 row comparator n {D xn3 S xn4 X xn4 S xn3 D xn3 S xn4 X | @3050 CMP xn5 VSS++ xn1 T xn2 S xn2 T xn1 VSS xn1 T xn2 S xn2 T xn1 VSS xn1 T xn2 S}
-row comparator p {D xp1 VDD xp2 X xp2 VDD xp1 D | CMP xp4 VDD xp3 X}
+row comparator p {@466 D xp1 VDD xp2 X xp2 VDD xp1 D | X xp3 VDD+ xp4 CMP}
+align comparator X@n X@p
+align comparator X@n:2 X@p:2
 align comparator CMP@n CMP@p
 
 # TAPS
@@ -12,16 +19,21 @@ align comparator CMP@n CMP@p
 # nfet, and the n taps in the gap after the mirror and over the output pfets.
 tap comparator n @2926
 tap comparator n xn5
-tap comparator p @1214
+tap comparator p @1700
 tap comparator p VDD:3
 
 # EDGES
 # PD and GR come from the reset switch on the left, close to the input pair.
-# CMP leaves for the one-shot in met2, and row 6 is left free of met2 for
-# CLKB, which crosses from the one-shot to the reset switch.
-edge comparator PD * metal1 left
+# PD keeps row 0, where the pixel's window meets it. CMP leaves for the
+# one-shot in met2 on row 5, and CLKB crosses from the one-shot to the reset
+# switch in met2 on row 1, away from X and CMP.
+edge comparator PD 0 metal1 left
 edge comparator GR * metal1 left
 edge comparator CMP 5 metal2 right
 
 # PORTS
 landing comparator PD VREF VBN GR
+
+# The delay on the ramp grows with the capacitance of X. Every other net
+# over the pair stays two rows off X, which leaves X alone on row 6.
+apart comparator X VREF D GR S PD CMP

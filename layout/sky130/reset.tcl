@@ -8,7 +8,7 @@ tap reset p VDD
 
 # EDGES
 # PD and GR go on to the comparator on its rows. CLKB comes from the
-# one-shot in met2, across the comparator on a row that it leaves free.
+# one-shot in met2, across the comparator on row 1, which it leaves free.
 edge reset PD =comparator:PD metal1 right
 edge reset GR =comparator:GR metal1 right
-edge reset CLKB 6 metal2 right
+edge reset CLKB 1 metal2 right
