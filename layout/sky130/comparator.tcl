@@ -18,10 +18,12 @@ align comparator X@n:2 X@p:2
 
 # TAPS
 # The pair, tail and mirror fingers are too wide to have a tap beside them,
-# so the p taps stand in the gap between the n chains and under the output
-# nfet, and the n taps in the gap before the mirror and over the output
-# pfets. At @1250 the first n tap met a tap of the counter under the shared
-# VDD rails of the pixel and left a sliver of nsdm (nsdm.2).
+# so the p taps stand at the left end of the pair, in the gap between the n
+# chains and under the output nfet, and the n taps in the gap before the
+# mirror and over the output pfets. The tap at the left end keeps the pair
+# within the 15 um of LU.2. At @1250 the first n tap met a tap of the
+# counter under the shared VDD rails of the pixel and left a sliver of nsdm
+# (nsdm.2).
 tap comparator n @66
 tap comparator n @3972
 tap comparator n xn5
