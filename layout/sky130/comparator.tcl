@@ -21,9 +21,9 @@ align comparator X@n:2 X@p:2
 # so the p taps stand at the left end of the pair, in the gap between the n
 # chains and under the output nfet, and the n taps in the gap before the
 # mirror and over the output pfets. The tap at the left end keeps the pair
-# within the 15 um of LU.2. At @1250 the first n tap met a tap of the
-# counter under the shared VDD rails of the pixel and left a sliver of nsdm
-# (nsdm.2).
+# within the 15 um of LU.2. The n taps face those of the counter across the
+# shared VDD rails of the pixel, and one that half meets a counter tap
+# leaves a sliver of nsdm there (nsdm.2, as with this tap at @1250).
 tap comparator n @66
 tap comparator n @3972
 tap comparator n xn5
@@ -42,6 +42,7 @@ edge comparator CMP 5 metal2 right
 # PORTS
 landing comparator PD VREF VBN GR
 
-# The delay on the ramp grows with the capacitance of X. Every other net
-# over the pair stays two rows off X, which leaves X alone on row 6.
+# NEIGHBOURS OF X
+# Every other net over the pair stays two rows off X, so that X runs on
+# row 4 with rows 3 and 5 empty beside it.
 apart comparator X VREF D GR S PD CMP

@@ -90,7 +90,7 @@ The build writes build/gds/CELL.gds with the top cell named after the cell, in u
 
 ## Results
 
-These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. All twelve cells pass drc, lvs and pex. The photodiode and the pixel are covered in the Pixel section, and biasref, which has no layout, was not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes, before the front-end cells and the read port were drawn.
+These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. The comparator and frontend rows come from the same run on 8780684, after the comparator was redrawn for the capacitance of X (see Comparator output node). All twelve cells pass drc, lvs and pex. The photodiode and the pixel are covered in the Pixel section, and biasref, which has no layout, was not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes, before the front-end cells and the read port were drawn.
 
 | Cell | Transistors | Width (um) | Area (um2) | Area at b8af580 (um2) |
 |------|-------------|------------|------------|------------------------|
@@ -100,11 +100,11 @@ These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc
 | graybit | 22 | 9.655 | 51.99 | 72.24 |
 | bitslice | 63 | 30.16 | 162.41 | 217.16 |
 | counter | 217 | 98.245 | 529.05 | 726.85 |
-| comparator | 9 (23 fingers) | 25.425 | 136.91 | |
+| comparator | 9 (25 fingers) | 30.655 | 165.08 | |
 | reset | 2 (4 fingers) | 2.71 | 14.26 | |
 | oneshot | 30 (31 fingers) | 13.635 | 73.42 | |
 | selgate | 28 | 11.94 | 64.30 | |
-| frontend | 69 (86 fingers) | 53.71 | 289.23 | |
+| frontend | 69 (88 fingers) | 58.94 | 317.39 | |
 | readport | 38 | 12.32 | 66.34 | |
 
 The counter takes 2.4 um2 a transistor. The 400 um2 target is not met. The savings came from four changes: the strip above the p band shrank from 1.16 to 0.18 um once the n taps stood above the narrow pfets (0.98 um of height), the membit went from three n chains to two (7.64 to 6.635 um), the ladder pfets moved over the ladder nfets (3.71 to 3.02 um), and counterclk joined its inverters and NOR pull-up into one p chain (12.975 to 11.77 um).
@@ -133,7 +133,7 @@ The single-row cells that came before took 9.6 um2 a transistor, with 7.4 fF on 
 
 ## Front-end cells and read port
 
-The comparator, reset, oneshot, selgate and readport cells are drawn in the same frame as the counter cells, so they abut in one row. The pixel places the frontend and the readport as a second row above the counter, mirrored so that the two rows share the VDD rail and the n well. Every net of these cells stays in li1 and met1, except CMP and CLKB, which cross between instances in met2 on rows 5 and 6. No met3 is drawn.
+The comparator, reset, oneshot, selgate and readport cells are drawn in the same frame as the counter cells, so they abut in one row. The pixel places the frontend and the readport as a second row above the counter, mirrored so that the two rows share the VDD rail and the n well. Every net of these cells stays in li1 and met1, except CMP and CLKB, which cross between instances in met2 on rows 5 and 1. No met3 is drawn.
 
 Wide roles are split into fingers of their band, and the build checks that the fingers add up to the role's width within 0.5 %:
 
@@ -141,7 +141,7 @@ Wide roles are split into fingers of their band, and the build checks that the f
 |------|-----------|---------|
 | cmp_tail_n | 4 / 1 | 5 of 0.8 |
 | cmp_enable_n | 4 / 0.15 | 5 of 0.8 |
-| cmp_pair_n | 2 / 2 | 3 of 0.665 (1.995 um) |
+| cmp_pair_n | 2 / 2 | 4 of 0.5 |
 | cmp_mirror_p | 1 / 1 | 2 of 0.5 |
 | reset_p | 2.595 / 0.15 | 3 of 0.865 |
 | clkb_p | 1.3 / 0.15 | 2 of 0.65 |
@@ -152,19 +152,42 @@ The long gates (0.6, 0.63, 0.7, 1 and 2 um) needed no change to the library, sin
 
 | Cell | n row | p row | Width set by |
 |------|-------|-------|--------------|
-| comparator | `D xn3 S xn4 X xn4 S xn3 D xn3 S xn4 X`, p tap, `CMP xn5 VSS xn1 T xn2 S ...` (ten tail and enable fingers) | `D xp1 VDD xp2 X xp2 VDD xp1 D`, n tap, `CMP xp4 VDD xp3 X` | the n row: 12 um of pair gate and 5 um of tail gate |
+| comparator | p tap, `S xn3 D xn3 S xn3 D xn3 S xn4 X xn4 S xn4 X xn4 S`, p tap, `CMP xn5 VSS xn1 T xn2 S ...` (ten tail and enable fingers) | n tap, `D xp1 VDD xp2 X xp2 VDD xp1 D`, `X xp3 VDD xp4 CMP` | the n row: 16 um of pair gate and 5 um of tail gate |
 | reset | | `VDD xp2 PD xp1 VDD xp1 PD xp1 VDD` | the four p fingers and the n tap at the left end |
 | oneshot | CMPB inverter, both NORs and the SB NAND in one chain, the CLK and QB NANDs, the delay chain and the CLKB inverter | the same, with a gap for the n tap before the CLK NAND | both rows, of 15 and 16 gates, and the tap gap |
 | selgate | NOR and delay inputs, second delay stage, ENB inverter and counter gate, SELL inverter, latch, select NAND | the same, with a gap for the n tap before the NAND | the breaks between its six n chains and the tap gap |
 | readport | select NAND and inverter, then four chains of two bits (`D0 xn10 R0 xn11 VSS xn13 R1 xn12 D1`) | the same, gate over gate | the n row: 19 gates in five chains |
 
-The input pair is interleaved as ABBAAB and the mirror as ABBA. The comparator's pair, tail and mirror fingers and every pfet of oneshot and selgate are wider than 0.42 um, so their taps stand in gaps left between chains (`@X`). In the latch of selgate the n chain runs two places right of the p chain. Aligned gate for gate, EN and ENB would cross twice between the bands, which no row order allows.
+The input pair is drawn as AAAABBBB and the mirror is interleaved as ABBA (see below). The comparator's pair, tail and mirror fingers and every pfet of oneshot and selgate are wider than 0.42 um, so their taps stand in gaps left between chains (`@X`). In the latch of selgate the n chain runs two places right of the p chain. Aligned gate for gate, EN and ENB would cross twice between the bands, which no row order allows.
+
+### Comparator output node
+
+The delay of the comparator on the ramp grows with the capacitance of its first-stage output X, and on the extracted pixel it is most of the dead time. A femtofarad more on X costs about 0.75 ns of dead time at 100 ns, against 0.08 ns on CMP and under 0.05 ns on any net of the one-shot or the select gate. These were found by adding 1 fF to one net at a time in the extracted tt netlists of bea91ef and 23659c0. The comparator is therefore drawn to keep X short and alone:
+
+- The pair is drawn as AAAABBBB in fingers of 0.5 um. Interleaved as ABBAAB in fingers of 0.665 um, it put its X junctions four gates apart, one of them at the end of the chain. Now both X junctions are shared and two gates apart.
+- The mirror's X junction and the pullup's X junction stand over the two X junctions of the pair, so X is two li1 columns joined by one met1 wire on row 4.
+- Every other net over the pair is kept two rows off X (`apart`), and CLKB crosses the comparator in met2 on row 1 instead of beside X.
+
+The price is matching. The centroids of the pair are 9.12 um apart, so a process gradient across the comparator becomes an input offset, which the mismatch model of the benches does not show. The comparator is 5.23 um wider, which the upper row of the pixel absorbs.
+
+Wiring capacitance from `signoff extract signoff/pixel_sky130.toml pixel`, and the dead time and nonlinearity from `signoff sim signoff/pixel_sky130.toml linearity --corner tt`, at each step:
+
+| Layout | X wiring (fF) | CMP wiring (fF) | Dead time (ns) | Nonlinearity (%) |
+|--------|--------|----------|----------------|------------------|
+| 2289a1f, as before | 3.64 | 4.48 | 11.59 | 4.53 |
+| bea91ef, X alone on row 6, CLKB on row 1 | 2.38 | 3.48 | 10.57 | 4.14 |
+| cb2901b, pair as AAABBB | 1.95 | 3.48 | 10.10 | 4.00 |
+| 23659c0, pair as AAAABBBB | 1.95 | 3.73 | 9.79 | 3.94 |
+
+The last step left the wire on X as it was. About 0.08 ns of its 0.31 ns came from the pair's junctions, and the rest from the narrower pair fingers in the device model, since the delay of X still differs by 0.25 ns between the two layouts with the pair's junction areas and perimeters set to zero in both netlists.
+
+At ff_m40 the same bench gives 3.81 % and 8.51 ns on 23659c0, against 4.52 % and 10.11 ns on 2289a1f. At ss_85 the period at the 100 ns point is 136 ns, so on both layouts the transient ends before the fifth Clk and the bench reports no nonlinearity. It does report the dead time, 11.36 ns against 13.45 ns. We reran the two ss_85 decks by hand with the transient stretched from six to eight periods, which gave 4.17 % against 4.70 %. None of the three corners meets the 3 % row.
 
 ### Hierarchy
 
-The frontend places the reset switch, the comparator, the one-shot and the select gate in this order, which is the order of the schematic. PD and GR leave the reset switch on met1 rows 0 and 2 and meet the input pair at the left end of the comparator, so PD runs 12.6 um in all, over the reset switch and the pair. CMP passes to the one-shot on met2 row 5 and CLK to the select gate on met1 row 5.
+The frontend places the reset switch, the comparator, the one-shot and the select gate in this order, which is the order of the schematic. PD and GR leave the reset switch on met1 rows 0 and 2 and meet the input pair at the left end of the comparator, so PD runs 11.0 um in all, over the reset switch and the A half of the pair. CMP passes to the one-shot on met2 row 5 and CLK to the select gate on met1 row 5.
 
-CLKB runs from the one-shot back to the reset switch. The parent carries it over the comparator as a bridge. Where a net leaves an instance on a slot and a later instance takes it on the same slot, the parent draws a straight wire over the instances between them. The build fails if one of those holds instances or draws on that layer near the row. The comparator draws no met2 on row 6, so CLKB crosses there.
+CLKB runs from the one-shot back to the reset switch. The parent carries it over the comparator as a bridge. Where a net leaves an instance on a slot and a later instance takes it on the same slot, the parent draws a straight wire over the instances between them. The build fails if one of those holds instances or draws on that layer near the row. The comparator draws no met2 on row 1, so CLKB crosses there, away from X and CMP.
 
 ### Ports for the pixel
 
@@ -172,20 +195,20 @@ Ports listed by `landing` get at least 0.42 um of met1 on their row, so that a v
 
 | Cell | Port | Row | y | x |
 |------|------|-----|---|---|
-| frontend | PD | 0 | 1.255 | 0.815 to 13.445 |
-| frontend | VREF | 3 | 2.515 | 6.315 to 15.725 |
-| frontend | VBN | 0 | 1.255 | 18.27 to 26.755 |
-| frontend | GR | 2 | 2.095 | 0.47 to 27.055 |
-| frontend | CLK | 5 | 3.355 | 34.095 to 43.8 |
-| frontend | CLK_INT | 0 | 1.255 | 47.49 to 48.335 |
-| frontend | RS | 0 | 1.255 | 52.40 to 52.82 |
-| frontend | CS | 2 | 2.095 | 52.83 to 53.25 |
+| frontend | PD | 0 | 1.255 | 0.815 to 11.835 |
+| frontend | VREF | 0 | 1.255 | 13.825 to 20.955 |
+| frontend | VBN | 0 | 1.255 | 23.50 to 31.985 |
+| frontend | GR | 2 | 2.095 | 0.47 to 32.285 |
+| frontend | CLK | 5 | 3.355 | 39.325 to 49.03 |
+| frontend | CLK_INT | 0 | 1.255 | 52.72 to 53.565 |
+| frontend | RS | 0 | 1.255 | 57.63 to 58.05 |
+| frontend | CS | 2 | 2.095 | 58.06 to 58.48 |
 | readport | RS | 0 | 1.255 | 0.46 to 0.88 |
 | readport | CS | 2 | 2.095 | 0.89 to 1.31 |
 | readport | Q_B0 to Q_B7 | 2 | 2.095 | 0.42 um pieces centred at 3.20, 4.06, 5.73, 6.59, 8.26, 9.12, 10.79, 11.65 |
 | readport | D0 to D7 | 1 | 1.675 | 0.42 um pieces centred at 2.43, 4.40, 4.96, 6.93, 7.49, 9.46, 10.02, 11.99 |
 
-The met2 of the frontend lies on row 5 from x = 17.8 to 28.965 (CMP) and on row 6 from x = 2.13 to 41.295 (CLKB). The readport has no met2.
+The met2 of the frontend lies on row 5 from x = 23.03 to 34.195 (CMP) and on row 1 from x = 2.13 to 46.525 (CLKB). The readport has no met2.
 
 ## Pixel
 
@@ -200,12 +223,12 @@ Coordinates are in um in the pixel cell, whose origin lies at the left edge of t
 | photodiode cell (diode and PD tab) | 0.52 | 0.905 | 10.31 | 9.85 |
 | window ring, outside | 0 | 0.385 | 11.35 | 10.89 |
 | counter | 12.14 | 0.52 | 98.245 | 5.385 |
-| frontend (flipped) | 12.14 | 5.83 | 53.71 | 5.385 |
-| readport (flipped) | 65.85 | 5.83 | 12.32 | 5.385 |
+| frontend (flipped) | 12.14 | 5.83 | 58.94 | 5.385 |
+| readport (flipped) | 71.08 | 5.83 | 12.32 | 5.385 |
 | circuit ring, outside | 11.62 | 0 | 99.285 | 11.61 |
 | pixel | -0.125 | -0.125 | 111.155 | 11.86 |
 
-The two VDD rails stand 0.05 um apart, with met1, li1 and n well filling the gap. Abutted, the mcons of the two rails' contacts would be 0.14 um apart, under the 0.19 um of mcon.2. The upper row's VSS rail runs on in met1 over the empty 32.2 um beyond the readport to the end of the counter, and a met3 riser 1.25 um from that end joins it to the counter's VSS rail.
+The two VDD rails stand 0.05 um apart, with met1, li1 and n well filling the gap. Abutted, the mcons of the two rails' contacts would be 0.14 um apart, under the 0.19 um of mcon.2. The n taps of the two rows face each other across the gap, and a tap of the upper row that half meets one of the counter's leaves a sliver of nsdm under the 0.38 um of nsdm.2. The upper row's VSS rail runs on in met1 over the empty 26.985 um beyond the readport to the end of the counter, and a met3 riser 1.25 um from that end joins it to the counter's VSS rail.
 
 The window sits at the height where the PD tab of the photodiode cell meets the PD row of the frontend (row 0 of the flipped cell, y = 9.835), and the build fails if the window ring would then leave the height of the circuit ring.
 
@@ -237,15 +260,15 @@ Both rings, the straps, the bridge and the labels are drawn by the single call `
 | VDD | the shared rail |
 | VSS | both rails, the met3 riser at the right end, and the rings |
 
-pixel.tcl chooses the met4 tracks on a 0.64 um pitch. Each route takes the free track that keeps its risers shortest, and among those the highest, so the Q risers climb from the counter's p band into the upper row and the other risers stay in it. A riser keeps the met3 spacing from other nets' risers and stacks and from the counter's POUT jogs and its PIN tie. CLK_INT keeps two free tracks on either side. Nothing is drawn above met4 or over the diode.
+pixel.tcl chooses the met4 tracks on a 0.64 um pitch. Each route takes the free track that keeps its risers shortest, and among those the highest, so the Q risers climb from the counter's p band into the upper row and the other risers stay in it. A riser keeps the met3 spacing from other nets' risers and stacks and from the counter's POUT jogs and its PIN tie. Two risers of one net are not checked against each other. With the comparator 0.67 um narrower than now, the counter's riser of Q_B4 stood 0.29 um from the stack on the readport's Q_B4 landing, and their met3 left notches under the 0.3 um of m3.2. CLK_INT keeps two free tracks on either side. Nothing is drawn above met4 or over the diode.
 
-In `signoff extract signoff/pixel_sky130.toml pixel` (build/extracted/pixel.spice), CLK_INT has 8.96 fF of wiring, of which 0.90 fF couples to Q_B0 along the parallel tracks, 40.2 aF to PD where its riser crosses the frontend's PD row, and 7.1 aF to A_B0. PD has 8.7 fF of wiring capacitance.
+In `signoff extract signoff/pixel_sky130.toml pixel` (build/extracted/pixel.spice, on 8780684), CLK_INT has 9.45 fF of wiring, of which 1.12 fF couples to Q_B0 along the parallel tracks, 48.8 aF to PD where its riser crosses the frontend's PD row, and 7.0 aF to A_B0. PD has 9.16 fF of wiring capacitance. Before the comparator was redrawn (2289a1f), the select gate stood 5.23 um further left and CLK_INT had 8.96 fF, 0.90 fF of it to Q_B0, and PD had 8.7 fF.
 
 Every port is labelled on metal in the top cell, on the port of the first instance that carries it (PD on the photodiode tab, VDD and VSS on the counter's rails). CLK_INT, Q_DUM, Q_B0 to Q_B7 and A_B0 are labelled the same way for the benches.
 
 ### Results
 
-`signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) passes drc, lvs and pex on all fourteen laid-out cells, with photodiode.area_um2 = 105.49 and pixel.area_um2 = 1318.3 (pixel.wiring_fF = 321.4). The guard ring check of the guard-ring branch (layout/checks/guard_ring.py) passes on build/gds/pixel.gds: the window ring holds the photodiode and no gate, the circuit ring holds all 347 gates, and both have their cuts at most 0.70 um apart with mcon to a VSS-labelled met1. With the call of draw_guard_rings deleted, the pixel still passes signoff's drc and lvs (a run with `--only lvs` on the whole configuration, pixel.area_um2 = 1190.1), and the guard ring check fails for both rings.
+`signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c, on 8780684) passes drc, lvs and pex on all fourteen laid-out cells, with photodiode.area_um2 = 105.49 and pixel.area_um2 = 1318.3 (pixel.wiring_fF = 324.7, against 321.4 on 2289a1f). The guard ring check of the guard-ring branch (layout/checks/guard_ring.py) passes on build/gds/pixel.gds: the window ring holds the photodiode and no gate, the circuit ring holds all 349 gates, and both have their cuts at most 0.70 um apart with mcon to a VSS-labelled met1. With the call of draw_guard_rings deleted, the pixel still passes signoff's drc and lvs (a run with `--only lvs` on the whole configuration, pixel.area_um2 = 1190.1), and the guard ring check fails for both rings.
 
-The counter's length sets the width. Of the 111.155 um, 98.245 um are the counter, 11.62 um the window column with its ring and the space to the circuit ring, 1.04 um the circuit ring and its clearance on the right and left, and 0.25 um the implant beyond the rings. The height is two frame rows (10.52 um), the 0.05 um split, 0.52 um of ring and clearance on either side and the implant. The upper row is 66.03 um long, so 32.2 um of it (170 um2) is empty. The diode cannot use that space, since a square of 9.85 um is taller than a row, and a rectangle with the schematic's area and perimeter is that square. The pixel_area stretch goal of 702.25 um2 is not met, and the counter alone takes 529 um2 of it.
+The counter's length sets the width. Of the 111.155 um, 98.245 um are the counter, 11.62 um the window column with its ring and the space to the circuit ring, 1.04 um the circuit ring and its clearance on the right and left, and 0.25 um the implant beyond the rings. The height is two frame rows (10.52 um), the 0.05 um split, 0.52 um of ring and clearance on either side and the implant. The upper row is 71.26 um long, so 26.985 um of it (145 um2) is empty. The diode cannot use that space, since a square of 9.85 um is taller than a row, and a rectangle with the schematic's area and perimeter is that square. The pixel_area stretch goal of 702.25 um2 is not met, and the counter alone takes 529 um2 of it.
 
