@@ -152,23 +152,23 @@ The long gates (0.6, 0.63, 0.7, 1 and 2 um) needed no change to the library, sin
 
 | Cell | n row | p row | Width set by |
 |------|-------|-------|--------------|
-| comparator | p tap, `S xn3 D xn3 S xn3 D xn3 S xn4 X xn4 S xn4 X xn4 S`, p tap, `CMP xn5 VSS xn1 T xn2 S ...` (ten tail and enable fingers) | n tap, `D xp1 VDD xp2 X xp2 VDD xp1 D`, `X xp3 VDD xp4 CMP` | the n row: 16 um of pair gate and 5 um of tail gate |
+| comparator | p tap, `S xn3 D xn3 S xn4 X xn4 S xn4 X xn4 S xn3 D xn3 S`, p tap, `CMP xn5 VSS xn1 T xn2 S ...` (ten tail and enable fingers) | n tap, `D xp1 VDD xp2 X xp2 VDD xp1 D`, `X xp3 VDD xp4 CMP` | the n row: 16 um of pair gate and 5 um of tail gate |
 | reset | | `VDD xp2 PD xp1 VDD xp1 PD xp1 VDD` | the four p fingers and the n tap at the left end |
 | oneshot | CMPB inverter, both NORs and the SB NAND in one chain, the CLK and QB NANDs, the delay chain and the CLKB inverter | the same, with a gap for the n tap before the CLK NAND | both rows, of 15 and 16 gates, and the tap gap |
 | selgate | NOR and delay inputs, second delay stage, ENB inverter and counter gate, SELL inverter, latch, select NAND | the same, with a gap for the n tap before the NAND | the breaks between its six n chains and the tap gap |
 | readport | select NAND and inverter, then four chains of two bits (`D0 xn10 R0 xn11 VSS xn13 R1 xn12 D1`) | the same, gate over gate | the n row: 19 gates in five chains |
 
-The input pair is drawn as AAAABBBB and the mirror is interleaved as ABBA (see below). The comparator's pair, tail and mirror fingers and every pfet of oneshot and selgate are wider than 0.42 um, so their taps stand in gaps left between chains (`@X`). In the latch of selgate the n chain runs two places right of the p chain. Aligned gate for gate, EN and ENB would cross twice between the bands, which no row order allows.
+The input pair is drawn as AABBBBAA and the mirror is interleaved as ABBA (see below). The comparator's pair, tail and mirror fingers and every pfet of oneshot and selgate are wider than 0.42 um, so their taps stand in gaps left between chains (`@X`). In the latch of selgate the n chain runs two places right of the p chain. Aligned gate for gate, EN and ENB would cross twice between the bands, which no row order allows.
 
 ### Comparator output node
 
 The delay of the comparator on the ramp grows with the capacitance of its first-stage output X, and on the extracted pixel it is most of the dead time. A femtofarad more on X costs about 0.75 ns of dead time at 100 ns, against 0.08 ns on CMP and under 0.05 ns on any net of the one-shot or the select gate. These were found by adding 1 fF to one net at a time in the extracted tt netlists of bea91ef and 23659c0. The comparator is therefore drawn to keep X short and alone:
 
-- The pair is drawn as AAAABBBB in fingers of 0.5 um. Interleaved as ABBAAB in fingers of 0.665 um, it put its X junctions four gates apart, one of them at the end of the chain. Now both X junctions are shared and two gates apart.
+- The pair is drawn as AABBBBAA in fingers of 0.5 um. Interleaved as ABBAAB in fingers of 0.665 um, it put its X junctions four gates apart, one of them at the end of the chain. Now both X junctions are shared and two gates apart, and the pair keeps a common centroid.
 - The mirror's X junction and the pullup's X junction stand over the two X junctions of the pair, so X is two li1 columns joined by one met1 wire on row 4.
 - Every other net over the pair is kept two rows off X (`apart`), and CLKB crosses the comparator in met2 on row 1 instead of beside X.
 
-The price is matching. The centroids of the pair are 9.12 um apart, so a process gradient across the comparator becomes an input offset, which the mismatch model of the benches does not show. The comparator is 5.23 um wider, which the upper row of the pixel absorbs.
+The comparator is 5.23 um wider, which the upper row of the pixel absorbs. The pair was first drawn as AAAABBBB, with the same X wiring but its centroids 9.12 um apart, so that a process gradient across the comparator would become an input offset, which the mismatch model of the benches does not show. AABBBBAA keeps X as it was (1.97 fF) and puts the two ends of the pair on A, which adds about 1.9 fF of wire to PD and 1.6 fF to D.
 
 Wiring capacitance from `signoff extract signoff/pixel_sky130.toml pixel`, and the dead time and nonlinearity from `signoff sim signoff/pixel_sky130.toml linearity --corner tt`, at each step:
 
@@ -178,10 +178,11 @@ Wiring capacitance from `signoff extract signoff/pixel_sky130.toml pixel`, and t
 | bea91ef, X alone on row 6, CLKB on row 1 | 2.38 | 3.48 | 10.57 | 4.14 |
 | cb2901b, pair as AAABBB | 1.95 | 3.48 | 10.10 | 4.00 |
 | 23659c0, pair as AAAABBBB | 1.95 | 3.73 | 9.79 | 3.94 |
+| pair as AABBBBAA, chain at 0.81 um | 1.97 | 4.40 | | 4.10 |
 
 The last step left the wire on X as it was. About 0.08 ns of its 0.31 ns came from the pair's junctions, and the rest from the narrower pair fingers in the device model, since the delay of X still differs by 0.25 ns between the two layouts with the pair's junction areas and perimeters set to zero in both netlists.
 
-At ff_m40 the same bench gives 3.81 % and 8.51 ns on 23659c0, against 4.52 % and 10.11 ns on 2289a1f. At ss_85 the period at the 100 ns point is 136 ns, so on both layouts the transient ends before the fifth Clk and the bench reports no nonlinearity. It does report the dead time, 11.36 ns against 13.45 ns. We reran the two ss_85 decks by hand with the transient stretched from six to eight periods, which gave 4.17 % against 4.70 %. None of the three corners meets the 3 % row.
+At ff_m40 the same bench gives 3.81 % and 8.51 ns on 23659c0, against 4.52 % and 10.11 ns on 2289a1f. At ss_85 the period at the 100 ns point is 136 ns, so on both layouts the transient ends before the fifth Clk and the bench reports no nonlinearity. It does report the dead time, 11.36 ns against 13.45 ns. We reran the two ss_85 decks by hand with the transient stretched from six to eight periods, which gave 4.17 % against 4.70 %. None of the three corners meets the 3 % row. With the pair as AABBBBAA and the chain closed at 3.3 toggle widths (0.81 um, which widens Clk and so the dead time), the bench, now over seven periods, gives 4.10, 4.34 and 3.95 % at tt, ss_85 and ff_m40 (doc/pixel.md).
 
 ### Hierarchy
 
