@@ -1,4 +1,4 @@
-set layout_cells {counterclk membit dumbit graybit bitslice counter comparator reset oneshot selgate frontend readport}
+set layout_cells {counterclk membit dumbit graybit bitslice counter comparator reset oneshot selgate frontend readport biasref}
 
 # Magic in batch mode exits 0 after a Tcl error, so every step is caught.
 if {[catch {
