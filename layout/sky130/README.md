@@ -90,7 +90,7 @@ The build writes build/gds/CELL.gds with the top cell named after the cell, in u
 
 ## Results
 
-These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. The comparator and frontend rows come from the same run on 8780684, after the comparator was redrawn for the capacitance of X (see Comparator output node). All twelve cells pass drc, lvs and pex. The photodiode and the pixel are covered in the Pixel section, and biasref, which has no layout, was not checked. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes, before the front-end cells and the read port were drawn.
+These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc,lvs,pex` (signoff 1.6c) on the present params.tcl and netlists, with cap_p at 0.985 um and the parallel drivers in counterclk. The comparator and frontend rows come from the same run on 8780684, after the comparator was redrawn for the capacitance of X (see Comparator output node). All twelve cells pass drc, lvs and pex. The photodiode and the pixel are covered in the Pixel section. The oneshot, frontend and biasref rows come from the run on the final layout of this work, with the chain at 0.81 um, and biasref (the column's copy of the comparator tail, which only the benches use) is drawn so that the rows whose benches take the column bias are judged on extracted netlists. The last column was reported by the same run on the layout scripts of b8af580 with the same sizes, before the front-end cells and the read port were drawn.
 
 | Cell | Transistors | Width (um) | Area (um2) | Area at b8af580 (um2) |
 |------|-------------|------------|------------|------------------------|
@@ -102,10 +102,11 @@ These figures were reported by `signoff run signoff/pixel_sky130.toml --only drc
 | counter | 217 | 98.245 | 529.05 | 726.85 |
 | comparator | 9 (25 fingers) | 30.655 | 165.08 | |
 | reset | 2 (4 fingers) | 2.71 | 14.26 | |
-| oneshot | 30 (31 fingers) | 13.635 | 73.42 | |
+| oneshot | 30 (31 fingers) | 13.965 | 75.20 | |
 | selgate | 28 | 11.94 | 64.30 | |
-| frontend | 69 (88 fingers) | 58.94 | 317.39 | |
+| frontend | 69 (88 fingers) | 59.27 | 319.17 | |
 | readport | 38 | 12.32 | 66.34 | |
+| biasref | 1 (5 fingers) | 7.73 | 41.63 | |
 
 The counter takes 2.4 um2 a transistor. The 400 um2 target is not met. The savings came from four changes: the strip above the p band shrank from 1.16 to 0.18 um once the n taps stood above the narrow pfets (0.98 um of height), the membit went from three n chains to two (7.64 to 6.635 um), the ladder pfets moved over the ladder nfets (3.71 to 3.02 um), and counterclk joined its inverters and NOR pull-up into one p chain (12.975 to 11.77 um).
 
