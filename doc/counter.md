@@ -64,7 +64,7 @@ The narrowest Clk pulse that sets and clears every bit, from the togglewidth bis
 
 B0 from the clear is not the widest case. Setting B1 and B3, where Dum falls at the same pulse, took 279 ps at tt on the SKY130 schematic against 215 ps for B0, and clearing a bit never needed more than setting it.
 
-The extracted counter needs 2.4 to 2.8 times the pulse of its schematic. The schematic devices carry no drain and source junctions and no wiring, and on the layout Q and QB of B0 carry 2.2 and 2.8 fF of wiring, which the 0.42/0.45 um SRAM pull-up charges slowly once the write stack lets go. On the first two-row layout a second device on each clock driver took the extracted tt figure from 837 to 626 ps. The Clk width that the front end's chain was closed on is 808, 988 and 660 ps at tt, ss/85 C and ff/-40 C, so after extraction it would be only 1.34, 1.15 and 1.49 toggle widths against the clk_width_ratio row's 2. The case is listed as `cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record`, and the pixel's clkwidth bench must close it (junction areas in the schematic netlists so that sizing sees them, and a stronger SRAM pull-up or a two-sided write).
+The extracted counter needs 2.4 to 2.8 times the pulse of its schematic. The schematic devices carry no drain and source junctions and no wiring, and on the layout Q and QB of B0 carry 2.2 and 2.8 fF of wiring, which the 0.42/0.45 um SRAM pull-up charges slowly once the write stack lets go. On the first two-row layout a second device on each clock driver took the extracted tt figure from 837 to 626 ps. The Clk width that the front end's chain was closed on is 808, 988 and 660 ps at tt, ss/85 C and ff/-40 C, so after extraction it would be only 1.34, 1.15 and 1.49 toggle widths against the clk_width_ratio row's 2. The case is listed as `cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record`. On the pixel the clkwidth bench showed the chain closed at 2.75 toggle widths giving 1.91 at ss/85 C after extraction, and the closing now aims at 3.3, which gives 2.21 (doc/pixel.md). Junction areas in the schematic netlists, so that sizing sees them, or a stronger SRAM pull-up or a two-sided write would close the case itself.
 
 ### Counter clock
 

@@ -60,7 +60,7 @@ A target that is missed inside the specification's limit is recorded as missed. 
 
 | Bench | Cell | Figures |
 |---|---|---|
-| linearity | frontend with photodiode and biasref | the period at seven photocurrents for 100 ns to 10 us at tt, written to linearity.txt and fitted by `cotally.measure.linearity`; dead time and Clk width at 100 ns; supply current at 1 MHz |
+| linearity_frontend | frontend with photodiode and biasref | the period at seven photocurrents for 100 ns to 10 us at tt, written to linearity.txt and fitted by `cotally.measure.linearity`; dead time and Clk width at 100 ns; supply current at 1 MHz (the sizing closing, and the SG13G2 sign-off run until its layout exists; the SKY130 sign-off runs the same loop on the pixel, `benches/linearity.sp`) |
 | trip | comparator with biasref | PD swept slowly through VREF, the trip point per mismatch sample |
 | reset | frontend with photodiode and biasref | how far short of VDD PD is when the pulse ends, the period and the dead time, at 100 ns and 10 us |
 

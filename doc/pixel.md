@@ -33,37 +33,53 @@ The drivers are sized for one column of the 4x4 tile: four drivers of 1.5 fF eac
 | power | supply_current | pixel | mean VDD current over ten spikes at a 1 us period |
 | trip | trip_sigma | comparator | 40 mismatch samples, PD swept slowly through VREF |
 
-The loop makes its own pulses, which have no breakpoint, so every pixel bench runs with gear integration, trtol 1 and reltol 1e-4 (1e-5 for linearity), and a maximum step of a fortieth of the period and at most 25 ns (a four-hundredth and at most 2.5 ns for linearity and power). Looser settings misbehave on the pixel. At reltol 1e-3 the one-shot fired twice within 8 ns at 100 ns on the schematic, trapezoidal integration miscounted at 10 us, and on the extracted pixel a 250 ns step at 10 us miscounted from the 57th spike (199 codes wrong), where a 25 ns step held all 255.
+The loop makes its own pulses, which have no breakpoint, so every pixel bench runs with gear integration, trtol 1 and reltol 1e-4 (1e-5 for linearity). The count and power benches hold the step to 2.5 ns, linearity to a four-hundredth of the period and at most 2.5 ns, and clkwidth, which measures three spikes only, to a fortieth of the period. Looser settings misbehave on the pixel. At reltol 1e-3 the one-shot fired twice within 8 ns at 100 ns on the schematic, and trapezoidal integration miscounted at 10 us. On the extracted pixel, steps of 25 ns at 1 us and 10 us and of 250 ns at 10 us flipped several SRAM cells at once, at one spike somewhere in the run (the 57th to the 170th), in runs that a 2.5 ns step took through with every code right. The spike at which it happened moved with the layout and the corner, so we take it for an error of the integration and not of the circuit.
 
 The count bench first runs three spikes to find the period, and then runs to half a period past the 255th spike. It writes the number of CLK_INT falls that it found, and `cotally.measure.count` fails a run that found fewer than 255.
 
 ## Results on the extracted SKY130 pixel
 
-These figures come from `signoff sim signoff/pixel_sky130.toml BENCH --corner CORNER` on the extracted pixel, with the chain closed at 3.3 toggle widths (the sign-off run of the final layout replaces them in the closing note of this work).
+These figures come from `signoff run signoff/pixel_sky130.toml --only spec` on the final layout of this work (the pair as AABBBBAA, the chain at 0.81 um, biasref laid out), read from its spec/table.md and the run logs.
 
-| Row | tt | ss/85 C | ff/-40 C | Limit |
-|---|---|---|---|---|
-| clk_width_ratio, chain at 0.7 um | 2.17 | 1.91 | 2.33 | at least 2 |
-| trip_sigma (mV) | 7.05 | 7.12 | 7.08 | at most 10 |
-| supply_current (uA) | 3.68 | | | at most 5 |
-| nonlinearity (%) | 4.53 | | | at most 3 |
+| Row | tt | ss/85 C | ff/-40 C | Limit | Status |
+|---|---|---|---|---|---|
+| clk_width_ratio | 2.54 | 2.21 | 2.75 | at least 2 | met |
+| counter toggle width (ps) | 602 | 862 | 443 | | |
+| Clk on CLK_INT at 100 ns (ps) | 1533 | 1907 | 1221 | | |
+| nonlinearity (%) | 3.99 | 4.17 | 3.82 | at most 3 | missed |
+| dead time at 100 ns (ns) | 9.94 | 11.33 | 8.60 | | |
+| shortest period (ns) | 122.8 | 137.4 | 106.7 | | |
+| supply_current (uA) | 3.92 | 3.88 | 3.94 | at most 5 | met |
+| trip_sigma, 40 samples (mV) | 5.65 to 5.96 over the corners, 5.96 at ss/85 C | | | at most 10 | met |
+| pixel_area (um2) | 1318.3 | | | at most 702.25 (stretch) | missed |
 
-The extracted counter needs 598, 862 and 443 ps to toggle against 233, 358 and 157 ps on its schematic, while the Clk on CLK_INT widens only from 808, 988 and 660 ps to 1309, 1645 and 1040 ps. The chain closed at 2.75 toggle widths on the schematic therefore missed the ratio row at ss/85 C, and the closing now aims at 3.3.
+The dead time is measured from PD crossing VREF to the fall of CLK_INT, so it holds the Select gate's delay as well.
 
-The dead time grew from 5.6 ns on the schematic to 11.6 ns at tt, because the comparator's first-stage output X carries 3.64 fF of wiring and the drain junctions of five fingers, against one small gate on the schematic. The delay on the ramp grows with the square root of that capacitance. The nonlinearity follows the dead time.
+The extracted counter needs 602, 862 and 443 ps to toggle against 233, 358 and 157 ps on its schematic, while the Clk on CLK_INT widens only from about 0.8, 1.0 and 0.66 ns to 1.3, 1.65 and 1.04 ns. The chain closed at 2.75 toggle widths on the schematic therefore gave 2.17, 1.91 and 2.33 on the extracted pixel and missed the ratio row at ss/85 C. The closing now aims at 3.3 (a chain of 0.81 um on SKY130), which gives the figures above.
+
+The dead time grew from 5.6 ns on the schematic to 11.6 ns at tt on the first layout, because the comparator's first-stage output X carried 3.64 fF of wiring and the drain junctions of its fingers, against one small gate on the schematic. The delay on the ramp grows with the square root of that capacitance (about 0.75 ns of dead time a femtofarad at 100 ns), and the nonlinearity follows the dead time. We tried three comparator layouts at tt, with the chain at 0.7 um:
+
+| Layout | X wiring (fF) | Dead time (ns) | Nonlinearity (%) |
+|---|---|---|---|
+| as first drawn, pair as ABBAAB | 3.64 | 11.59 | 4.53 |
+| X alone on its channel row, CLKB moved away | 2.38 | 10.57 | 4.14 |
+| pair in four fingers a side, both X junctions shared (AAAABBBB) | 1.95 | 9.79 | 3.94 |
+
+The last one was redrawn as AABBBBAA, which keeps the same X wiring with a common centroid, and the longer chain adds some dead time, so the final figures are those of the table above. None meets 3 %. The comparator has to be closed against a netlist that carries the wiring and junctions of X, which the sizing does not do yet.
 
 ## Count runs
 
-The nine count runs are not part of CI. One run of 255 spikes on the extracted pixel took 13 to 20 minutes on one core of this machine while other runs shared it, about 3 s a spike against the 0.25 s a spike of the budget, so the nine runs would take over an hour on two cores. The runs made so far, at tt:
+The nine count runs are not part of CI. One run of 255 spikes on the extracted pixel took 13 to 24 minutes on one core of this machine while other runs shared it, about 3 to 6 s a spike against the 0.25 s a spike of the budget, so the nine runs would take over an hour and a half on two cores, and a run at 10 us with the 2.5 ns step about two hours. The runs made on the final layout (`signoff sim signoff/pixel_sky130.toml pixelcount --corner CORNER --at period=PERIOD`, the step of each row given):
 
-| Period | Maximum step | Errors | Time |
-|---|---|---|---|
-| 100 ns | 2.5 ns | 0 | 13 min 31 s |
-| 1 us | 25 ns | 0 | 14 min 37 s |
-| 10 us | 250 ns | 199 | 15 min 39 s |
-| 10 us | 25 ns | 0 | 19 min 42 s |
+| Corner | 100 ns, 2.5 ns | 1 us, 2.5 ns | 1 us, 25 ns | 10 us, 25 ns |
+|---|---|---|---|---|
+| tt | 0 errors (14 min) | 0 (24 min) | 86 | 186 |
+| ss/85 C | 0 (14 min) | 0 (24 min) | 166 | 0 |
+| ff/-40 C | 0 (14 min) | 0 (22 min) | 104 | 139 |
 
-The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads, and is run with `signoff sim signoff/pixel_sky130.toml pixelcount --corner CORNER --at period=PERIOD`.
+The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
+
+The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads.
 
 ## SG13G2
 
