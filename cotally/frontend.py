@@ -17,11 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 NONLINEARITY_PCT = 2.0
 TRIP_SIGMA_V = 0.006
 SUPPLY_UA = 4.0
-# Clk width over the toggle width at the worst corner. After extraction the counter's toggle
-# width grows 2.4 to 2.8 times and the Clk width 1.6 to 1.7 times, so a schematic ratio of 2.76
-# fell to 1.91 at ss/85 C on the extracted pixel (doc/pixel.md); the schematic aims at 3.3.
-RATIO_AIM = 3.3
-RATIO_RANGE = (3.0, 3.6)
+# Clk width over the toggle width at the worst corner, both on the parasitic-aware netlists.
+# The bare schematic once needed an aim of 3.3 to keep 2 after extraction, because its toggle
+# width grew 2.4 to 2.8 times there and its Clk width only 1.6 to 1.7 times.
+RATIO_AIM = 2.75
+RATIO_RANGE = (2.5, 3.0)
 ONE_STAGE_RATIO = 2.0
 RESET_MV = 10.0
 TRIP_SAMPLES = 40
@@ -680,7 +680,13 @@ def final_figures(kit, roles, operating, toggles, work, workers):
     supply, supply_at = worst(loop, "idd_ua")
     sigma_sim_at = max(trip, key=trip.get)
     reset_at = max(reset, key=reset.get)
-    return {
+    aware = {
+        "toggle_ps": {name: round(value * 1e12, 2) for name, value in toggles.items()},
+        "clk_ps": {name: round(value["wclk_ns"] * 1e3, 2) for name, value in loop.items()},
+        "dead_ns": {name: round(value["dead_ns"], 4) for name, value in loop.items()},
+        "nonlinearity_pct": {name: round(value["nonlinearity_pct"], 4) for name, value in loop.items()},
+    }
+    return aware, {
         "nonlinearity_pct": {"target": NONLINEARITY_PCT, "equation": round(equations.nonlinearity_pct(dead_eq, PERIODS[0]), 4),
                              "simulated": round(nonlinearity, 4), "worst_at": nonlinearity_at,
                              "unweighted_pct": round(loop[nonlinearity_at]["unweighted_pct"], 4),

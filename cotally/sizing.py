@@ -326,10 +326,14 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
             side = equations.snap(math.sqrt(area))
             roles["cap_p"] = [side, side]
         else:
+            # The count is spent: keep the best capacitor, recorded as missed.
             best = min(attempts, key=lambda attempt: attempt["simulated_pct"])
-            raise SizingError(f"{kit.name}: DRAM droop is over the {equations.DROOP_TARGET_PCT} % target after {CLOSING_STEPS} closing steps; "
-                              f"best {best['simulated_pct']} % at {best['worst_at']} with a {best['cap_side_um']} um capacitor")
+            roles["cap_p"] = [best["cap_side_um"], best["cap_side_um"]]
+            simulated, where, figures = simulate_hold(kit, roles, work / "closing_best", workers)
+            say(f"  {kit.name}: DRAM droop MISSED the {equations.DROOP_TARGET_PCT} % target after {CLOSING_STEPS} steps; "
+                f"best {simulated:.2f} % at {where} with a {best['cap_side_um']} um capacitor")
         bound = bound and roles["cap_p"] == equation_roles["cap_p"]
+        droop_misses = droop_limit_misses(kit, figures)
 
         say(f"[{kit.name}] counter clock: WRITE inside HOLD on nine bits at {len(conditions(kit))} conditions, 100 ps and 1 ns edges")
         margins = clock_margins(kit, roles, work / "clocking", workers)
@@ -342,9 +346,11 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
         say(f"  {kit.name}: read port {read_roles['read_n'][0]} and {read_roles['read_p'][0]} um, "
             f"{read_figures['access_n_ns']:.3g} and {read_figures['access_p_ns']:.3g} ns on {read_figures['bus_load_ff']:.3g} fF")
 
+        misses = droop_misses + front["misses"]
         sizing = {
             "kit": kit.name,
             "vdd": kit.vdd,
+            "outside_limit": misses,
             "roles": dict(roles, **front["roles"], **read_roles),
             "equation": dict(equation_roles, **front["equation"], **read_roles),
             "operating": front["operating"],
@@ -370,6 +376,7 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
                            for point in points],
             "closing": attempts,
             "frontend": front["results"],
+            "aware": front["aware"],
             "readport": read_figures,
             "frontend_closing": front["attempts"],
             "study": front["study"],
@@ -380,6 +387,12 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
         raise
     shutil.rmtree(work, ignore_errors=True)
     return sizing
+
+
+def droop_limit_misses(kit, figures):
+    """Hold conditions whose droop is over the specification's dram_droop limit."""
+    _, most = frontend.limits(kit)["dram_droop"]
+    return [f"dram_droop {value:.4g} % at {name} (limit {most:g})" for name, value in figures.items() if value > most]
 
 
 def size_frontend(kit, counter_roles, work, workers):
@@ -408,13 +421,12 @@ def size_frontend(kit, counter_roles, work, workers):
         "chain, reset switch, VREF, bias")
     closed, closed_operating, attempts, states = frontend.closing(kit, roles, operating, figures["toggle_s"], work / "closing", workers)
     say(f"[{kit.name}] front end, final figures: loop, {frontend.TRIP_SAMPLES} trip samples and reset at every corner, headroom at {len(conditions(kit))} conditions")
-    results = frontend.final_figures(kit, closed, closed_operating, figures["toggle_s"], work / "final", workers)
+    aware, results = frontend.final_figures(kit, closed, closed_operating, figures["toggle_s"], work / "final", workers)
     results["clk_ratio"]["chain_bound"] = states["chain_bound"]
     results["nonlinearity_pct"]["bias_search"] = states["bias_search"]
-    misses = frontend.limit_misses(kit, results)
-    if misses:
-        raise SizingError(f"{kit.name}: the closed front end misses the specification: " + "; ".join(misses))
     return {
+        "aware": aware,
+        "misses": frontend.limit_misses(kit, results),
         "roles": {role: closed[role] for role in record.FRONTEND_ROLES},
         "equation": equation_roles,
         "operating": closed_operating,
@@ -494,6 +506,13 @@ def summary(sizing):
     width = max(len(row[0]) for row in rows)
     lines = [f"{'target':<{width}}  {'limit':<12}  {'equation':<10}  simulated", "-" * (width + 42)]
     lines += [f"{name:<{width}}  {limit:<12}  {equation:<10}  {simulated}" for name, limit, equation, simulated in rows]
+    if "aware" in sizing:
+        corners = list(sizing["aware"]["toggle_ps"])
+        lines += ["", "parasitic-aware netlist  " + "  ".join(f"{corner:>10}" for corner in corners)]
+        for name, figures in sizing["aware"].items():
+            lines.append(f"{name:<23}  " + "  ".join(f"{figures[corner]:>10g}" for corner in corners))
+    for miss in sizing.get("outside_limit", []):
+        lines.append(f"OUTSIDE THE LIMIT: {miss}")
     return "\n".join(lines)
 
 
@@ -505,6 +524,11 @@ def main(kit_name, workers, netlist_path="hdl21"):
         return 1
     say(f"[{sizing['kit']}] targets, after {spice.STARTED[0]} ngspice runs")
     say(summary(sizing))
+    if sizing["outside_limit"]:
+        # The record is written with the best values, so that the rows can be carried as unmet.
+        print(f"cotally size: sizing/{sizing['kit']}.toml is written, but outside the specification's limits: "
+              + "; ".join(sizing["outside_limit"]), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -54,7 +54,7 @@ The closing then runs the whole loop at seven photocurrents and three corners, c
 | Sense node short of VDD when the pulse ends | at most 10 mV |
 | Headroom of the comparator's analog devices | at least V_dsat + 0.1 V |
 
-A target that is missed inside the specification's limit is recorded as missed. A figure outside a limit fails the run.
+A target that is missed inside the specification's limit is recorded as missed. A figure outside a limit is written to the record under `outside_limit` with its best value, and the run exits non-zero.
 
 ## Benches
 
