@@ -80,6 +80,7 @@ def operating_text(kit, operating):
         f".param vref={operating['vref']:.6g}",
         f".param ibias={operating['ibias']:.6g}",
         f".param qramp={operating['qramp']:.6g}",
+        f".param looptol={kit.loop_reltol:g}",
     ]) + "\n"
 
 

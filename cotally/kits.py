@@ -41,6 +41,7 @@ class Kit:
     corners: tuple
     narrow_um: float = 0.0  # fingers under this width must lie on narrow_grid_nm
     narrow_grid_nm: int = GRID_NM
+    loop_reltol: float = 1e-4  # reltol of the pixel loop benches
 
     @property
     def pdk_root(self):
@@ -189,6 +190,8 @@ SG13G2 = Kit(
     # The SG13_dev PCell draws such a finger without contacts (design review T4).
     narrow_um=0.3,
     narrow_grid_nm=10,
+    # At 1e-4 the pixel schematic stops with Newton failures during a spike.
+    loop_reltol=1e-5,
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
