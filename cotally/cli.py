@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from cotally import sizing
+from cotally import compare, sizing
 from cotally.kits import KITS, UnknownKit, get_kit
 
 
@@ -24,6 +24,10 @@ def main(argv=None):
     check = commands.add_parser("check", help="re-run the equation step and compare it with the committed record")
     check.add_argument("--kit", required=True)
     check.add_argument("--workers", type=int, default=workers_default())
+    against = commands.add_parser("compare", help="compare the record's parasitic-aware figures with the last sign-off run")
+    against.add_argument("--kit", required=True)
+    against.add_argument("--report", help="signoff's report.json (default build/signoff/pixel_KIT/report.json)")
+    against.add_argument("--write", action="store_true", help="store the extracted figures in the record as [extracted]")
     arguments = parser.parse_args(argv)
 
     try:
@@ -36,4 +40,6 @@ def main(argv=None):
         return sizing.main(kit.name, arguments.workers, arguments.netlist)
     if arguments.command == "emit":
         return sizing.emit_main(kit.name, arguments.out, arguments.netlist)
+    if arguments.command == "compare":
+        return compare.main(kit.name, arguments.report, arguments.write)
     return sizing.check_main(kit.name, arguments.workers)
