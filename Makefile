@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup size emit check-record layout check-guard-ring pytest signoff test clean
+.PHONY: setup size emit check-record layout check-guard-ring pytest signoff compare test clean
 
 # SETUP
 setup: $(VENV)/.installed $(HDL21_VENV)/.installed
@@ -52,7 +52,16 @@ signoff:
 	signoff run signoff/pixel_sg13g2.toml || status=1; \
 	exit $$status
 
-test: emit check-record layout check-guard-ring pytest signoff
+# SG13G2 has no layout yet, so only the SKY130 run has extracted figures to compare.
+compare: setup
+	$(PY) -m cotally compare --kit sky130
+
+# The comparison reads the sign-off report, so it runs after both runs whatever their verdicts.
+test: emit check-record layout check-guard-ring pytest
+	status=0; \
+	$(MAKE) signoff || status=1; \
+	$(MAKE) compare || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

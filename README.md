@@ -17,7 +17,7 @@ For this release the two kits were sized side by side (`cotally size --kit KIT -
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every cell for DRC, LVS and extraction and runs the benches under `benches/` over corners (hold, toggle, countclk, countwrap, clocking, clkwidth, power, linearity and trip; reset and togglewidth are run by the tests and by `make size`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its reason. The configurations are `signoff/pixel_sky130.toml` and `signoff/pixel_sg13g2.toml`. The SKY130 pixel is laid out, so its rows are judged on the extracted netlist. The pixel count bench is run by hand (`pixelcount`, see `doc/pixel.md`), because its nine runs take over an hour on two cores. SG13G2 has no layout yet, so its rows are held on the schematic, the front-end loop on the frontend cell alone.
+The project needs the `signoff` command, which judges every cell for DRC, LVS and extraction and runs the benches under `benches/` over corners (hold, toggle, countclk, countwrap, clocking, clkwidth, power, linearity and trip; reset and togglewidth are run by the tests and by `make size`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its reason. The configurations are `signoff/pixel_sky130.toml` and `signoff/pixel_sg13g2.toml`. The SKY130 pixel is laid out, so its rows are judged on the extracted netlist. The pixel count bench is run by hand (`pixelcount`, see `doc/pixel.md`), because its nine runs take over an hour on two cores. SG13G2 has no layout yet, so its rows are held on the schematic, the front-end loop on the frontend cell alone. After both runs, `make test` runs `cotally compare --kit sky130`, which fails when the toggle width, the Clk width, the dead time or the nonlinearity of the extracted pixel differs from the sizing record's parasitic-aware figure by more than 15 % and by more than 20 ps, 0.3 ns or 0.3 points. SG13G2 has no comparison yet, because it has no layout.
 
 `make check-guard-ring` runs our own guard ring check (`layout/checks/guard_ring.py`, KLayout Python under `$PYTHON_EXE`) on the SKY130 pixel, because signoff judges no guard ring.
 
