@@ -67,7 +67,10 @@ def read_report(path, kit_name):
     if report.get("name") != f"pixel_{kit_name}":
         raise CompareError(f"{path}: report of run {report.get('name')!r}, not pixel_{kit_name}")
     if "spec" not in report["checks"]:
-        raise CompareError(f"{path}: the run has no spec check (not run: {', '.join(report.get('not_run', [])) or 'none listed'})")
+        not_run = ", ".join(str(check) for check in report.get("not_run") or []) or "none listed"
+        raise CompareError(f"{path}: the run has no spec check (not run: {not_run})")
+    if not isinstance(report["checks"]["spec"], dict):
+        raise CompareError(f"{path}: the spec check is not a table of items")
     return report
 
 

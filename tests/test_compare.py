@@ -152,6 +152,15 @@ def test_report_that_is_not_an_object_fails(tmp_path, capsys):
     assert "not a sign-off report" in capsys.readouterr().err
 
 
+def test_report_with_a_garbled_spec_check_fails(tmp_path, capsys):
+    report = json.loads((CASES / "compare_sky130" / "report.json").read_text())
+    report["checks"]["spec"] = "pass"
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    path = record_with(tmp_path, aware_table())
+    assert compare.main("sky130", tmp_path / "report.json", record_file=path) == 1
+    assert "spec check is not a table" in capsys.readouterr().err
+
+
 def test_record_without_aware_fails(tmp_path, capsys):
     assert run(tmp_path, "compare_sky130", aware=None) == 1
     assert "no [aware] table" in capsys.readouterr().err
