@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from cotally import sizing
+from cotally import sizing, wiring
 from cotally.kits import KITS, UnknownKit, get_kit
 
 
@@ -24,6 +24,9 @@ def main(argv=None):
     check = commands.add_parser("check", help="re-run the equation step and compare it with the committed record")
     check.add_argument("--kit", required=True)
     check.add_argument("--workers", type=int, default=workers_default())
+    allowance = commands.add_parser("wiring", help="read the wiring allowance of every named net from the extracted cells into the record")
+    allowance.add_argument("--kit", required=True)
+    allowance.add_argument("--no-extract", action="store_true", help="read build/extracted as it is instead of running signoff extract")
     arguments = parser.parse_args(argv)
 
     try:
@@ -34,6 +37,8 @@ def main(argv=None):
 
     if arguments.command == "size":
         return sizing.main(kit.name, arguments.workers, arguments.netlist)
+    if arguments.command == "wiring":
+        return wiring.main(kit.name, extract_first=not arguments.no_extract)
     if arguments.command == "emit":
         return sizing.emit_main(kit.name, arguments.out, arguments.netlist)
     return sizing.check_main(kit.name, arguments.workers)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from cotally import equations, netlist, spice
+from cotally import equations, netlist, spice, wiring
 from cotally.kits import snap_nm
 from cotally.measure import MeasureError
 from cotally.measure import linearity as linearity_measure
@@ -84,7 +84,7 @@ def operating_text(kit, operating):
 
 
 def write_cells(kit, roles, operating, folder, stages=netlist.CHAIN_STAGES):
-    texts = netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS)
+    texts = wiring.apply(kit, netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS))
     files = {f"{cell}.spice": text for cell, text in texts.items()}
     if operating is not None:
         files["operating.spice"] = operating_text(kit, operating)
@@ -114,7 +114,7 @@ def oneshot_body(kit, texts):
 
 
 def renamed_oneshot(kit, roles, stages, name):
-    text = netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS)["oneshot"]
+    text = wiring.apply(kit, netlist.render(kit, roles, stages=stages, cells=("oneshot",)))["oneshot"]
     return text.replace(".subckt oneshot ", f".subckt {name} ", 1)
 
 
@@ -449,7 +449,7 @@ def equation_step(kit, counter_roles, work, workers):
     top = budget(SUPPLY_UA)
     start = top / 2
     counter_cells = work / "cells_counter"
-    netlist.emit(kit, counter_roles, counter_cells, path="jinja2", cells=netlist.COUNTER_CELLS)
+    wiring.emit(kit, counter_roles, counter_cells, netlist.COUNTER_CELLS)
     toggles = toggle_widths(kit, counter_cells, work / "toggle", workers)
 
     # CHAIN

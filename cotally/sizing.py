@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from cotally import equations, frontend, netlist, readport, record, spice, study
+from cotally import equations, frontend, netlist, readport, record, spice, study, wiring
 from cotally.kits import get_kit
 from cotally.measure import MeasureError
 from cotally.measure import hold as hold_measure
@@ -209,7 +209,7 @@ def characterise(kit, work, workers, places=None):
         f"switch lengths {switch_lengths[0]} and {switch_lengths[1]} um")
 
     cells = work / "cells_first"
-    netlist.emit(kit, roles, cells, path="jinja2", cells=netlist.COUNTER_CELLS)
+    wiring.emit(kit, roles, cells, netlist.COUNTER_CELLS)
     expect = [f"{name}{level}" for name in ("before", "stepped", "early", "late", "injected", "cref", "held") for level in (0, 1)]
     jobs = [dict(body=dram_body(kit, cells), kit=kit, corner=place, folder=work / f"dram_{place.name}", expect=expect, max_points=20000)
             for place in places]
@@ -265,7 +265,7 @@ def bench_body(name, cells):
 
 def simulate_hold(kit, roles, work, workers, places=None):
     cells = work / "cells"
-    netlist.emit(kit, roles, cells, path="jinja2", cells=netlist.COUNTER_CELLS)
+    wiring.emit(kit, roles, cells, netlist.COUNTER_CELLS)
     places = places or conditions(kit)
     jobs = [dict(body=bench_body("hold", cells), kit=kit, corner=place, folder=work / f"hold_{place.name}", max_points=20000) for place in places]
     spice.run_many(jobs, workers)
@@ -284,7 +284,7 @@ def simulate_hold(kit, roles, work, workers, places=None):
 def clock_margins(kit, roles, work, workers):
     """Least time in ps by which WRITE lies inside HOLD on the nine-bit counter, at every condition."""
     cells = work / "cells"
-    netlist.emit(kit, roles, cells, path="jinja2", cells=netlist.COUNTER_CELLS)
+    wiring.emit(kit, roles, cells, netlist.COUNTER_CELLS)
     places = conditions(kit)
     jobs = [dict(body=bench_body("clocking", cells), kit=kit, corner=place, folder=work / f"clocking_{place.name}", expect=("margin_ps",))
             for place in places]
@@ -304,6 +304,8 @@ def check_clock(margins, floor=CLOCK_MARGIN_PS):
 # SIZING RUN
 def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
     kit = get_kit(kit_name)
+    allowance = wiring.committed(kit)
+    wiring.use(kit, allowance)
     work = Path(tempfile.mkdtemp(prefix=f"cotally-size-{kit.name}-"))
     try:
         say(f"[{kit.name}] equations: device currents and DRAM node figures at {len(conditions(kit))} conditions")
@@ -373,6 +375,7 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
             "readport": read_figures,
             "frontend_closing": front["attempts"],
             "study": front["study"],
+            "wiring": allowance,
         }
         write_outputs(kit, sizing, Path(out_root), netlist_path)
     except Exception:
@@ -500,7 +503,8 @@ def summary(sizing):
 def main(kit_name, workers, netlist_path="hdl21"):
     try:
         sizing = size(kit_name, workers, netlist_path=netlist_path)
-    except (SizingError, frontend.FrontendError, spice.SpiceError, record.RecordError, netlist.NetlistError, MeasureError, ValueError) as error:
+    except (SizingError, frontend.FrontendError, spice.SpiceError, record.RecordError, netlist.NetlistError, MeasureError, ValueError,
+            wiring.WiringError) as error:
         print(f"cotally size: {error}", file=sys.stderr)
         return 1
     say(f"[{sizing['kit']}] targets, after {spice.STARTED[0]} ngspice runs")
@@ -557,11 +561,12 @@ def check_main(kit_name, workers):
     work = Path(tempfile.mkdtemp(prefix=f"cotally-check-{kit.name}-"))
     try:
         sizing = record.load(ROOT / "sizing" / f"{kit.name}.toml", kit.name)
+        wiring.use(kit, wiring.committed(kit))
         roles, _, currents, *_ = equation_step(kit, work, workers)
         counter = {role: sizing["roles"][role] for role in record.COUNTER_ROLES}
         front, operating, _ = frontend.equation_step(kit, counter, work / "frontend", workers)
         read_roles, _ = readport.size(kit, currents)
-    except (record.RecordError, SizingError, frontend.FrontendError, spice.SpiceError, ValueError) as error:
+    except (record.RecordError, SizingError, frontend.FrontendError, spice.SpiceError, ValueError, wiring.WiringError) as error:
         print(f"cotally check: {error}", file=sys.stderr)
         return 1
     finally:

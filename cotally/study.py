@@ -1,6 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from cotally import frontend, netlist, spice
+from cotally import frontend, netlist, spice, wiring
 from cotally.measure import MeasureError
 from cotally.measure import linearity as linearity_measure
 
@@ -34,7 +34,7 @@ def extra_lines(kit, name, roles):
 
 
 def comparator_text(kit, name, roles):
-    text = netlist.render(kit, roles, cells=frontend.SIZED_CELLS)["comparator"]
+    text = wiring.apply(kit, netlist.render(kit, roles, cells=("comparator",)))["comparator"]
     extra = extra_lines(kit, name, roles)
     if not extra:
         return text
