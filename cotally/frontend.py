@@ -154,6 +154,7 @@ def xnode_body(kit, roles, cells, vref, ibias, level, frequency=100e6):
              kit.device("P3", "pmos", "X", "VDD", "VDD", "VDD", *roles["cmp_pullup_p"]),
              kit.device("P4", "pmos", "CMP", "X", "VDD", "VDD", *roles["cmp_out_p"]),
              kit.device("N5", "nmos", "CMP", "VBN", "VSS", "VSS", *roles["cmp_out_n"]),
+             *wiring.flat_lines(kit, "comparator", ("X", "CMP")),
              f"VX X 0 dc {level:.6g} ac 1",
              ".control", f"ac lin 1 {frequency:.6g} {frequency:.6g}",
              f"let xcap = -imag(i(VX)) / (2 * pi * {frequency:.6g})", 'echo "xcap = $&xcap"', ".endc"]

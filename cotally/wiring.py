@@ -19,7 +19,9 @@ SCALED = "the same net of the same cell on {kit}, times the square root of the c
 FOOTPRINT = ("summed device footprints of the cell's schematic: W times (nf L + (nf + 1) times the kit's diffusion "
              "length) for every MOSFET, the junction area for a diode")
 DIFFUSION_UM = {"sky130": 0.29, "sg13g2": 0.34}  # source and drain length the kits' schematic symbols and models assume
-DEFAULT_FF_PER_GATE = 0.5  # a net with no counterpart on the layout kit, per gate in the flattened cell
+# A net with no counterpart on the layout kit takes this per gate that it drives at its cell's own level
+# (at least one), about the median of the SKY130 leaf-cell nets at layout commit 18441ed.
+DEFAULT_FF_PER_GATE = 0.6
 DECIMALS = 2
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
@@ -242,18 +244,10 @@ def footprint(kit, cell, schematics, memo=None):
     return area
 
 
-def gates(kit, cell, net, schematics):
-    """MOSFET gates on a net of the cell, counted through its children."""
-    count = 0
-    children = {instance: (child, nodes) for instance, child, nodes in instances(schematics[cell], schematics)}
-    for name, nodes, model, _ in schematics[cell].elements:
-        if name in children:
-            child, joined = children[name]
-            count += sum(gates(kit, child, port, schematics) for port, node in zip(schematics[child].ports, joined)
-                         if node.casefold() == net.casefold())
-        elif model in (kit.nmos, kit.pmos) and len(nodes) == 4 and nodes[1].casefold() == net.casefold():
-            count += 1
-    return count
+def gates(kit, circuit, net):
+    """MOSFET gates on a net at the cell's own level."""
+    return sum(1 for _, nodes, model, _ in circuit.elements
+               if model in (kit.nmos, kit.pmos) and len(nodes) == 4 and nodes[1].casefold() == net.casefold())
 
 
 def borrowed_tables(kit, other, cells, schematics, other_schematics, other_tables):
@@ -279,7 +273,7 @@ def borrowed_tables(kit, other, cells, schematics, other_schematics, other_table
             if net.casefold() in theirs:
                 table[net] = round(theirs[net.casefold()] * source["scale"], DECIMALS) + 0.0
             else:
-                table[net] = round(DEFAULT_FF_PER_GATE * max(1, gates(kit, cell, net, schematics)), DECIMALS)
+                table[net] = round(DEFAULT_FF_PER_GATE * max(1, gates(kit, schematics[cell], net)), DECIMALS)
                 defaulted.append(net)
         if defaulted and source["from"] == "scaled":
             source["defaulted"] = defaulted
@@ -441,6 +435,18 @@ def apply(kit, texts):
     if kit.name not in ACTIVE:
         raise WiringError(f"no wiring allowance is loaded for {kit.name}; the decks read it from sizing/{kit.name}.toml")
     return insert(texts, ACTIVE[kit.name])
+
+
+def flat_lines(kit, cell, nets, earth="VSS"):
+    """Allowance capacitors of some nets of a cell, for a deck that draws the cell out flat."""
+    kit = get_kit(kit)
+    if kit.name not in ACTIVE or not isinstance(ACTIVE[kit.name].get(cell), dict):
+        raise WiringError(f"no wiring allowance is loaded for {cell} on {kit.name}")
+    table = {net.casefold(): femtofarads for net, femtofarads in ACTIVE[kit.name][cell].items()}
+    missing = [net for net in nets if net.casefold() not in table]
+    if missing:
+        raise WiringError(f"the [wiring] table of {cell} on {kit.name} has no {', '.join(missing)}")
+    return [f"Cwire_{net} {net} {earth} {table[net.casefold()]:g}f" for net in nets if table[net.casefold()] > 0]
 
 
 def emit(kit, roles, folder, cells):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from cotally import netlist, record, study
+from cotally import netlist, record, study, wiring
 from cotally.kits import get_kit
 
 ROOT = Path(__file__).parent.parent
@@ -15,7 +15,8 @@ def roles(kit_name):
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_two_stage_candidate_is_the_comparator_cell(kit_name):
     kit = get_kit(kit_name)
-    assert study.comparator_text(kit, "two_stage", roles(kit_name)) == netlist.render(kit, roles(kit_name))["comparator"]
+    plain = wiring.apply(kit, netlist.render(kit, roles(kit_name), cells=("comparator",)))["comparator"]
+    assert study.comparator_text(kit, "two_stage", roles(kit_name)) == plain
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])

@@ -1,0 +1,9 @@
+
+[wiring]
+layout_commit = "18441ed6d050d2315a0c410ee3a44d965a1ea1cf"
+layout_kit = "sky130"
+method = "test"
+unit = "fF"
+
+[wiring.comparator]
+X = 1.97
