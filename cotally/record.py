@@ -165,6 +165,8 @@ def replace_table(path, name, table, kit):
     """
     path = Path(path)
     old = load(path, kit)
+    if name == "wiring":
+        check_wiring(table, f"{path} [wiring]")
     text = path.read_text()
     lines = text.splitlines()
     inside, start, kept, skipped = False, None, [], ""

@@ -208,7 +208,7 @@ def test_a_garbled_table_leaves_the_record_untouched(tmp_path):
     path = tmp_path / "sky130.toml"
     shutil.copy(ROOT / "sizing" / "sky130.toml", path)
     before = path.read_bytes()
-    with pytest.raises(record.RecordError, match="comparator.X"):
+    with pytest.raises(record.RecordError, match=r"sky130.toml \[wiring\]: comparator.X"):
         record.replace_table(path, "wiring", dict(record.load(path)["wiring"], comparator={"X": -1.0}), "sky130")
     assert path.read_bytes() == before
     assert sorted(item.name for item in tmp_path.iterdir()) == ["sky130.toml"]
