@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from cotally import compare, sizing
+from cotally import compare, sizing, wiring
 from cotally.kits import KITS, UnknownKit, get_kit
 
 
@@ -28,6 +28,9 @@ def main(argv=None):
     against.add_argument("--kit", required=True)
     against.add_argument("--report", help="signoff's report.json (default build/signoff/pixel_KIT/report.json)")
     against.add_argument("--write", action="store_true", help="store the extracted figures in the record as [extracted]")
+    allowance = commands.add_parser("wiring", help="read the wiring allowance of every named net from the extracted cells into the record")
+    allowance.add_argument("--kit", required=True)
+    allowance.add_argument("--no-extract", action="store_true", help="read build/extracted as it is instead of running signoff extract")
     arguments = parser.parse_args(argv)
 
     try:
@@ -38,6 +41,8 @@ def main(argv=None):
 
     if arguments.command == "size":
         return sizing.main(kit.name, arguments.workers, arguments.netlist)
+    if arguments.command == "wiring":
+        return wiring.main(kit.name, extract_first=not arguments.no_extract)
     if arguments.command == "emit":
         return sizing.emit_main(kit.name, arguments.out, arguments.netlist)
     if arguments.command == "compare":

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from cotally import equations, netlist, spice
+from cotally import equations, netlist, spice, wiring
 from cotally.kits import snap_nm
 from cotally.measure import MeasureError
 from cotally.measure import linearity as linearity_measure
@@ -85,7 +85,7 @@ def operating_text(kit, operating):
 
 
 def write_cells(kit, roles, operating, folder, stages=netlist.CHAIN_STAGES):
-    texts = netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS)
+    texts = wiring.apply(kit, netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS))
     files = {f"{cell}.spice": text for cell, text in texts.items()}
     if operating is not None:
         files["operating.spice"] = operating_text(kit, operating)
@@ -115,7 +115,7 @@ def oneshot_body(kit, texts):
 
 
 def renamed_oneshot(kit, roles, stages, name):
-    text = netlist.render(kit, roles, stages=stages, cells=SIZED_CELLS)["oneshot"]
+    text = wiring.apply(kit, netlist.render(kit, roles, stages=stages, cells=("oneshot",)))["oneshot"]
     return text.replace(".subckt oneshot ", f".subckt {name} ", 1)
 
 
@@ -155,6 +155,7 @@ def xnode_body(kit, roles, cells, vref, ibias, level, frequency=100e6):
              kit.device("P3", "pmos", "X", "VDD", "VDD", "VDD", *roles["cmp_pullup_p"]),
              kit.device("P4", "pmos", "CMP", "X", "VDD", "VDD", *roles["cmp_out_p"]),
              kit.device("N5", "nmos", "CMP", "VBN", "VSS", "VSS", *roles["cmp_out_n"]),
+             *wiring.flat_lines(kit, "comparator", ("X", "CMP")),
              f"VX X 0 dc {level:.6g} ac 1",
              ".control", f"ac lin 1 {frequency:.6g} {frequency:.6g}",
              f"let xcap = -imag(i(VX)) / (2 * pi * {frequency:.6g})", 'echo "xcap = $&xcap"', ".endc"]
@@ -450,7 +451,7 @@ def equation_step(kit, counter_roles, work, workers):
     top = budget(SUPPLY_UA)
     start = top / 2
     counter_cells = work / "cells_counter"
-    netlist.emit(kit, counter_roles, counter_cells, path="jinja2", cells=netlist.COUNTER_CELLS)
+    wiring.emit(kit, counter_roles, counter_cells, netlist.COUNTER_CELLS)
     toggles = toggle_widths(kit, counter_cells, work / "toggle", workers)
 
     # CHAIN
