@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cotally import equations, frontend, mismatch, record, spice
+from cotally import equations, frontend, mismatch, record, spice, wiring
 from cotally.kits import get_kit
 
 ROOT = Path(__file__).parent.parent
@@ -143,10 +143,13 @@ def test_record_lists_every_figure_outside_the_limits(kit_name):
 # EQUATIONS AGAINST SIMULATION AT TT
 @pytest.fixture(scope="module", params=KITS)
 def reset_runs(request, tmp_path_factory):
-    """The reset bench on the committed netlists at every corner."""
+    """The reset bench on the committed sizes at every corner, with the wiring allowance that the equation decks carry."""
     kit = get_kit(request.param)
     work = tmp_path_factory.mktemp(f"reset_{kit.name}")
-    body = frontend.bench_body("reset", committed_cells(kit.name))
+    sizing = committed(kit.name)
+    wiring.use(kit, sizing["wiring"])
+    cells = frontend.write_cells(kit, sizing["roles"], sizing["operating"], work / "cells")
+    body = frontend.bench_body("reset", cells)
     expect = [f"{name}_{period}" for name in ("shortfall", "period") for period in ("100n", "10u")] + ["dead_100n"]
     jobs = [dict(body=body, kit=kit, corner=corner, folder=work / corner.name, expect=expect) for corner in kit.corners]
     return kit, dict(zip((corner.name for corner in kit.corners), spice.run_many(jobs, 4))), work
@@ -160,8 +163,6 @@ def test_reset_ends_within_10_mv_of_vdd_at_every_corner(reset_runs):
             assert result[f"shortfall_{period}"] <= frontend.RESET_MV, (kit.name, corner, period)
 
 
-@pytest.mark.xfail(reason="the equation's decks carry the wiring allowance and the reset bench runs on the committed cells "
-                          "without it: 7.13 against 5.25 ns on SKY130 and 6.69 against 4.59 ns on SG13G2 at tt")
 def test_dead_time_equation_against_the_loop_at_tt(reset_runs):
     kit, runs, work = reset_runs
     sizing = committed(kit.name)
