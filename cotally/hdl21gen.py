@@ -31,19 +31,42 @@ class GenError(Exception):
 
 # KIT TABLE
 
-# Hdl21 derives sky130 drain and source areas from a 0.29 um diffusion, while the Jinja2
-# cells leave them at the model library defaults given here. Passing the defaults keeps
-# both netlists alike in simulation, which netgen cannot show because it ignores them.
-def sky130_params(width, length):
+# Hdl21's own defaults for ad, As, pd and ps are expressions of w and nf. The numbers are
+# written instead, the same as the Jinja2 cells, so that a device that shares its row with
+# parallel devices can carry its share of the row.
+def sky130_params(width, length, fingers=1, parallel=1):
+    geometry = junctions(width, fingers, parallel)
     return sky130_hdl21.MosParams(
-        w=width, l=length, ad=0, As=0, pd=0, ps=0,
+        w=width, l=length, nf=fingers,
+        ad=h.Literal(geometry["ad"]), As=h.Literal(geometry["as"]),
+        pd=h.Literal(geometry["pd"]), ps=h.Literal(geometry["ps"]),
         nrd=h.Literal("0.14 / w"), nrs=h.Literal("0.14 / w"),
     )
 
 
+# The formulas of the kit's xschem symbols, over the 0.29 um diffusion. A device that is one
+# of parallel equal devices drawn as one row takes its share of that row.
+def junctions(width, fingers, parallel):
+    total = fingers * parallel
+    finger = Decimal(width) / fingers
+    diffusion = Decimal("0.29")
+    drains, sources = (total + 1) // 2, (total + 2) // 2
+    values = {
+        "ad": drains * finger * diffusion,
+        "as": sources * finger * diffusion,
+        "pd": 2 * drains * (finger + diffusion),
+        "ps": 2 * sources * (finger + diffusion),
+    }
+    return {
+        name: f"{(value / parallel).quantize(Decimal('0.000001'), ROUND_HALF_UP).normalize():f}"
+        for name, value in values.items()
+    }
+
+
 # ihp-hdl21 documents these parameters in um but writes them bare, and the SG13G2 models
-# read a bare number as metres. Sizes therefore carry the micro prefix (0.3u).
-def sg13g2_params(width, length):
+# read a bare number as metres. Sizes therefore carry the micro prefix (0.3u). The model
+# subcircuits derive their own junctions when As is zero, so fingers and rows are not passed.
+def sg13g2_params(width, length, fingers=1, parallel=1):
     return ihp_hdl21.IhpMosParams(
         w=h.Prefixed(number=width, prefix=MICRO),
         l=h.Prefixed(number=length, prefix=MICRO),
@@ -144,8 +167,8 @@ def kit_devices(kit, sizes):
         return sizes[role]
 
     return (
-        lambda role: nmos(params(*size(role))),
-        lambda role: pmos(params(*size(role))),
+        lambda role, fingers=1, parallel=1: nmos(params(*size(role), fingers, parallel)),
+        lambda role, fingers=1, parallel=1: pmos(params(*size(role), fingers, parallel)),
         lambda role: diode(*size(role)),
     )
 
@@ -163,22 +186,22 @@ def build(nfet, pfet, diode):
         n1 = nfet("nor_n")(d=HOLDB, g=CLK, s=VSS, b=VSS)
         n1b = nfet("nor_n")(d=HOLDB, g=CLK, s=VSS, b=VSS)
         n2 = nfet("nor_n")(d=HOLDB, g=WD, s=VSS, b=VSS)
-        p1 = pfet("nor_p")(d=N1, g=CLK, s=VDD, b=VDD)
-        p2 = pfet("nor_p")(d=HOLDB, g=WD, s=N1, b=VDD)
-        n3 = nfet("hold_n")(d=HOLD, g=HOLDB, s=VSS, b=VSS)
-        n3b = nfet("hold_n")(d=HOLD, g=HOLDB, s=VSS, b=VSS)
-        p3 = pfet("hold_p")(d=HOLD, g=HOLDB, s=VDD, b=VDD)
-        p3b = pfet("hold_p")(d=HOLD, g=HOLDB, s=VDD, b=VDD)
+        p1 = pfet("nor_p", fingers=2)(d=N1, g=CLK, s=VDD, b=VDD)
+        p2 = pfet("nor_p", fingers=2)(d=HOLDB, g=WD, s=N1, b=VDD)
+        n3 = nfet("hold_n", parallel=2)(d=HOLD, g=HOLDB, s=VSS, b=VSS)
+        n3b = nfet("hold_n", parallel=2)(d=HOLD, g=HOLDB, s=VSS, b=VSS)
+        p3 = pfet("hold_p", fingers=2, parallel=2)(d=HOLD, g=HOLDB, s=VDD, b=VDD)
+        p3b = pfet("hold_p", fingers=2, parallel=2)(d=HOLD, g=HOLDB, s=VDD, b=VDD)
 
         # WRITE NAND
         n4 = nfet("nand_n")(d=N2, g=CLK, s=VSS, b=VSS)
         n5 = nfet("nand_n")(d=WRITEB, g=HD, s=N2, b=VSS)
         p4 = pfet("nand_p")(d=WRITEB, g=CLK, s=VDD, b=VDD)
         p5 = pfet("nand_p")(d=WRITEB, g=HD, s=VDD, b=VDD)
-        n6 = nfet("write_n")(d=WRITE, g=WRITEB, s=VSS, b=VSS)
-        n6b = nfet("write_n")(d=WRITE, g=WRITEB, s=VSS, b=VSS)
-        p6 = pfet("write_p")(d=WRITE, g=WRITEB, s=VDD, b=VDD)
-        p6b = pfet("write_p")(d=WRITE, g=WRITEB, s=VDD, b=VDD)
+        n6 = nfet("write_n", parallel=2)(d=WRITE, g=WRITEB, s=VSS, b=VSS)
+        n6b = nfet("write_n", parallel=2)(d=WRITE, g=WRITEB, s=VSS, b=VSS)
+        p6 = pfet("write_p", fingers=2, parallel=2)(d=WRITE, g=WRITEB, s=VDD, b=VDD)
+        p6b = pfet("write_p", fingers=2, parallel=2)(d=WRITE, g=WRITEB, s=VDD, b=VDD)
 
         # HOLD AND WRITE DELAYS
         n7 = nfet("chain_n")(d=HDB, g=HOLD, s=VSS, b=VSS)
@@ -294,12 +317,12 @@ def build(nfet, pfet, diode):
         T, S, D, X = h.Signals(4)
 
         # FIRST STAGE
-        n1 = nfet("cmp_tail_n")(d=T, g=VBN, s=VSS, b=VSS)
-        n2 = nfet("cmp_enable_n")(d=S, g=GR, s=T, b=VSS)
-        n3 = nfet("cmp_pair_n")(d=D, g=PD, s=S, b=VSS)
-        n4 = nfet("cmp_pair_n")(d=X, g=VREF, s=S, b=VSS)
-        p1 = pfet("cmp_mirror_p")(d=D, g=D, s=VDD, b=VDD)
-        p2 = pfet("cmp_mirror_p")(d=X, g=D, s=VDD, b=VDD)
+        n1 = nfet("cmp_tail_n", fingers=5)(d=T, g=VBN, s=VSS, b=VSS)
+        n2 = nfet("cmp_enable_n", fingers=5)(d=S, g=GR, s=T, b=VSS)
+        n3 = nfet("cmp_pair_n", fingers=4)(d=D, g=PD, s=S, b=VSS)
+        n4 = nfet("cmp_pair_n", fingers=4)(d=X, g=VREF, s=S, b=VSS)
+        p1 = pfet("cmp_mirror_p", fingers=2)(d=D, g=D, s=VDD, b=VDD)
+        p2 = pfet("cmp_mirror_p", fingers=2)(d=X, g=D, s=VDD, b=VDD)
         p3 = pfet("cmp_pullup_p")(d=X, g=GR, s=VDD, b=VDD)
 
         # SECOND STAGE
@@ -351,13 +374,13 @@ def build(nfet, pfet, diode):
 
         # RESET SWITCH DRIVER
         n20 = nfet("clkb_n")(d=CLKB, g=CLK, s=VSS, b=VSS)
-        p20 = pfet("clkb_p")(d=CLKB, g=CLK, s=VDD, b=VDD)
+        p20 = pfet("clkb_p", fingers=2)(d=CLKB, g=CLK, s=VDD, b=VDD)
 
     @h.module
     class reset:
         PD, CLKB, GR, VDD = h.Ports(4)
 
-        p1 = pfet("reset_p")(d=PD, g=CLKB, s=VDD, b=VDD)
+        p1 = pfet("reset_p", fingers=3)(d=PD, g=CLKB, s=VDD, b=VDD)
         p2 = pfet("global_p")(d=PD, g=GR, s=VDD, b=VDD)
 
     @h.module
@@ -422,7 +445,7 @@ def build(nfet, pfet, diode):
         VBN, VSS = h.Ports(2)
 
         # Copy of the comparator tail
-        n1 = nfet("cmp_tail_n")(d=VBN, g=VBN, s=VSS, b=VSS)
+        n1 = nfet("cmp_tail_n", fingers=5)(d=VBN, g=VBN, s=VSS, b=VSS)
 
     # READ PORT
     # Each bit drives NOT Q onto its line, with the enable devices next to the bus.

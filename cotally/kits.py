@@ -4,6 +4,7 @@ from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 GRID_NM = 5
+DIFFUSION_NM = 290  # source and drain strip of the SKY130 xschem symbols
 CROSSING_TEMP = 85
 CROSSING_SUPPLY = 0.9
 
@@ -26,6 +27,29 @@ def snap_nm(size_um):
     """Size in um rounded half up to the 5 nm grid, as whole nanometres."""
     steps = (Decimal(str(size_um)) * 1000 / GRID_NM).quantize(Decimal(1), rounding=ROUND_HALF_UP)
     return int(steps) * GRID_NM
+
+
+def junctions(width_nm, fingers=1, parallel=1):
+    """AD, AS (um2), PD and PS (um) of a SKY130 device of fingers fingers, by the formulas of the kit's
+    xschem symbols. A device that is one of parallel equal devices drawn as one row takes its share
+    of that row, so that the strips it shares with them count once."""
+    if fingers < 1 or parallel < 1 or int(fingers) != fingers or int(parallel) != parallel:
+        raise ValueError(f"fingers and parallel must be whole numbers of at least 1, not {fingers} and {parallel}")
+    total = fingers * parallel
+    finger = Decimal(width_nm) / fingers / 1000
+    diffusion = Decimal(DIFFUSION_NM) / 1000
+    drains, sources = (total + 1) // 2, (total + 2) // 2
+    values = {
+        "ad": drains * finger * diffusion,
+        "as": sources * finger * diffusion,
+        "pd": 2 * drains * (finger + diffusion),
+        "ps": 2 * sources * (finger + diffusion),
+    }
+    return {name: (value / parallel).quantize(Decimal("0.000001"), rounding=ROUND_HALF_UP) for name, value in values.items()}
+
+
+def junction_text(value):
+    return f"{value.normalize():f}"
 
 
 @dataclass(frozen=True)
@@ -120,7 +144,9 @@ class Kit:
         digits = 2 if size_nm % 10 == 0 else 3
         return f"{size_nm / 1000:.{digits}f}{self.size_suffix}"
 
-    def device(self, name, kind, drain, gate, source, bulk, w_um, l_um):
+    def device(self, name, kind, drain, gate, source, bulk, w_um, l_um, fingers=1, parallel=1):
+        """Instance line. On SKY130 it carries nf and the junction geometry; SG13G2's model subcircuits
+        derive their own from w and l, so fingers and parallel do not reach its lines."""
         models = {"nmos": self.nmos, "pmos": self.pmos}
         if kind not in models:
             raise ValueError(f"device {name}: kind must be nmos or pmos, not '{kind}'")
@@ -130,10 +156,11 @@ class Kit:
             raise ValueError(f"device {name}: W {w_um} um is below the {self.name} minimum of {self.min_w_um} um")
         if length < snap_nm(self.min_l_um):
             raise ValueError(f"device {name}: L {l_um} um is below the {self.name} minimum of {self.min_l_um} um")
-        return (
-            f"X{name} {drain} {gate} {source} {bulk} {models[kind]}"
-            f" w={self.size_text(width)} l={self.size_text(length)}"
-        )
+        line = f"X{name} {drain} {gate} {source} {bulk} {models[kind]} w={self.size_text(width)} l={self.size_text(length)}"
+        if self.name != "sky130":
+            return line
+        geometry = junctions(width, fingers, parallel)
+        return line + f" nf={fingers}" + "".join(f" {key}={junction_text(value)}" for key, value in geometry.items())
 
 
     def probe(self, instance, kind, parameter):

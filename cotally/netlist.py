@@ -42,9 +42,9 @@ def render(kit, roles, stages=CHAIN_STAGES, cells=CELLS):
     )
 
     def device(kind):
-        def line(name, drain, gate, source, bulk, role):
+        def line(name, drain, gate, source, bulk, role, fingers=1, parallel=1):
             width, length = roles[role]
-            return kit.device(name.removeprefix("X"), kind, drain, gate, source, bulk, width, length)
+            return kit.device(name.removeprefix("X"), kind, drain, gate, source, bulk, width, length, fingers, parallel)
 
         return line
 

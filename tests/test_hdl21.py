@@ -106,7 +106,7 @@ def instances(text):
     for line in re.sub(r"\n\+", " ", text).splitlines():
         if not line.strip() or line.lstrip().startswith(("*", ".")):
             continue
-        params = {name: value.strip("'") for name, value in parameter.findall(line)}
+        params = {name.lower(): value.strip("'") for name, value in parameter.findall(line)}
         words = parameter.sub("", line).split()
         found.append((words[0], words[1:-1], words[-1], params))
     return found

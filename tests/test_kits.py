@@ -128,7 +128,7 @@ def test_spiceinit_sg13g2_without_osdi_fails(monkeypatch, tmp_path):
 # DEVICES
 def test_device_lines():
     assert get_kit("sky130").device("MN1", "nmos", "d", "g", "s", "b", 0.42, 0.15) == (
-        "XMN1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+        "XMN1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
     )
     assert get_kit("sg13g2").device("MP2", "pmos", "out", "in", "vdd", "vdd", 0.3, 0.13) == (
         "XMP2 out in vdd vdd sg13_lv_pmos w=0.30u l=0.13u"
@@ -147,7 +147,7 @@ def test_snapped_sizes_reach_the_netlist():
     line = get_kit("sg13g2").device("MN3", "nmos", "d", "g", "s", "b", 0.3026, 0.1312)
     assert line.endswith("w=0.305u l=0.13u")
     line = get_kit("sky130").device("MN4", "nmos", "d", "g", "s", "b", 1.0, 0.418)
-    assert line.endswith("w=1.00 l=0.42")
+    assert " w=1.00 l=0.42 " in line
 
 
 @pytest.mark.parametrize(

@@ -36,5 +36,5 @@
 {% endfor %}
 * RESET SWITCH DRIVER
 {{ nfet("XN20", "CLKB", "CLK", "VSS", "VSS", "clkb_n") }}
-{{ pfet("XP20", "CLKB", "CLK", "VDD", "VDD", "clkb_p") }}
+{{ pfet("XP20", "CLKB", "CLK", "VDD", "VDD", "clkb_p", fingers=2) }}
 .ends

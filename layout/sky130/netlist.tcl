@@ -93,7 +93,8 @@ proc template_roles {name devices} {
             continue
         }
         if {[regexp {\{\{\s*[np]fet\((.*)\)\s*\}\}} $line -> text]} {
-            set arguments [call_arguments $text]
+            # Keyword arguments (fingers=2) follow the role.
+            set arguments [lsearch -all -inline -not -regexp [call_arguments $text] {^\w+\s*=}]
             if {![regexp {^"([^"]+)"$} [lindex $arguments end] -> role]} {
                 fail "$name: no literal role in the template line $line"
             }

@@ -49,6 +49,14 @@ The rows of counterclk were chosen the same way, over the orders of its six bloc
 | n | `HDB xn7 VSS xn8 HD`, `VSS xn3 HOLD xn3b VSS`, `VSS xn6 WRITE xn6b VSS`, `HOLDB xn1 VSS xn2 HOLDB`, `VSS xn1b HOLDB`, `WRITEB xn5 N2 xn4 VSS`, `WDB xn9 VSS xn10 WD` |
 | p | `HDB xp7 VDD xp8 HD`, `VDD xp3 HOLD xp3 VDD xp3b HOLD xp3b VDD+ xp6 WRITE xp6 VDD xp6b WRITE xp6b VDD+ xp1 N1 xp2 HOLDB xp2 N1 xp1 VDD`, n tap, `WRITEB xp5 VDD xp4 WRITEB`, `WDB xp9 VDD xp10 WD` |
 
+## Junction geometry
+
+Every SKY130 device in cells/sky130 carries nf and its source and drain geometry, so that the closing sees the junctions that the layout draws. AD, AS, PD and PS follow the formulas of the kit's xschem symbols over a 0.29 um strip, with int((nf+1)/2) drain strips and int((nf+2)/2) source strips of the finger width W/nf. nf is the number of fingers that the rows draw for the device. It is given in the template (`fingers=2`) and in the Hdl21 generator, and tests/test_junctions.py holds it equal to the rows. Note that nf also sets the finger width that the model sees, as in the extracted netlist.
+
+Parallel devices drawn as one run of fingers (XN3 and XN3B, XN6 and XN6B, XP3 and XP3B, XP6 and XP6B of counterclk) stay separate devices, so that the rows and the LVS merge see them as before. Each is marked `parallel=2` and carries half of the geometry of the whole run, which counts their shared strips once. XN1 and XN1B stand in different chains and keep their own geometry. A strip shared by two series devices is counted by each of them, as the symbols do. LVS is not affected, because netgen drops nf and the junction parameters and adds up the widths of parallel fingers.
+
+SG13G2's model subcircuits derive the geometry from w and ng when AS is zero, so its netlists keep w and l only.
+
 ## Hierarchy
 
 graybit places its ladder left of a membit, with the ladder pfets over its nfets, and dumbit places a membit alone. bitslice and counter place their instances left to right in schematic order. Where two instances bring different nets to one slot (a layer and a row) of their common edge, a joint is drawn between them:
