@@ -173,9 +173,9 @@ def kit_devices(kit, sizes):
     )
 
 
-# CELLS
+# COUNTER CELLS
 
-def build(nfet, pfet, diode):
+def counterclk(nfet, pfet):
     @h.module
     class counterclk:
         CLK, HOLD, HOLDB, WRITE, VDD, VSS = h.Ports(6)
@@ -212,7 +212,10 @@ def build(nfet, pfet, diode):
         p9 = pfet("chain_p")(d=WDB, g=WRITE, s=VDD, b=VDD)
         n10 = nfet("chain_n")(d=WD, g=WDB, s=VSS, b=VSS)
         p10 = pfet("chain_p")(d=WD, g=WDB, s=VDD, b=VDD)
+    return counterclk
 
+
+def membit(nfet, pfet):
     @h.module
     class membit:
         HOLD, HOLDB, WRITE, CLR, COND, Q, A, AB, VDD, VSS = h.Ports(10)
@@ -239,7 +242,10 @@ def build(nfet, pfet, diode):
         n8 = nfet("stack_n")(d=QB, g=AB, s=X, b=VSS)
         n9 = nfet("stack_n")(d=X, g=COND, s=Y, b=VSS)
         n10 = nfet("stack_n")(d=Y, g=WRITE, s=VSS, b=VSS)
+    return membit
 
+
+def dumbit(membit):
     @h.module
     class dumbit:
         HOLD, HOLDB, WRITE, CLR, Q, A, AB, VDD, VSS = h.Ports(9)
@@ -248,7 +254,10 @@ def build(nfet, pfet, diode):
             HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, COND=VDD,
             Q=Q, A=A, AB=AB, VDD=VDD, VSS=VSS,
         )
+    return dumbit
 
+
+def graybit(nfet, pfet, membit):
     @h.module
     class graybit:
         HOLD, HOLDB, WRITE, CLR, PIN, APREV, APREVB, POUT, Q, A, AB, VDD, VSS = h.Ports(13)
@@ -266,7 +275,10 @@ def build(nfet, pfet, diode):
         n3 = nfet("ladder_n")(d=PIN, g=APREVB, s=POUT, b=VSS)
         p3 = pfet("ladder_p")(d=PIN, g=APREV, s=POUT, b=VDD)
         n4 = nfet("ladder_n")(d=POUT, g=APREV, s=VSS, b=VSS)
+    return graybit
 
+
+def bitslice(counterclk, dumbit, graybit):
     @h.module
     class bitslice:
         CLK, CLR, Q_DUM, A_DUM, Q_B0, A_B0, VDD, VSS = h.Ports(8)
@@ -284,7 +296,10 @@ def build(nfet, pfet, diode):
             APREV=AB_DUM, APREVB=A_DUM, POUT=P1,
             Q=Q_B0, A=A_B0, AB=AB_B0, VDD=VDD, VSS=VSS,
         )
+    return bitslice
 
+
+def counter(counterclk, dumbit, graybit):
     # The counter is built bit by bit in a loop rather than declared as a class
     counter = h.Module(name="counter")
     ports = ["CLK", "CLR", "Q_DUM", "A_DUM", "Q_B0", "A_B0"] + [f"Q_B{bit}" for bit in range(1, 8)] + ["VDD", "VSS"]
@@ -310,7 +325,12 @@ def build(nfet, pfet, diode):
             Q=net(f"Q_B{bit}"), A=net(f"A_B{bit}"), AB=net(f"AB_B{bit}"), **clock, **supplies,
         ), name=f"b{bit}")
         previous = (net(f"A_B{bit}"), net(f"AB_B{bit}"))
+    return counter
 
+
+# FRONT-END CELLS
+
+def comparator(nfet, pfet):
     @h.module
     class comparator:
         PD, VREF, VBN, GR, CMP, VDD, VSS = h.Ports(7)
@@ -328,7 +348,10 @@ def build(nfet, pfet, diode):
         # SECOND STAGE
         p4 = pfet("cmp_out_p")(d=CMP, g=X, s=VDD, b=VDD)
         n5 = nfet("cmp_out_n")(d=CMP, g=VBN, s=VSS, b=VSS)
+    return comparator
 
+
+def oneshot(nfet, pfet):
     @h.module
     class oneshot:
         CMP, CLK, CLKB, VDD, VSS = h.Ports(5)
@@ -375,14 +398,20 @@ def build(nfet, pfet, diode):
         # RESET SWITCH DRIVER
         n20 = nfet("clkb_n")(d=CLKB, g=CLK, s=VSS, b=VSS)
         p20 = pfet("clkb_p", fingers=2)(d=CLKB, g=CLK, s=VDD, b=VDD)
+    return oneshot
 
+
+def reset(pfet):
     @h.module
     class reset:
         PD, CLKB, GR, VDD = h.Ports(4)
 
         p1 = pfet("reset_p", fingers=3)(d=PD, g=CLKB, s=VDD, b=VDD)
         p2 = pfet("global_p")(d=PD, g=GR, s=VDD, b=VDD)
+    return reset
 
+
+def selgate(nfet, pfet):
     @h.module
     class selgate:
         CLK, RS, CS, CLK_INT, VDD, VSS = h.Ports(6)
@@ -423,7 +452,10 @@ def build(nfet, pfet, diode):
         n14 = nfet("logic_n")(d=CLK_INT, g=SELL, s=VSS, b=VSS)
         p13 = pfet("logic_p")(d=G1, g=CLKDB, s=VDD, b=VDD)
         p14 = pfet("logic_p")(d=CLK_INT, g=SELL, s=G1, b=VDD)
+    return selgate
 
+
+def frontend(reset, comparator, oneshot, selgate):
     @h.module
     class frontend:
         PD, VREF, VBN, GR, RS, CS, CLK, CLK_INT, VDD, VSS = h.Ports(10)
@@ -433,21 +465,31 @@ def build(nfet, pfet, diode):
         cmp = comparator(PD=PD, VREF=VREF, VBN=VBN, GR=GR, CMP=CMP, VDD=VDD, VSS=VSS)
         os = oneshot(CMP=CMP, CLK=CLK, CLKB=CLKB, VDD=VDD, VSS=VSS)
         sel = selgate(CLK=CLK, RS=RS, CS=CS, CLK_INT=CLK_INT, VDD=VDD, VSS=VSS)
+    return frontend
 
+
+def photodiode(diode):
     @h.module
     class photodiode:
         PD, VSS = h.Ports(2)
 
         d1 = diode("photodiode")(anode=VSS, cathode=PD)
+    return photodiode
 
+
+def biasref(nfet):
     @h.module
     class biasref:
         VBN, VSS = h.Ports(2)
 
         # Copy of the comparator tail
         n1 = nfet("cmp_tail_n", fingers=5)(d=VBN, g=VBN, s=VSS, b=VSS)
+    return biasref
 
-    # READ PORT
+
+# READ PORT AND PIXEL
+
+def readport(nfet, pfet):
     # Each bit drives NOT Q onto its line, with the enable devices next to the bus.
     readport = h.Module(name="readport")
     for name in ["RS", "CS"] + [f"Q_B{bit}" for bit in range(8)] + [f"D{bit}" for bit in range(8)] + ["VDD", "VSS"]:
@@ -468,8 +510,10 @@ def build(nfet, pfet, diode):
         readport.add(nfet("read_n")(d=net(f"R{bit}"), g=q, s=vss, b=vss), name=f"n{11 + 2 * bit}")
         readport.add(pfet("read_p")(d=line, g=net("SELB"), s=net(f"U{bit}"), b=vdd), name=f"p{10 + 2 * bit}")
         readport.add(pfet("read_p")(d=net(f"U{bit}"), g=q, s=vdd, b=vdd), name=f"p{11 + 2 * bit}")
+    return readport
 
-    # PIXEL
+
+def pixel(frontend, counter, readport, photodiode):
     # The probe nets keep their names here, so that benches reach them alike on the
     # schematic and on the extracted layout.
     pixel = h.Module(name="pixel")
@@ -486,24 +530,23 @@ def build(nfet, pfet, diode):
     pixel.add(readport(RS=net("RS"), CS=net("CS"), **{f"Q_B{bit}": net(f"Q_B{bit}") for bit in range(8)},
                        **{f"D{bit}": net(f"D{bit}") for bit in range(8)}, **supplies), name="rd")
     pixel.add(photodiode(PD=net("PD"), VSS=net("VSS")), name="pd")
+    return pixel
 
-    return {
-        "counterclk": counterclk,
-        "membit": membit,
-        "dumbit": dumbit,
-        "graybit": graybit,
-        "bitslice": bitslice,
-        "counter": counter,
-        "comparator": comparator,
-        "oneshot": oneshot,
-        "reset": reset,
-        "selgate": selgate,
-        "frontend": frontend,
-        "photodiode": photodiode,
-        "biasref": biasref,
-        "readport": readport,
-        "pixel": pixel,
-    }
+
+# HIERARCHY
+
+def build(nfet, pfet, diode):
+    cells = {"counterclk": counterclk(nfet, pfet), "membit": membit(nfet, pfet)}
+    cells["dumbit"] = dumbit(cells["membit"])
+    cells["graybit"] = graybit(nfet, pfet, cells["membit"])
+    cells["bitslice"] = bitslice(cells["counterclk"], cells["dumbit"], cells["graybit"])
+    cells["counter"] = counter(cells["counterclk"], cells["dumbit"], cells["graybit"])
+
+    cells.update(comparator=comparator(nfet, pfet), oneshot=oneshot(nfet, pfet), reset=reset(pfet), selgate=selgate(nfet, pfet))
+    cells["frontend"] = frontend(cells["reset"], cells["comparator"], cells["oneshot"], cells["selgate"])
+    cells.update(photodiode=photodiode(diode), biasref=biasref(nfet), readport=readport(nfet, pfet))
+    cells["pixel"] = pixel(cells["frontend"], cells["counter"], cells["readport"], cells["photodiode"])
+    return cells
 
 
 # NETLISTS
