@@ -65,7 +65,7 @@ def drawn_rows(folder=LAYOUT):
     for script in sorted(Path(folder).glob("*.tcl")):
         for cell, body in re.findall(r"^row (\w+) [np] \{(.*)\}\s*$", script.read_text(), re.M):
             for chain in body.split("|"):
-                rows.setdefault(cell, []).append([word for word in chain.split() if re.fullmatch(r"x[np]\w+", word)])
+                rows.setdefault(cell, []).append([word for word in chain.split() if re.fullmatch(r"x[a-z0-9]+", word)])
     if not rows:
         raise FileNotFoundError(f"no device rows in {folder}/*.tcl")
     return rows
@@ -99,7 +99,7 @@ def test_emitted_fingers_match_the_drawn_fingers(cell):
     for chain in drawn_rows()[cell]:
         for device in chain:
             drawn[device] = drawn.get(device, 0) + 1
-    assert {device: emitted[device] for device in drawn} == drawn
+    assert emitted == drawn
 
 
 # Devices that take a share of a row must be drawn as one run of fingers in one chain.
