@@ -31,19 +31,42 @@ class GenError(Exception):
 
 # KIT TABLE
 
-# Hdl21 derives sky130 drain and source areas from a 0.29 um diffusion, while the Jinja2
-# cells leave them at the model library defaults given here. Passing the defaults keeps
-# both netlists alike in simulation, which netgen cannot show because it ignores them.
-def sky130_params(width, length):
+# Hdl21's own defaults for ad, As, pd and ps are expressions of w and nf. The numbers are
+# written instead, the same as the Jinja2 cells, so that a device that shares its row with
+# parallel devices can carry its share of the row.
+def sky130_params(width, length, fingers=1, parallel=1):
+    geometry = junctions(width, fingers, parallel)
     return sky130_hdl21.MosParams(
-        w=width, l=length, ad=0, As=0, pd=0, ps=0,
+        w=width, l=length, nf=fingers,
+        ad=h.Literal(geometry["ad"]), As=h.Literal(geometry["as"]),
+        pd=h.Literal(geometry["pd"]), ps=h.Literal(geometry["ps"]),
         nrd=h.Literal("0.14 / w"), nrs=h.Literal("0.14 / w"),
     )
 
 
+# The formulas of the kit's xschem symbols, over the 0.29 um diffusion. A device that is one
+# of parallel equal devices drawn as one row takes its share of that row.
+def junctions(width, fingers, parallel):
+    total = fingers * parallel
+    finger = Decimal(width) / fingers
+    diffusion = Decimal("0.29")
+    drains, sources = (total + 1) // 2, (total + 2) // 2
+    values = {
+        "ad": drains * finger * diffusion,
+        "as": sources * finger * diffusion,
+        "pd": 2 * drains * (finger + diffusion),
+        "ps": 2 * sources * (finger + diffusion),
+    }
+    return {
+        name: f"{(value / parallel).quantize(Decimal('0.000001'), ROUND_HALF_UP).normalize():f}"
+        for name, value in values.items()
+    }
+
+
 # ihp-hdl21 documents these parameters in um but writes them bare, and the SG13G2 models
-# read a bare number as metres. Sizes therefore carry the micro prefix (0.3u).
-def sg13g2_params(width, length):
+# read a bare number as metres. Sizes therefore carry the micro prefix (0.3u). The model
+# subcircuits derive their own junctions when As is zero, so fingers and rows are not passed.
+def sg13g2_params(width, length, fingers=1, parallel=1):
     return ihp_hdl21.IhpMosParams(
         w=h.Prefixed(number=width, prefix=MICRO),
         l=h.Prefixed(number=length, prefix=MICRO),
@@ -144,15 +167,15 @@ def kit_devices(kit, sizes):
         return sizes[role]
 
     return (
-        lambda role: nmos(params(*size(role))),
-        lambda role: pmos(params(*size(role))),
+        lambda role, fingers=1, parallel=1: nmos(params(*size(role), fingers, parallel)),
+        lambda role, fingers=1, parallel=1: pmos(params(*size(role), fingers, parallel)),
         lambda role: diode(*size(role)),
     )
 
 
-# CELLS
+# COUNTER CELLS
 
-def build(nfet, pfet, diode):
+def counterclk(nfet, pfet):
     @h.module
     class counterclk:
         CLK, HOLD, HOLDB, WRITE, VDD, VSS = h.Ports(6)
@@ -163,22 +186,22 @@ def build(nfet, pfet, diode):
         n1 = nfet("nor_n")(d=HOLDB, g=CLK, s=VSS, b=VSS)
         n1b = nfet("nor_n")(d=HOLDB, g=CLK, s=VSS, b=VSS)
         n2 = nfet("nor_n")(d=HOLDB, g=WD, s=VSS, b=VSS)
-        p1 = pfet("nor_p")(d=N1, g=CLK, s=VDD, b=VDD)
-        p2 = pfet("nor_p")(d=HOLDB, g=WD, s=N1, b=VDD)
-        n3 = nfet("hold_n")(d=HOLD, g=HOLDB, s=VSS, b=VSS)
-        n3b = nfet("hold_n")(d=HOLD, g=HOLDB, s=VSS, b=VSS)
-        p3 = pfet("hold_p")(d=HOLD, g=HOLDB, s=VDD, b=VDD)
-        p3b = pfet("hold_p")(d=HOLD, g=HOLDB, s=VDD, b=VDD)
+        p1 = pfet("nor_p", fingers=2)(d=N1, g=CLK, s=VDD, b=VDD)
+        p2 = pfet("nor_p", fingers=2)(d=HOLDB, g=WD, s=N1, b=VDD)
+        n3 = nfet("hold_n", parallel=2)(d=HOLD, g=HOLDB, s=VSS, b=VSS)
+        n3b = nfet("hold_n", parallel=2)(d=HOLD, g=HOLDB, s=VSS, b=VSS)
+        p3 = pfet("hold_p", fingers=2, parallel=2)(d=HOLD, g=HOLDB, s=VDD, b=VDD)
+        p3b = pfet("hold_p", fingers=2, parallel=2)(d=HOLD, g=HOLDB, s=VDD, b=VDD)
 
         # WRITE NAND
         n4 = nfet("nand_n")(d=N2, g=CLK, s=VSS, b=VSS)
         n5 = nfet("nand_n")(d=WRITEB, g=HD, s=N2, b=VSS)
         p4 = pfet("nand_p")(d=WRITEB, g=CLK, s=VDD, b=VDD)
         p5 = pfet("nand_p")(d=WRITEB, g=HD, s=VDD, b=VDD)
-        n6 = nfet("write_n")(d=WRITE, g=WRITEB, s=VSS, b=VSS)
-        n6b = nfet("write_n")(d=WRITE, g=WRITEB, s=VSS, b=VSS)
-        p6 = pfet("write_p")(d=WRITE, g=WRITEB, s=VDD, b=VDD)
-        p6b = pfet("write_p")(d=WRITE, g=WRITEB, s=VDD, b=VDD)
+        n6 = nfet("write_n", parallel=2)(d=WRITE, g=WRITEB, s=VSS, b=VSS)
+        n6b = nfet("write_n", parallel=2)(d=WRITE, g=WRITEB, s=VSS, b=VSS)
+        p6 = pfet("write_p", fingers=2, parallel=2)(d=WRITE, g=WRITEB, s=VDD, b=VDD)
+        p6b = pfet("write_p", fingers=2, parallel=2)(d=WRITE, g=WRITEB, s=VDD, b=VDD)
 
         # HOLD AND WRITE DELAYS
         n7 = nfet("chain_n")(d=HDB, g=HOLD, s=VSS, b=VSS)
@@ -189,7 +212,10 @@ def build(nfet, pfet, diode):
         p9 = pfet("chain_p")(d=WDB, g=WRITE, s=VDD, b=VDD)
         n10 = nfet("chain_n")(d=WD, g=WDB, s=VSS, b=VSS)
         p10 = pfet("chain_p")(d=WD, g=WDB, s=VDD, b=VDD)
+    return counterclk
 
+
+def membit(nfet, pfet):
     @h.module
     class membit:
         HOLD, HOLDB, WRITE, CLR, COND, Q, A, AB, VDD, VSS = h.Ports(10)
@@ -216,7 +242,10 @@ def build(nfet, pfet, diode):
         n8 = nfet("stack_n")(d=QB, g=AB, s=X, b=VSS)
         n9 = nfet("stack_n")(d=X, g=COND, s=Y, b=VSS)
         n10 = nfet("stack_n")(d=Y, g=WRITE, s=VSS, b=VSS)
+    return membit
 
+
+def dumbit(membit):
     @h.module
     class dumbit:
         HOLD, HOLDB, WRITE, CLR, Q, A, AB, VDD, VSS = h.Ports(9)
@@ -225,7 +254,10 @@ def build(nfet, pfet, diode):
             HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, COND=VDD,
             Q=Q, A=A, AB=AB, VDD=VDD, VSS=VSS,
         )
+    return dumbit
 
+
+def graybit(nfet, pfet, membit):
     @h.module
     class graybit:
         HOLD, HOLDB, WRITE, CLR, PIN, APREV, APREVB, POUT, Q, A, AB, VDD, VSS = h.Ports(13)
@@ -243,7 +275,10 @@ def build(nfet, pfet, diode):
         n3 = nfet("ladder_n")(d=PIN, g=APREVB, s=POUT, b=VSS)
         p3 = pfet("ladder_p")(d=PIN, g=APREV, s=POUT, b=VDD)
         n4 = nfet("ladder_n")(d=POUT, g=APREV, s=VSS, b=VSS)
+    return graybit
 
+
+def bitslice(counterclk, dumbit, graybit):
     @h.module
     class bitslice:
         CLK, CLR, Q_DUM, A_DUM, Q_B0, A_B0, VDD, VSS = h.Ports(8)
@@ -261,7 +296,10 @@ def build(nfet, pfet, diode):
             APREV=AB_DUM, APREVB=A_DUM, POUT=P1,
             Q=Q_B0, A=A_B0, AB=AB_B0, VDD=VDD, VSS=VSS,
         )
+    return bitslice
 
+
+def counter(counterclk, dumbit, graybit):
     # The counter is built bit by bit in a loop rather than declared as a class
     counter = h.Module(name="counter")
     ports = ["CLK", "CLR", "Q_DUM", "A_DUM", "Q_B0", "A_B0"] + [f"Q_B{bit}" for bit in range(1, 8)] + ["VDD", "VSS"]
@@ -287,25 +325,33 @@ def build(nfet, pfet, diode):
             Q=net(f"Q_B{bit}"), A=net(f"A_B{bit}"), AB=net(f"AB_B{bit}"), **clock, **supplies,
         ), name=f"b{bit}")
         previous = (net(f"A_B{bit}"), net(f"AB_B{bit}"))
+    return counter
 
+
+# FRONT-END CELLS
+
+def comparator(nfet, pfet):
     @h.module
     class comparator:
         PD, VREF, VBN, GR, CMP, VDD, VSS = h.Ports(7)
         T, S, D, X = h.Signals(4)
 
         # FIRST STAGE
-        n1 = nfet("cmp_tail_n")(d=T, g=VBN, s=VSS, b=VSS)
-        n2 = nfet("cmp_enable_n")(d=S, g=GR, s=T, b=VSS)
-        n3 = nfet("cmp_pair_n")(d=D, g=PD, s=S, b=VSS)
-        n4 = nfet("cmp_pair_n")(d=X, g=VREF, s=S, b=VSS)
-        p1 = pfet("cmp_mirror_p")(d=D, g=D, s=VDD, b=VDD)
-        p2 = pfet("cmp_mirror_p")(d=X, g=D, s=VDD, b=VDD)
+        n1 = nfet("cmp_tail_n", fingers=5)(d=T, g=VBN, s=VSS, b=VSS)
+        n2 = nfet("cmp_enable_n", fingers=5)(d=S, g=GR, s=T, b=VSS)
+        n3 = nfet("cmp_pair_n", fingers=4)(d=D, g=PD, s=S, b=VSS)
+        n4 = nfet("cmp_pair_n", fingers=4)(d=X, g=VREF, s=S, b=VSS)
+        p1 = pfet("cmp_mirror_p", fingers=2)(d=D, g=D, s=VDD, b=VDD)
+        p2 = pfet("cmp_mirror_p", fingers=2)(d=X, g=D, s=VDD, b=VDD)
         p3 = pfet("cmp_pullup_p")(d=X, g=GR, s=VDD, b=VDD)
 
         # SECOND STAGE
         p4 = pfet("cmp_out_p")(d=CMP, g=X, s=VDD, b=VDD)
         n5 = nfet("cmp_out_n")(d=CMP, g=VBN, s=VSS, b=VSS)
+    return comparator
 
+
+def oneshot(nfet, pfet):
     @h.module
     class oneshot:
         CMP, CLK, CLKB, VDD, VSS = h.Ports(5)
@@ -351,15 +397,21 @@ def build(nfet, pfet, diode):
 
         # RESET SWITCH DRIVER
         n20 = nfet("clkb_n")(d=CLKB, g=CLK, s=VSS, b=VSS)
-        p20 = pfet("clkb_p")(d=CLKB, g=CLK, s=VDD, b=VDD)
+        p20 = pfet("clkb_p", fingers=2)(d=CLKB, g=CLK, s=VDD, b=VDD)
+    return oneshot
 
+
+def reset(pfet):
     @h.module
     class reset:
         PD, CLKB, GR, VDD = h.Ports(4)
 
-        p1 = pfet("reset_p")(d=PD, g=CLKB, s=VDD, b=VDD)
+        p1 = pfet("reset_p", fingers=3)(d=PD, g=CLKB, s=VDD, b=VDD)
         p2 = pfet("global_p")(d=PD, g=GR, s=VDD, b=VDD)
+    return reset
 
+
+def selgate(nfet, pfet):
     @h.module
     class selgate:
         CLK, RS, CS, CLK_INT, VDD, VSS = h.Ports(6)
@@ -400,7 +452,10 @@ def build(nfet, pfet, diode):
         n14 = nfet("logic_n")(d=CLK_INT, g=SELL, s=VSS, b=VSS)
         p13 = pfet("logic_p")(d=G1, g=CLKDB, s=VDD, b=VDD)
         p14 = pfet("logic_p")(d=CLK_INT, g=SELL, s=G1, b=VDD)
+    return selgate
 
+
+def frontend(reset, comparator, oneshot, selgate):
     @h.module
     class frontend:
         PD, VREF, VBN, GR, RS, CS, CLK, CLK_INT, VDD, VSS = h.Ports(10)
@@ -410,21 +465,31 @@ def build(nfet, pfet, diode):
         cmp = comparator(PD=PD, VREF=VREF, VBN=VBN, GR=GR, CMP=CMP, VDD=VDD, VSS=VSS)
         os = oneshot(CMP=CMP, CLK=CLK, CLKB=CLKB, VDD=VDD, VSS=VSS)
         sel = selgate(CLK=CLK, RS=RS, CS=CS, CLK_INT=CLK_INT, VDD=VDD, VSS=VSS)
+    return frontend
 
+
+def photodiode(diode):
     @h.module
     class photodiode:
         PD, VSS = h.Ports(2)
 
         d1 = diode("photodiode")(anode=VSS, cathode=PD)
+    return photodiode
 
+
+def biasref(nfet):
     @h.module
     class biasref:
         VBN, VSS = h.Ports(2)
 
         # Copy of the comparator tail
-        n1 = nfet("cmp_tail_n")(d=VBN, g=VBN, s=VSS, b=VSS)
+        n1 = nfet("cmp_tail_n", fingers=5)(d=VBN, g=VBN, s=VSS, b=VSS)
+    return biasref
 
-    # READ PORT
+
+# READ PORT AND PIXEL
+
+def readport(nfet, pfet):
     # Each bit drives NOT Q onto its line, with the enable devices next to the bus.
     readport = h.Module(name="readport")
     for name in ["RS", "CS"] + [f"Q_B{bit}" for bit in range(8)] + [f"D{bit}" for bit in range(8)] + ["VDD", "VSS"]:
@@ -445,8 +510,10 @@ def build(nfet, pfet, diode):
         readport.add(nfet("read_n")(d=net(f"R{bit}"), g=q, s=vss, b=vss), name=f"n{11 + 2 * bit}")
         readport.add(pfet("read_p")(d=line, g=net("SELB"), s=net(f"U{bit}"), b=vdd), name=f"p{10 + 2 * bit}")
         readport.add(pfet("read_p")(d=net(f"U{bit}"), g=q, s=vdd, b=vdd), name=f"p{11 + 2 * bit}")
+    return readport
 
-    # PIXEL
+
+def pixel(frontend, counter, readport, photodiode):
     # The probe nets keep their names here, so that benches reach them alike on the
     # schematic and on the extracted layout.
     pixel = h.Module(name="pixel")
@@ -463,24 +530,23 @@ def build(nfet, pfet, diode):
     pixel.add(readport(RS=net("RS"), CS=net("CS"), **{f"Q_B{bit}": net(f"Q_B{bit}") for bit in range(8)},
                        **{f"D{bit}": net(f"D{bit}") for bit in range(8)}, **supplies), name="rd")
     pixel.add(photodiode(PD=net("PD"), VSS=net("VSS")), name="pd")
+    return pixel
 
-    return {
-        "counterclk": counterclk,
-        "membit": membit,
-        "dumbit": dumbit,
-        "graybit": graybit,
-        "bitslice": bitslice,
-        "counter": counter,
-        "comparator": comparator,
-        "oneshot": oneshot,
-        "reset": reset,
-        "selgate": selgate,
-        "frontend": frontend,
-        "photodiode": photodiode,
-        "biasref": biasref,
-        "readport": readport,
-        "pixel": pixel,
-    }
+
+# HIERARCHY
+
+def build(nfet, pfet, diode):
+    cells = {"counterclk": counterclk(nfet, pfet), "membit": membit(nfet, pfet)}
+    cells["dumbit"] = dumbit(cells["membit"])
+    cells["graybit"] = graybit(nfet, pfet, cells["membit"])
+    cells["bitslice"] = bitslice(cells["counterclk"], cells["dumbit"], cells["graybit"])
+    cells["counter"] = counter(cells["counterclk"], cells["dumbit"], cells["graybit"])
+
+    cells.update(comparator=comparator(nfet, pfet), oneshot=oneshot(nfet, pfet), reset=reset(pfet), selgate=selgate(nfet, pfet))
+    cells["frontend"] = frontend(cells["reset"], cells["comparator"], cells["oneshot"], cells["selgate"])
+    cells.update(photodiode=photodiode(diode), biasref=biasref(nfet), readport=readport(nfet, pfet))
+    cells["pixel"] = pixel(cells["frontend"], cells["counter"], cells["readport"], cells["photodiode"])
+    return cells
 
 
 # NETLISTS
