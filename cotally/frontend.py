@@ -100,17 +100,28 @@ def bench_body(name, cells):
 
 
 # CHARACTERISATION DECKS
-def oneshot_body(kit, texts):
-    """Gate delay and Clk width of each candidate one-shot, driven by one CMP edge."""
-    lines = [texts[name] for name in texts]
+def oneshot_body(kit, texts, loads):
+    """Gate delay to Clk and width of Clk_int of each candidate one-shot, driven by one CMP edge.
+
+    Each one-shot drives what it drives in the pixel: the select gate and the reset switch, the
+    counter clock on Clk_int, and the wiring allowance of those nets in the front end and pixel.
+    """
+    lines = [texts[name] for name in texts] + [loads[name] for name in loads]
     lines += ["VDD VDD 0 {vdd}", "VCMP CMP 0 pulse(0 {vdd} 5n 100p 100p 30n 60n 1)", ".csparam half={vdd/2}"]
-    lines += [f"XOS{index} CMP CLK{index} CLKB{index} VDD 0 {name}" for index, name in enumerate(texts)]
+    for index, name in enumerate(texts):
+        lines += [f"XOS{index} CMP CLK{index} CLKB{index} VDD 0 {name}",
+                  f"XSEL{index} CLK{index} 0 0 CLKI{index} VDD 0 selgate",
+                  f"XRST{index} VDD CLKB{index} VDD VDD reset",
+                  f"XCK{index} CLKI{index} HOLD{index} HOLDB{index} WRITE{index} VDD 0 counterclk"]
+        lines += wiring.flat_lines(kit, "frontend", ["CLK", "CLKB"], "0", {"CLK": f"CLK{index}", "CLKB": f"CLKB{index}"})
+        lines += wiring.flat_lines(kit, "pixel", ["CLK_INT"], "0", {"CLK_INT": f"CLKI{index}"})
     lines += [".control", "tran 2p 40n 0 5p", "meas tran edge when v(CMP)=$&half rise=1"]
     for index in range(len(texts)):
-        lines += [f"meas tran rise{index} when v(CLK{index})=$&half rise=1",
-                  f"meas tran fall{index} when v(CLK{index})=$&half fall=1",
+        lines += [f"meas tran start{index} when v(CLK{index})=$&half rise=1",
+                  f"meas tran rise{index} when v(CLKI{index})=$&half rise=1",
+                  f"meas tran fall{index} when v(CLKI{index})=$&half fall=1",
                   f"let width{index} = fall{index} - rise{index}", f'echo "width{index} = $&width{index}"',
-                  f"let gate{index} = rise{index} - edge", f'echo "gate{index} = $&gate{index}"']
+                  f"let gate{index} = start{index} - edge", f'echo "gate{index} = $&gate{index}"']
     return "\n".join(lines + [".endc"])
 
 
@@ -209,7 +220,8 @@ def oneshot_widths(kit, roles, lengths, work, workers, stages=netlist.CHAIN_STAG
         trial = dict(roles, oneshot_n=[roles["oneshot_n"][0], length], oneshot_p=[roles["oneshot_p"][0], length])
         texts[f"oneshot_{index}"] = renamed_oneshot(kit, trial, stages, f"oneshot_{index}")
     expect = [f"{kind}{index}" for kind in ("width", "gate") for index in range(len(lengths))]
-    jobs = [dict(body=oneshot_body(kit, texts), kit=kit, corner=corner, folder=work / f"oneshot{stages}_{corner.name}", expect=expect)
+    loads = wiring.apply(kit, netlist.render(kit, roles, stages=stages, cells=("selgate", "reset", "counterclk")))
+    jobs = [dict(body=oneshot_body(kit, texts, loads), kit=kit, corner=corner, folder=work / f"oneshot{stages}_{corner.name}", expect=expect)
             for corner in kit.corners]
     results = spice.run_many(jobs, workers)
     return {corner.name: [(result[f"gate{index}"], result[f"width{index}"]) for index in range(len(lengths))]
@@ -268,11 +280,19 @@ def reset_resistance(kit, work):
 
 
 # LOOP
+def pixel_loads(kit):
+    """What the pixel hangs on the front end's nets beyond its own cells: the counter clock on
+    Clk_int, and the pixel's wiring on the sense node and on Clk_int."""
+    return (["* PIXEL LOADS", "XLOADCK CLK_INT LOAD_HOLD LOAD_HOLDB LOAD_WRITE VDD VSS counterclk"]
+            + wiring.flat_lines(kit, "pixel", ["PD", "CLK_INT"]))
+
+
 def run_loop(kit, roles, operating, work, workers, places=None, name="loop", cells=None):
     """The linearity bench at each corner: nonlinearity, dead time, Clk width and supply current."""
     places = places or list(kit.corners)
     cells = cells or write_cells(kit, roles, operating, work / f"cells_{name}")
-    jobs = [dict(body=bench_body("linearity_frontend", cells), kit=kit, corner=place, folder=work / f"{name}_{place.name}",
+    body = bench_body("linearity_frontend", cells) + "\n" + "\n".join(pixel_loads(kit))
+    jobs = [dict(body=body, kit=kit, corner=place, folder=work / f"{name}_{place.name}",
                  expect=("dead_ns", "wclk_ns", "idd_ua")) for place in places]
     figures = {}
     for place, result in zip(places, spice.run_many(jobs, workers)):

@@ -437,8 +437,9 @@ def apply(kit, texts):
     return insert(texts, ACTIVE[kit.name])
 
 
-def flat_lines(kit, cell, nets, earth="VSS"):
-    """Allowance capacitors of some nets of a cell, for a deck that draws the cell out flat."""
+def flat_lines(kit, cell, nets, earth="VSS", nodes=None):
+    """Allowance capacitors of some nets of a cell, for a deck that draws the cell out flat; nodes
+    renames a net to the deck's node where they differ."""
     kit = get_kit(kit)
     if kit.name not in ACTIVE or not isinstance(ACTIVE[kit.name].get(cell), dict):
         raise WiringError(f"no wiring allowance is loaded for {cell} on {kit.name}")
@@ -446,7 +447,9 @@ def flat_lines(kit, cell, nets, earth="VSS"):
     missing = [net for net in nets if net.casefold() not in table]
     if missing:
         raise WiringError(f"the [wiring] table of {cell} on {kit.name} has no {', '.join(missing)}")
-    return [f"Cwire_{net} {net} {earth} {table[net.casefold()]:g}f" for net in nets if table[net.casefold()] > 0]
+    nodes = nodes or {}
+    return [f"Cwire_{nodes.get(net, net)} {nodes.get(net, net)} {earth} {table[net.casefold()]:g}f"
+            for net in nets if table[net.casefold()] > 0]
 
 
 def emit(kit, roles, folder, cells):
