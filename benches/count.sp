@@ -11,7 +11,8 @@ VCLR CLR 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VRS RS 0 0
 VCS CS 0 0
 .param period=1u
-IPH PD VSS {qramp / period}
+IPH PD VSS 1n
+.csparam charge={qramp}
 .csparam half={vdd/2}
 .csparam supply={vdd}
 .csparam spacing={period}
@@ -25,7 +26,38 @@ IPH PD VSS {qramp / period}
 
 .control
 set file = count.txt
+* made ahead of the first tran, so that they outlive its plot
 let step = 2.5n
+let current = 0
+
+* TRIALS
+* The period between the second and the third fall at two currents from the schematic's
+* ramp charge. Shell variables, because a vector made before a tran is lost with its plot.
+foreach nominal 100n 1u
+  let current = charge / $nominal
+  alter IPH dc = $&current
+  let stop = 20n + 4.5 * $nominal
+  tran $&step $&stop 0 $&step
+  meas tran second when v(xdut.CLK_INT)=$&half fall=2
+  meas tran third when v(xdut.CLK_INT)=$&half fall=3
+  let taken = third - second
+  let taken_ns = 1e9 * taken
+  echo "trial_ns_$nominal = $&taken_ns"
+  if $nominal = 100n
+    set short_current = "$&current"
+    set short_period = "$&taken"
+  else
+    set long_current = "$&current"
+    set long_period = "$&taken"
+  end
+end
+
+* FIT
+* T = Q / Iph + t_dead through both trials, and the current aimed at the period asked for
+let fitted = ($long_period - $short_period) / (1 / $long_current - 1 / $short_current)
+let offset = $short_period - fitted / $short_current
+let current = fitted / (spacing - offset)
+alter IPH dc = $&current
 
 * PERIOD
 * Three spikes first, so that the long run ends half a period after the 255th
@@ -34,6 +66,8 @@ tran $&step $&stop 0 $&step
 meas tran second when v(xdut.CLK_INT)=$&half fall=2
 meas tran third when v(xdut.CLK_INT)=$&half fall=3
 let taken = third - second
+let period_ns = 1e9 * taken
+echo "period_ns = $&period_ns"
 let stop = second + 253.5 * taken
 let late = taken / 4
 * a shell variable, because a vector made before a tran is lost with its plot

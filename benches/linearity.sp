@@ -24,16 +24,60 @@ IPH PD VSS {iph}
 
 .control
 echo "vdd $&supply" > linearity.txt
+* made ahead of the first tran, so that they outlive its plot
 let point = 0
+let current = 0
+let step = 0
+
+* TRIALS
+* The period from the second to the third spike at two currents from the schematic's ramp
+* charge. Shell variables, because a vector made before a tran is lost with its plot.
+foreach nominal 100n 1u
+  let current = charge / $nominal
+  let step = $nominal / 400
+  if step > 2.5n
+    let step = 2.5n
+  end
+  let stop = 4.5 * $nominal + 60n
+  alterparam iph = $&current
+  reset
+  tran $&step $&stop 0 $&step
+  meas tran first when v(xdut.CLK_INT)=$&half rise=2
+  meas tran second when v(xdut.CLK_INT)=$&half rise=3
+  let taken = second - first
+  let taken_ns = 1e9 * taken
+  echo "trial_ns_$nominal = $&taken_ns"
+  if $nominal = 100n
+    set short_current = "$&current"
+    set short_period = "$&taken"
+  else
+    set long_current = "$&current"
+    set long_period = "$&taken"
+  end
+end
+
+* FIT
+* T = Q / Iph + t_dead through both trials. The dead time does not scale with the
+* current, so one proportional step would stop short of one end of the range.
+let fitted = ($long_period - $short_period) / (1 / $long_current - 1 / $short_current)
+let offset = $short_period - fitted / $short_current
+let fit_charge_fc = 1e15 * fitted
+let fit_dead_ns = 1e9 * offset
+echo "fit_charge_fc = $&fit_charge_fc"
+echo "fit_dead_ns = $&fit_dead_ns"
+set ramp_charge = "$&fitted"
+set dead_time = "$&offset"
+
+* POINTS
+* Seven periods aimed from 98 ns to 10.2 us, log-spaced, the middle one at 999.8 ns
 while point < 7
-  let period = 100n * 10^(point/3)
-  let current = charge / period
+  let period = 98n * (10.2u / 98n) ^ (point / 6)
+  let current = $ramp_charge / (period - $dead_time)
   let step = period / 400
   if step > 2.5n
     let step = 2.5n
   end
-  * Five spikes must fit, and the extracted pixel runs 1.28 times the nominal period at ss/85 C
-  let stop = 7 * period + 60n
+  let stop = 6 * period + 60n
   alterparam iph = $&current
   reset
   tran $&step $&stop 0 $&step
@@ -42,7 +86,7 @@ while point < 7
   let measured = (last - first) / 3
   echo "$&current $&measured" >> linearity.txt
 
-  * DEAD TIME AND CLK WIDTH AT 100 NS
+  * DEAD TIME AND CLK WIDTH AT 98 NS
   if point = 0
     meas tran crossed when v(PD)=$&threshold fall=2
     meas tran cleared when v(xdut.CLK_INT)=$&half fall=1 td=$&crossed

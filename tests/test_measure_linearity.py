@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from cotally.measure import MeasureError
-from cotally.measure.linearity import FILE_NAME, arrays, deviation_pct, figures, parse
+from cotally.measure.linearity import FILE_NAME, Point, arrays, deviation_pct, figures, parse, uncovered
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -17,6 +17,9 @@ CHARGE = 80e-15  # C, sense capacitance times VDD - VREF
 DEAD_TIME = 4e-9
 IDEAL_PERIODS = 100e-9 * 10 ** (np.arange(7) / 3)
 CURRENTS = CHARGE / IDEAL_PERIODS
+# The bench's targets, and the currents that give them with the dead time
+TARGETS = 98e-9 * (10.2e-6 / 98e-9) ** (np.arange(7) / 6)
+AIMED = CHARGE / (TARGETS - DEAD_TIME)
 
 
 def run_module(folder):
@@ -65,28 +68,28 @@ def hand_deviation(currents, frequencies, weights):
 
 # DEAD TIME
 def test_dead_time_against_hand_calculation():
-    frequencies = 1 / (IDEAL_PERIODS + DEAD_TIME)
-    relative, fullscale = hand_deviation(CURRENTS, frequencies, 1 / frequencies**2)
+    frequencies = 1 / TARGETS
+    relative, fullscale = hand_deviation(AIMED, frequencies, 1 / frequencies**2)
 
     found = case_figures("linearity_dead_time.txt")
     assert found["nonlinearity_pct"] == pytest.approx(relative, rel=1e-6)
     assert found["fullscale_pct"] == pytest.approx(fullscale, rel=1e-6)
-    assert found["period_min_ns"] == pytest.approx(104.0)
-    assert found["period_max_ns"] == pytest.approx(10004.0)
+    assert found["period_min_ns"] == pytest.approx(98.0)
+    assert found["period_max_ns"] == pytest.approx(10200.0)
     assert found["points"] == 7
 
 
 def test_dead_time_near_analytic_bound():
     # The shortest period carries t_d / T_min of relative error and the fitted
     # line takes about half of it.
-    bound = 100 * DEAD_TIME / (2 * IDEAL_PERIODS.min())
+    bound = 100 * DEAD_TIME / (2 * (TARGETS.min() - DEAD_TIME))
     found = case_figures("linearity_dead_time.txt")["nonlinearity_pct"]
     assert bound / 2 < found < 2 * bound
 
 
 def test_unweighted_reads_higher_on_dead_time():
-    frequencies = 1 / (IDEAL_PERIODS + DEAD_TIME)
-    unweighted, _ = hand_deviation(CURRENTS, frequencies, np.ones_like(frequencies))
+    frequencies = 1 / TARGETS
+    unweighted, _ = hand_deviation(AIMED, frequencies, np.ones_like(frequencies))
 
     found = case_figures("linearity_dead_time.txt")
     assert found["unweighted_pct"] == pytest.approx(unweighted, rel=1e-6)
@@ -112,8 +115,8 @@ def test_linear_with_offset_built_here(tmp_path):
 @pytest.mark.parametrize(
     "case, dead_time, expected, past",
     [
-        ("linearity_past_limit.txt", 5.456e-9, 3.05, True),
-        ("linearity_under_limit.txt", 5.266e-9, 2.95, False),
+        ("linearity_past_limit.txt", 4.993e-9, 3.05, True),
+        ("linearity_under_limit.txt", 4.829e-9, 2.95, False),
     ],
 )
 def test_either_side_of_three_percent(case, dead_time, expected, past):
@@ -121,8 +124,9 @@ def test_either_side_of_three_percent(case, dead_time, expected, past):
     assert (found > 3.0) is past
     assert found == pytest.approx(expected, abs=0.001)
 
-    frequencies = 1 / (IDEAL_PERIODS + dead_time)
-    assert found == pytest.approx(hand_deviation(CURRENTS, frequencies, 1 / frequencies**2)[0], rel=1e-6)
+    frequencies = 1 / TARGETS
+    currents = CHARGE / (TARGETS - dead_time)
+    assert found == pytest.approx(hand_deviation(currents, frequencies, 1 / frequencies**2)[0], rel=1e-6)
 
 
 # ORDER
@@ -146,7 +150,89 @@ def test_line_below_zero_fails():
 def test_arrays_are_lowest_current_first():
     currents, frequencies = arrays(parse(CASES / "linearity_dead_time.txt")[1])
     assert list(currents) == sorted(currents)
-    assert frequencies == pytest.approx(1 / (IDEAL_PERIODS[::-1] + DEAD_TIME), rel=1e-11)
+    assert frequencies == pytest.approx(1 / TARGETS[::-1], rel=1e-11)
+
+
+# RANGE
+def points(periods):
+    return [Point(CHARGE / (period - DEAD_TIME), period) for period in periods]
+
+
+def ends(shortest, longest):
+    periods = list(TARGETS)
+    periods[0], periods[-1] = shortest, longest
+    return periods
+
+
+@pytest.mark.parametrize(
+    "shortest, longest, missed",
+    [
+        (100e-9, 10e-6, []),
+        (98e-9, 10.2e-6, []),
+        (100.1e-9, 10.2e-6, ["the shortest period is 100.1000 ns, over 100 ns"]),
+        (98e-9, 9.99e-6, ["the longest period is 9990.0 ns, under 10000 ns"]),
+        (100.1e-9, 9.99e-6, ["the shortest period is 100.1000 ns, over 100 ns", "the longest period is 9990.0 ns, under 10000 ns"]),
+    ],
+)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_range_ends(shortest, longest, missed, reverse):
+    given = points(ends(shortest, longest))
+    assert uncovered(given[::-1] if reverse else given) == missed
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_range_takes_the_shortest_and_the_longest(reverse):
+    # A second period past each end, so that only the extreme ones decide
+    periods = ends(99e-9, 10.1e-6)
+    periods[1], periods[-2] = 100.1e-9, 9.99e-6
+    given = points(periods)
+    assert uncovered(given[::-1] if reverse else given) == []
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+@pytest.mark.parametrize(
+    "shortest, longest, message",
+    [
+        (100.1e-9, 10.2e-6, "the shortest period is 100.1000 ns, over 100 ns"),
+        (98e-9, 9.99e-6, "the longest period is 9990.0 ns, under 10000 ns"),
+    ],
+)
+def test_module_fails_short_of_the_range(tmp_path, order, shortest, longest, message):
+    periods = np.array(ends(shortest, longest))
+    currents = CHARGE / (periods - DEAD_TIME)
+    if order == "descending":
+        periods, currents = periods[::-1], currents[::-1]
+    write(tmp_path, table(currents, periods))
+    process = run_module(tmp_path)
+    assert process.returncode == 1
+    assert f"{tmp_path / FILE_NAME}: {message}, so the range is not covered" in process.stderr
+    found = printed(process.stdout)
+    assert found["period_min_ns"] == pytest.approx(1e9 * min(periods))
+    assert found["period_max_ns"] == pytest.approx(1e9 * max(periods))
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("linearity_short_end.txt", "the shortest period is 100.1000 ns, over 100 ns"),
+        ("linearity_long_end.txt", "the longest period is 9990.0 ns, under 10000 ns"),
+    ],
+)
+def test_module_fails_on_cases_short_of_the_range(tmp_path, case, message):
+    shutil.copy(CASES / case, tmp_path / FILE_NAME)
+    process = run_module(tmp_path)
+    assert process.returncode == 1
+    assert message in process.stderr
+    assert "nonlinearity_pct" in printed(process.stdout)
+
+
+def test_module_passes_at_the_ends(tmp_path):
+    periods = np.array(ends(100e-9, 10e-6))
+    write(tmp_path, table(CHARGE / (periods - DEAD_TIME), periods))
+    process = run_module(tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert printed(process.stdout)["period_min_ns"] == pytest.approx(100.0)
+    assert printed(process.stdout)["period_max_ns"] == pytest.approx(10000.0)
 
 
 # MODULE
@@ -169,7 +255,7 @@ def test_module_prints_every_figure(tmp_path):
     "case, message",
     [
         (None, "linearity.txt: file is missing"),
-        ("linearity_garbled.txt", "linearity.txt:4: period '4.68l58883361e-07' is not a number"),
+        ("linearity_garbled.txt", "linearity.txt:4: period '4.60982l48524e-07' is not a number"),
         ("linearity_no_vdd.txt", "linearity.txt:1: row comes before the vdd line"),
         ("linearity_short.txt", "linearity.txt: 6 points, at least 7 are needed"),
         ("linearity_truncated.txt", "linearity.txt:8: line is not ended"),

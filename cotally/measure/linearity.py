@@ -9,6 +9,8 @@ from cotally.measure import MeasureError, number, read_table
 
 FILE_NAME = "linearity.txt"
 MIN_POINTS = 7
+SHORTEST = 100e-9  # s, the range that the periods must reach
+LONGEST = 10e-6
 
 
 @dataclass(frozen=True)
@@ -104,6 +106,21 @@ def figures(points):
     }
 
 
+def uncovered(points):
+    """Ends of the period range that the points do not reach, as sentences.
+
+    Periods are compared in seconds as read, so that a period printed as 1e-07
+    meets 100 ns without a rounding of its own in ns.
+    """
+    periods = [point.period for point in points]
+    missed = []
+    if min(periods) > SHORTEST:
+        missed.append(f"the shortest period is {1e9 * min(periods):.4f} ns, over {1e9 * SHORTEST:g} ns")
+    if max(periods) < LONGEST:
+        missed.append(f"the longest period is {1e9 * max(periods):.1f} ns, under {1e9 * LONGEST:g} ns")
+    return missed
+
+
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR") or ".") / FILE_NAME
     try:
@@ -120,7 +137,12 @@ def main():
 
     for name, value in results.items():
         print(f"{name} = {value:.9g}")
-    return 0
+
+    # The figures are printed first, so that a run that falls short still shows how far.
+    missed = uncovered(points)
+    for sentence in missed:
+        print(f"linearity: {path}: {sentence}, so the range is not covered", file=sys.stderr)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
