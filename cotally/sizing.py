@@ -395,7 +395,7 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
 def droop_limit_misses(kit, figures):
     """Hold conditions whose droop is over the specification's dram_droop limit."""
     _, most = frontend.limits(kit)["dram_droop"]
-    return [f"dram_droop {value:.4g} % at {name} (limit {most:g})" for name, value in figures.items() if value > most]
+    return [f"dram_droop {value:g} % at {name} (limit {most:g})" for name, value in figures.items() if value > most]
 
 
 def size_frontend(kit, counter_roles, work, workers):

@@ -207,13 +207,47 @@ def test_disturb_figure_against_the_hold_bench_at_tt(kit_name, tmp_path):
     assert 0.5 < characterised / simulated < 2.0, (characterised, simulated)
 
 
-def test_closing_that_misses_the_target_fails_with_the_best_value(tmp_path, monkeypatch):
-    figures = iter([(4.0, "ff_crossing"), (3.4, "ff_crossing"), (3.6, "tt"), (3.5, "tt")])
-    monkeypatch.setattr(sizing, "simulate_hold", lambda *arguments, **keywords: (*next(figures), {}))
-    with pytest.raises(sizing.SizingError, match=r"best 3.4 % at ff_crossing with a [0-9.]+ um capacitor") as caught:
+class Stopped(Exception):
+    pass
+
+
+def test_closing_that_misses_the_target_keeps_the_best_capacitor(tmp_path, monkeypatch):
+    figures = iter([(4.0, "ff_crossing"), (3.4, "ff_crossing"), (3.6, "tt"), (3.5, "tt"), (3.4, "ff_crossing")])
+    sides = []
+
+    def hold(kit, roles, *arguments, **keywords):
+        sides.append(roles["cap_p"][0])
+        return (*next(figures), {"ff_crossing": 3.4})
+
+    def stop(kit, roles, *arguments, **keywords):
+        raise Stopped(roles["cap_p"])
+
+    monkeypatch.setattr(sizing, "simulate_hold", hold)
+    monkeypatch.setattr(sizing, "clock_margins", stop)
+    with pytest.raises(Stopped) as caught:
         sizing.size("sg13g2", workers=4, out_root=tmp_path)
-    assert "after 4 closing steps" in str(caught.value)
+    assert len(sides) == 5
+    assert caught.value.args[0] == [sides[1], sides[1]]
     assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_droop_limit_misses_just_past_the_limit_in_either_order(order):
+    kit = get_kit("sky130")
+    figures = [("tt", 10.0), ("ff_crossing", 10.001)]
+    misses = sizing.droop_limit_misses(kit, dict(figures[index] for index in order))
+    assert misses == ["dram_droop 10.001 % at ff_crossing (limit 10)"]
+    assert sizing.droop_limit_misses(kit, {"tt": 10.0, "ss_85": 2.0}) == []
+
+
+def test_size_outside_a_limit_writes_the_record_and_exits_non_zero(monkeypatch, capsys):
+    written = {"kit": "sky130", "outside_limit": ["nonlinearity 3.2 at ss_85 (limit 3)"]}
+    monkeypatch.setattr(sizing, "size", lambda *arguments, **keywords: written)
+    monkeypatch.setattr(sizing, "summary", lambda record: "table")
+    assert sizing.main("sky130", 1) == 1
+    assert "is written, but outside the specification's limits: nonlinearity 3.2" in capsys.readouterr().err
+    written["outside_limit"] = []
+    assert sizing.main("sky130", 1) == 0
 
 
 def test_failed_ngspice_run_is_named_and_nothing_is_written(tmp_path, monkeypatch):
