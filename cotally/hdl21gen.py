@@ -23,6 +23,7 @@ CELLS = (
     "readport", "pixel",
 )
 GRID = Decimal("0.005")  # um
+SKY130_MIN_W = Decimal("0.42")  # um
 
 
 class GenError(Exception):
@@ -35,6 +36,7 @@ class GenError(Exception):
 # written instead, the same as the Jinja2 cells, so that a device that shares its row with
 # parallel devices can carry its share of the row.
 def sky130_params(width, length, fingers=1, parallel=1):
+    fingers = legal_fingers(width, fingers)
     geometry = junctions(width, fingers, parallel)
     return sky130_hdl21.MosParams(
         w=width, l=length, nf=fingers,
@@ -42,6 +44,12 @@ def sky130_params(width, length, fingers=1, parallel=1):
         pd=h.Literal(geometry["pd"]), ps=h.Literal(geometry["ps"]),
         nrd=h.Literal("0.14 / w"), nrs=h.Literal("0.14 / w"),
     )
+
+
+# A device narrower than its drawn fingers allow (a first sizing at the least width) is
+# emitted with as many fingers as keep each at the kit's least width, as in Kit.device.
+def legal_fingers(width, fingers):
+    return max(1, min(fingers, int(Decimal(str(width)) / SKY130_MIN_W)))
 
 
 # The formulas of the kit's xschem symbols, over the 0.29 um diffusion. A device that is one

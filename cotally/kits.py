@@ -160,6 +160,9 @@ class Kit:
         line = f"X{name} {drain} {gate} {source} {bulk} {models[kind]} w={self.size_text(width)} l={self.size_text(length)}"
         if self.name != "sky130":
             return line
+        # A device narrower than its drawn fingers allow (a first sizing at the least width) takes
+        # as many fingers as keep each at the least width.
+        fingers = max(1, min(fingers, width // snap_nm(self.min_w_um)))
         geometry = junctions(width, fingers, parallel)
         return line + f" nf={fingers}" + "".join(f" {key}={junction_text(value)}" for key, value in geometry.items())
 

@@ -53,6 +53,12 @@ def test_sky130_line_carries_its_geometry():
     assert line == "XN1 d g s b sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16"
 
 
+@pytest.mark.parametrize("width,fingers", [(0.42, 1), (0.84, 2), (1.255, 2), (1.26, 3), (2.05, 3)])
+def test_a_narrow_device_takes_no_finger_under_the_least_width(width, fingers):
+    line = get_kit("sky130").device("P1", "pmos", "D", "G", "S", "B", width, 0.15, fingers=3)
+    assert f" nf={fingers} " in line
+
+
 def test_sg13g2_line_keeps_w_and_l_only():
     line = get_kit("sg13g2").device("N1", "nmos", "d", "g", "s", "b", 1.0, 0.13, 2, 2)
     assert line == "XN1 d g s b sg13_lv_nmos w=1.00u l=0.13u"
