@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from cotally import gray
+from cotally.measure import clocking as clocking_measure
 from cotally.measure import count
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -127,6 +128,12 @@ def sample_loop(run, samples, indent):
     return lines
 
 
+def level_samples(label, indent):
+    lines = [f"{indent}meas tran {net}_level find v(xdut.{net}) at=$&sample" for net in clocking_measure.NETS]
+    values = " ".join(f"$&{net}_level" for net in clocking_measure.NETS)
+    return lines + [f'{indent}echo "{label} {values}" >> $file']
+
+
 # DECKS
 def togglewidth():
     lines = head("* togglewidth: narrowest Clk pulse that sets and clears every bit of the counter, by bisection")
@@ -192,19 +199,21 @@ def countwrap():
 
 
 def clocking():
-    lines = head("* clocking: WRITE inside HOLD at both edges, with 100 ps and 1 ns Clk edges")
+    pulses = clocking_measure.PULSES
+    stop = 50
+    lines = head("* clocking: WRITE inside HOLD at both edges and the levels of WRITE, HOLD and HOLDB, with 100 ps and 1 ns Clk edges")
     lines += ["VCLR CLR 0 0",
               "* Two pulses with sharp edges, then two with slow ones",
               "VSHARP CLK SLOW pulse(0 {vdd} 5n 100p 100p 1n 10n 2)",
               "VSLOW SLOW 0 pulse(0 {vdd} 25n 1n 1n 1n 10n 2)"]
     lines += options()
     lines += ["", ".control",
-              "tran 10p 50n 0 10p",
+              f"tran 10p {stop}n 0 10p",
               "* The switches isolate A once HOLD is high and HOLDB low, and the stacks",
               "* conduct while WRITE is high.",
               "let margin = 1",
               "let pulse = 1",
-              "while pulse <= 4",
+              f"while pulse <= {pulses}",
               "  meas tran hold_rise when v(xdut.hold)=$&half rise=$&pulse",
               "  meas tran holdb_fall when v(xdut.holdb)=$&half fall=$&pulse",
               "  meas tran write_rise when v(xdut.write)=$&half rise=$&pulse",
@@ -218,7 +227,29 @@ def clocking():
               "end",
               "let margin_ps = margin * 1e12",
               'echo "margin_ps = $&margin_ps"',
-              ".endc", ".end"]
+              "",
+              "* LEVELS",
+              "* WRITE, HOLD and HOLDB in the middle of each Clk pulse and of the gaps on either",
+              "* side, where a driver that fights its opposite leaves a net short of its rail.",
+              f"set file = {clocking_measure.FILE_NAME}",
+              'echo "vdd $&supply" > $file',
+              "let last_fall = 0",
+              "let pulse = 1",
+              f"while pulse <= {pulses}",
+              "  meas tran clk_rise when v(CLK)=$&half rise=$&pulse",
+              "  meas tran clk_fall when v(CLK)=$&half fall=$&pulse",
+              "  let gap = pulse - 1",
+              "  let sample = (last_fall + clk_rise) / 2"]
+    lines += level_samples("gap $&gap", "  ")
+    lines += ["  let sample = (clk_rise + clk_fall) / 2"]
+    lines += level_samples("pulse $&pulse", "  ")
+    lines += ["  let last_fall = clk_fall",
+              "  let pulse = pulse + 1",
+              "end",
+              f"let sample = (last_fall + {stop}n) / 2",
+              "let gap = pulse - 1"]
+    lines += level_samples("gap $&gap", "")
+    lines += [".endc", ".end"]
     return lines
 
 
