@@ -209,9 +209,12 @@ def clocking():
     lines += options()
     lines += ["", ".control",
               f"tran 10p {stop}n 0 10p",
+              f"set file = {clocking_measure.FILE_NAME}",
+              'echo "vdd $&supply" > $file',
               "* The switches isolate A once HOLD is high and HOLDB low, and the stacks",
               "* conduct while WRITE is high.",
               "let margin = 1",
+              "let last_closed = 0",
               "let pulse = 1",
               f"while pulse <= {pulses}",
               "  meas tran hold_rise when v(xdut.hold)=$&half rise=$&pulse",
@@ -223,33 +226,25 @@ def clocking():
               "  let opened = max(hold_rise, holdb_fall)",
               "  let closed = min(hold_fall, holdb_rise)",
               "  let margin = min(margin, min(write_rise - opened, closed - write_fall))",
-              "  let pulse = pulse + 1",
-              "end",
-              "let margin_ps = margin * 1e12",
-              'echo "margin_ps = $&margin_ps"',
               "",
-              "* LEVELS",
-              "* WRITE, HOLD and HOLDB in the middle of each Clk pulse and of the gaps on either",
-              "* side, where a driver that fights its opposite leaves a net short of its rail.",
-              f"set file = {clocking_measure.FILE_NAME}",
-              'echo "vdd $&supply" > $file',
-              "let last_fall = 0",
-              "let pulse = 1",
-              f"while pulse <= {pulses}",
-              "  meas tran clk_rise when v(CLK)=$&half rise=$&pulse",
-              "  meas tran clk_fall when v(CLK)=$&half fall=$&pulse",
+              "  * LEVELS",
+              "  * Sampled in the middle of the WRITE pulse, not of the Clk pulse, because on the",
+              "  * extracted counter WRITE rises about half a 1 ns Clk pulse after Clk. The gap",
+              "  * sample lies midway between one HOLD pulse and the next.",
               "  let gap = pulse - 1",
-              "  let sample = (last_fall + clk_rise) / 2"]
+              "  let sample = (last_closed + opened) / 2"]
     lines += level_samples("gap $&gap", "  ")
-    lines += ["  let sample = (clk_rise + clk_fall) / 2"]
+    lines += ["  let sample = (write_rise + write_fall) / 2"]
     lines += level_samples("pulse $&pulse", "  ")
-    lines += ["  let last_fall = clk_fall",
+    lines += ["  let last_closed = closed",
               "  let pulse = pulse + 1",
               "end",
-              f"let sample = (last_fall + {stop}n) / 2",
+              f"let sample = (last_closed + {stop}n) / 2",
               "let gap = pulse - 1"]
     lines += level_samples("gap $&gap", "")
-    lines += [".endc", ".end"]
+    lines += ["let margin_ps = margin * 1e12",
+              'echo "margin_ps = $&margin_ps"',
+              ".endc", ".end"]
     return lines
 
 

@@ -158,5 +158,7 @@ def test_deck_samples_every_pulse_and_gap():
     assert text.count('echo "gap $&gap') == 2
     assert text.count('echo "pulse $&pulse') == 1
     assert "while pulse <= 4" in text
+    assert "let sample = (write_rise + write_fall) / 2" in text
+    assert "let sample = (last_closed + opened) / 2" in text
     assert "VSHARP CLK SLOW pulse(0 {vdd} 5n 100p 100p 1n 10n 2)" in text
     assert "VSLOW SLOW 0 pulse(0 {vdd} 25n 1n 1n 1n 10n 2)" in text
