@@ -21,10 +21,10 @@ HOLD and HOLDB reach the DRAM switches of nine bits and WRITE their write stacks
 | togglewidth | (sizing) | narrowest Clk pulse that sets and clears every bit: 16 presets, 8 bisection steps for B0 and again for each bit that the width found so far does not move |
 | countclk | counter_count_errors (project) | the same bisection, then 255 pulses at a 100 ns period, twice the toggle width wide, from a clear; Dum and B0 to B7 sampled before every pulse and after the last |
 | countwrap | count_wrap_errors | from each of the eight states where the next pulse writes a bit back to 0 (for B7, 10000000 with Dum set), four pulses |
-| clocking | write_inside_hold (project) | least time by which WRITE lies inside HOLD at either edge, two pulses with 100 ps edges and two with 1 ns edges |
+| clocking | write_inside_hold, clock_levels (project) | least time by which WRITE lies inside HOLD at either edge, two pulses with 100 ps edges and two with 1 ns edges; WRITE, HOLD and HOLDB sampled in the middle of each WRITE pulse and midway between HOLD pulses |
 | hold | dram_droop, dram_droop_crossing | loss of A_DUM and A_B0 over 1 us while their SRAM toggles |
 
-The decks are written by `python -m cotally.decks` and compared with it by `tests/test_measure_count.py`. `cotally.measure.count` compares every sample with `cotally/gray.py` started from the run's own preset. An undecided level counts as an error. A missing or garbled sample line, a run with too few samples or a run whose Clk held the wrong number of pulses makes it fail.
+The decks are written by `python -m cotally.decks` and compared with it by `tests/test_measure_count.py`. `cotally.measure.clocking` turns the clocking samples into `level_pct`, the worst distance of the three nets from their rails as a share of VDD, and fails on a missing, garbled or cut-short file or on a sample out of order. `cotally.measure.count` compares every sample with `cotally/gray.py` started from the run's own preset. An undecided level counts as an error. A missing or garbled sample line, a run with too few samples or a run whose Clk held the wrong number of pulses makes it fail.
 
 Presets are made by holding each Q net through a switch until 1 ns, so that one netlist takes every preset by `alter`. With one counter instance for each preset the SKY130 model setup alone took a minute a run.
 
@@ -79,6 +79,16 @@ Least time by which WRITE lies inside HOLD at either edge (clocking bench, 100 p
 | ss, 85 C, 0.9 VDD | 178 ps | | 223 ps |
 | ff, 85 C, 0.9 VDD | 124 ps | | 134 ps |
 
+The clock_levels row asks WRITE, HOLD and HOLDB to lie within 5 % of VDD of their rails in the middle of every WRITE pulse and midway between HOLD pulses. A driver that fights its opposite leaves its net short of the rail there, while a weak but unopposed driver only moves the edges. The table gives the worst sample (SKY130 extracted from `signoff sim signoff/pixel_sky130.toml clocking --corner CORNER`, schematic from the clocking bench at tt with `cotally.spice`).
+
+| Corner | SKY130 schematic | SKY130 extracted |
+|---|---|---|
+| tt | 0.008 % | 0.065 % |
+| ss/85 C | | 0.117 % |
+| ff/-40 C | | 0.062 % |
+
+The samples are not taken in the middle of the Clk pulse, because on the extracted counter WRITE crosses half VDD 0.47 ns after Clk at tt and 0.57 ns at ss/85 C, and the sharp pulses are 1.1 ns wide. In the middle of the Clk pulse WRITE was still at 1.62 V at tt and 0.66 V at ss/85 C (10.2 % and 63.5 %), although later in the pulse it stays above 95 % of VDD for 0.56 ns at ss/85 C.
+
 ### DRAM droop
 
 Loss of A over 1 us, worst of Dum and B0 storing 0 and 1, as a share of VDD (hold bench on the counter). SKY130 extracted from the same sign-off run, the others from `make size` and from `signoff run signoff/pixel_sg13g2.toml --only spec`.
@@ -107,14 +117,22 @@ One 255-pulse count at tt, with the toggle width given and the bisection left ou
 
 ### Draw cases
 
-Each case of the review's mutation draw was planted once in a copy of the SKY130 counter schematic (`tests/faults/draw_*.patch`, in B3 for the graybit cases and in the clock buffer for counterclk) and run at tt, first with countwrap and then with countclk.
+Each case of the review's mutation draw was planted once in a copy of the SKY130 counter schematic (`tests/faults/draw_*.patch`, in B3 for the graybit cases and in the clock buffer for counterclk) and run at tt with countwrap and countclk, and the counterclk cases with the clocking bench as well. The clocking column gives level_pct and margin_ps, against 0.008 % and 121 ps without a fault.
 
-| Case | countwrap | countclk | Outcome |
-|---|---|---|---|
-| graybit_pout_n_on: POUT gate NMOS always on | errors | | caught |
-| graybit_pout_pulldown_on: POUT pull-down always on | errors | | caught |
-| graybit_pout_p_open: POUT gate PMOS open | 0 errors | errors | caught |
-| graybit_condition_n_open: condition gate NMOS open at PIN | 0 errors | 0 errors | survived |
-| counterclk_nand_pullup_on: WRITEB pull-up on CLK always on | 0 errors | 0 errors | survived |
+| Case | clocking | countwrap | countclk | Outcome |
+|---|---|---|---|---|
+| graybit_pout_n_on: POUT gate NMOS always on | | errors | | caught |
+| graybit_pout_pulldown_on: POUT pull-down always on | | errors | | caught |
+| graybit_pout_p_open: POUT gate PMOS open | | 0 errors | errors | caught |
+| graybit_condition_n_open: condition gate NMOS open at PIN | | 0 errors | 0 errors | survived |
+| counterclk_write_pulldown_on: WRITE pull-down xn6 always on | 29.5 %, 139 ps | 0 errors | 0 errors | caught |
+| counterclk_nand_pullup_on: WRITEB pull-up on CLK always on | 0.003 %, 153 ps | 0 errors | 0 errors | survived |
+| counterclk_nand_hold_pullup_on: WRITEB pull-up on HD always on | 0.002 %, 141 ps | 0 errors | 0 errors | survived |
+| counterclk_nand_hold_pullup_open: WRITEB pull-up on HD with its drain open | 0.006 %, 119 ps | 0 errors | 0 errors | survived |
+| counterclk_write_pullup_half_off: WRITE pull-up xp6b always off | 0.001 %, 125 ps | 0 errors | 0 errors | survived |
 
-Before the bit cells were resized in this release, graybit_pout_p_open survived both benches too. The condition gate's PMOS still carries PIN to COND under the same select, so opening the NMOS leaves the condition working for these states. With the pull-up on CLK always on, WRITEB still falls to 0.36 V and WRITE still reaches VDD. The two survivors stay listed in `signoff/pending` (`cotally:draw:...`), and `tests/test_draw.py` runs every case at tt on each CI run, the survivors with countwrap only.
+Before the bit cells were resized in this release, graybit_pout_p_open survived both count benches too. The condition gate's PMOS still carries PIN to COND under the same select, so opening the NMOS leaves the condition working for these states.
+
+With xn6 always on, WRITE settles at 1.27 V in every pulse against its two pull-ups, and the bits still toggle. Only the clock_levels row catches it. The other clock-buffer cases leave every level at its rail. With either WRITEB pull-up always on, WRITEB still falls to 0.36 V and WRITE still reaches VDD. With the pull-up on HD open, WRITEB floats high only from CLK rising to HD rising, 0.12 ns with the sharp edges and 0.19 ns with the slow ones. With xp6b off, WRITE rises at most 10 ps later. The open drain is tied to VDD through 1 Gohm in its patch, so that the node has a DC path and the device still carries no current.
+
+The survivors stay listed in `signoff/pending` (`cotally:draw:...`), and `tests/test_draw.py` runs every case at tt on each CI run. The survivors leave out countclk, because a 255-pulse count costs about 3 minutes on a loaded machine, and the clock-buffer cases run the clocking bench ahead of countwrap. The countclk figures of the survivors were taken once with the same planted copies.
