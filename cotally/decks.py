@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from cotally import gray
+from cotally.measure import clocking as clocking_measure
 from cotally.measure import count
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -127,6 +128,12 @@ def sample_loop(run, samples, indent):
     return lines
 
 
+def level_samples(label, indent):
+    lines = [f"{indent}meas tran {net}_level find v(xdut.{net}) at=$&sample" for net in clocking_measure.NETS]
+    values = " ".join(f"$&{net}_level" for net in clocking_measure.NETS)
+    return lines + [f'{indent}echo "{label} {values}" >> $file']
+
+
 # DECKS
 def togglewidth():
     lines = head("* togglewidth: narrowest Clk pulse that sets and clears every bit of the counter, by bisection")
@@ -192,19 +199,24 @@ def countwrap():
 
 
 def clocking():
-    lines = head("* clocking: WRITE inside HOLD at both edges, with 100 ps and 1 ns Clk edges")
+    pulses = clocking_measure.PULSES
+    stop = 50
+    lines = head("* clocking: WRITE inside HOLD at both edges and the levels of WRITE, HOLD and HOLDB, with 100 ps and 1 ns Clk edges")
     lines += ["VCLR CLR 0 0",
               "* Two pulses with sharp edges, then two with slow ones",
               "VSHARP CLK SLOW pulse(0 {vdd} 5n 100p 100p 1n 10n 2)",
               "VSLOW SLOW 0 pulse(0 {vdd} 25n 1n 1n 1n 10n 2)"]
     lines += options()
     lines += ["", ".control",
-              "tran 10p 50n 0 10p",
+              f"tran 10p {stop}n 0 10p",
+              f"set file = {clocking_measure.FILE_NAME}",
+              'echo "vdd $&supply" > $file',
               "* The switches isolate A once HOLD is high and HOLDB low, and the stacks",
               "* conduct while WRITE is high.",
               "let margin = 1",
+              "let last_closed = 0",
               "let pulse = 1",
-              "while pulse <= 4",
+              f"while pulse <= {pulses}",
               "  meas tran hold_rise when v(xdut.hold)=$&half rise=$&pulse",
               "  meas tran holdb_fall when v(xdut.holdb)=$&half fall=$&pulse",
               "  meas tran write_rise when v(xdut.write)=$&half rise=$&pulse",
@@ -214,9 +226,23 @@ def clocking():
               "  let opened = max(hold_rise, holdb_fall)",
               "  let closed = min(hold_fall, holdb_rise)",
               "  let margin = min(margin, min(write_rise - opened, closed - write_fall))",
+              "",
+              "  * LEVELS",
+              "  * Sampled in the middle of the WRITE pulse, not of the Clk pulse, because on the",
+              "  * extracted counter WRITE rises about half a 1 ns Clk pulse after Clk. The gap",
+              "  * sample lies midway between one HOLD pulse and the next.",
+              "  let gap = pulse - 1",
+              "  let sample = (last_closed + opened) / 2"]
+    lines += level_samples("gap $&gap", "  ")
+    lines += ["  let sample = (write_rise + write_fall) / 2"]
+    lines += level_samples("pulse $&pulse", "  ")
+    lines += ["  let last_closed = closed",
               "  let pulse = pulse + 1",
               "end",
-              "let margin_ps = margin * 1e12",
+              f"let sample = (last_closed + {stop}n) / 2",
+              "let gap = pulse - 1"]
+    lines += level_samples("gap $&gap", "")
+    lines += ["let margin_ps = margin * 1e12",
               'echo "margin_ps = $&margin_ps"',
               ".endc", ".end"]
     return lines
