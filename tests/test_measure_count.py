@@ -211,7 +211,7 @@ def test_countwrap_presets_are_the_model_states():
 
 
 def test_toggle_width_that_nothing_reaches_fails(tmp_path):
-    # B0's case alone, with a Clk of zero height: no width up to 1 ns moves the bit.
+    # B0's case alone, with a Clk of zero height: no width up to 2 ns moves the bit.
     from cotally import netlist, spice
     from cotally.kits import get_kit
 
