@@ -23,9 +23,12 @@ $(HDL21_VENV)/.installed: requirements-hdl21.txt
 	touch $@
 
 # SIZING
+# Both kits are sized even when the first ends outside a limit, whose record is still written.
 size: setup
-	$(PY) -m cotally size --kit sky130
-	$(PY) -m cotally size --kit sg13g2
+	status=0; \
+	$(PY) -m cotally size --kit sky130 || status=1; \
+	$(PY) -m cotally size --kit sg13g2 || status=1; \
+	exit $$status
 
 emit: setup
 	$(foreach kit,$(KITS),$(PY) -m cotally emit --kit $(kit) --out build/cells/$(kit) &&) true
