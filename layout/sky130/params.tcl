@@ -17,7 +17,7 @@ set size(buffer_n) {0.420 0.150}
 set size(buffer_p) {0.420 0.150}
 set size(switch_n) {0.420 0.180}
 set size(switch_p) {0.420 0.500}
-set size(cap_p) {0.985 0.985}
+set size(cap_p) {0.840 0.840}
 set size(ainv_n) {0.420 0.150}
 set size(ainv_p) {0.420 0.150}
 set size(stack_n) {0.420 0.150}
@@ -32,11 +32,11 @@ set size(cmp_out_p) {0.420 0.150}
 set size(cmp_out_n) {0.420 0.630}
 set size(logic_n) {0.420 0.150}
 set size(logic_p) {0.840 0.150}
-set size(oneshot_n) {0.420 0.810}
-set size(oneshot_p) {0.840 0.810}
-set size(clkb_n) {0.515 0.150}
-set size(clkb_p) {1.030 0.150}
-set size(reset_p) {2.050 0.150}
+set size(oneshot_n) {0.420 0.975}
+set size(oneshot_p) {0.840 0.975}
+set size(clkb_n) {0.420 0.150}
+set size(clkb_p) {0.840 0.150}
+set size(reset_p) {1.550 0.150}
 set size(global_p) {0.420 0.150}
 set size(seldelay_n) {0.420 0.600}
 set size(seldelay_p) {0.840 0.600}
