@@ -32,8 +32,20 @@ let current = 0
 
 * TRIALS
 * The period between the second and the third fall at two currents from the schematic's
-* ramp charge. Shell variables, because a vector made before a tran is lost with its plot.
-foreach nominal 100n 1u
+* ramp charge, for a tenth of the period and the period (at least 100 ns and 1 us), so
+* that the fit does not extrapolate a decade. Shell variables, because a vector made
+* before a tran is lost with its plot.
+let lower = spacing / 10
+if lower < 100n
+  let lower = 100n
+end
+let upper = spacing
+if upper < 1u
+  let upper = 1u
+end
+set lower = "$&lower"
+set upper = "$&upper"
+foreach nominal $lower $upper
   let current = charge / $nominal
   alter IPH dc = $&current
   let stop = 20n + 4.5 * $nominal
@@ -42,11 +54,12 @@ foreach nominal 100n 1u
   meas tran third when v(xdut.CLK_INT)=$&half fall=3
   let taken = third - second
   let taken_ns = 1e9 * taken
-  echo "trial_ns_$nominal = $&taken_ns"
-  if $nominal = 100n
+  if $nominal = $lower
+    echo "trial_short_ns = $&taken_ns"
     set short_current = "$&current"
     set short_period = "$&taken"
   else
+    echo "trial_long_ns = $&taken_ns"
     set long_current = "$&current"
     set long_period = "$&taken"
   end

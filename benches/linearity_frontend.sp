@@ -65,14 +65,17 @@ let fit_charge_fc = 1e15 * fitted
 let fit_dead_ns = 1e9 * offset
 echo "fit_charge_fc = $&fit_charge_fc"
 echo "fit_dead_ns = $&fit_dead_ns"
-set ramp_charge = "$&fitted"
-set dead_time = "$&offset"
 
 * POINTS
-* Seven periods aimed from 98 ns to 10.2 us, log-spaced, the middle one at 999.8 ns
+* Seven periods aimed from 98 ns to 10.2 us, log-spaced, the middle one at 999.8 ns.
+* Up to 1 us the trials bracket the aim. Past it the fit moves to the last two points,
+* because the charge per ramp falls at low currents, and a decade of extrapolation from
+* the trials fell 1 % short of 10 us on the SG13G2 front end.
 while point < 7
   let period = 98n * (10.2u / 98n) ^ (point / 6)
-  let current = $ramp_charge / (period - $dead_time)
+  let fitted = ($long_period - $short_period) / (1 / $long_current - 1 / $short_current)
+  let offset = $short_period - fitted / $short_current
+  let current = fitted / (period - offset)
   let step = period / 400
   if step > 2.5n
     let step = 2.5n
@@ -85,6 +88,14 @@ while point < 7
   meas tran last when v(CLK)=$&half rise=5
   let measured = (last - first) / 3
   echo "$&current $&measured" >> linearity.txt
+  if point >= 3
+    set short_current = "$last_current"
+    set short_period = "$last_period"
+    set long_current = "$&current"
+    set long_period = "$&measured"
+  end
+  set last_current = "$&current"
+  set last_period = "$&measured"
 
   * DEAD TIME AND CLK WIDTH AT 98 NS
   if point = 0

@@ -60,8 +60,8 @@ A target that is missed inside the specification's limit is recorded as missed. 
 
 | Bench | Cell | Figures |
 |---|---|---|
-| linearity_frontend | frontend with photodiode and biasref | the period at seven photocurrents for 100 ns to 10 us at tt, written to linearity.txt and fitted by `cotally.measure.linearity`; dead time and Clk width at 100 ns; supply current at 1 MHz (the sizing closing, and the SG13G2 sign-off run until its layout exists; the SKY130 sign-off runs the same loop on the pixel, `benches/linearity.sp`) |
+| linearity_frontend | frontend with photodiode and biasref | the period at seven photocurrents aimed at 98 ns to 10.2 us, written to linearity.txt and fitted by `cotally.measure.linearity`; dead time and Clk width at 98 ns; supply current at 999.8 ns (1 MHz) (the sizing closing, and the SG13G2 sign-off run until its layout exists; the SKY130 sign-off runs the same loop on the pixel, `benches/linearity.sp`) |
 | trip | comparator with biasref | PD swept slowly through VREF, the trip point per mismatch sample |
 | reset | frontend with photodiode and biasref | how far short of VDD PD is when the pulse ends, the period and the dead time, at 100 ns and 10 us |
 
-Each transient has a maximum step of a four-hundredth of the period, at most 2.5 ns, because a Clk pulse that the loop makes itself has no breakpoint. The photocurrents come from the charge per ramp in `cells/KIT/operating.spice`, so the periods span 100 ns to 10 us at tt and shift with the sense capacitance at the other corners.
+Each transient has a maximum step of a four-hundredth of the period, at most 2.5 ns, because a Clk pulse that the loop makes itself has no breakpoint. The linearity bench finds its photocurrents on the netlist it runs. Two trial currents from the charge per ramp in `cells/KIT/operating.spice` (for 100 ns and 1 us) give two periods, a fit of T = Q / Iph + t_dead through them gives the charge and the dead time of that netlist at that corner, and the seven currents are aimed from that fit. The reset bench still takes its currents from the charge per ramp, so its periods shift with the sense capacitance at the other corners.

@@ -27,15 +27,26 @@ The drivers are sized for one column of the 4x4 tile: four drivers of 1.5 fF eac
 
 | Bench | Row | Cell | What it does |
 |---|---|---|---|
-| count (pixelcount) | count_errors | pixel | 255 spikes from CLR with Select low, at the photocurrent for 100 ns, 1 us and 10 us; the nine Q nets sampled a quarter period after each fall of CLK_INT and compared with the model |
-| clkwidth | clk_width_ratio | pixel and counter | the second pulse on CLK_INT at 100 ns and 10 us, the narrower over the counter's toggle width (the bisection of the togglewidth bench on its own counter instance) |
-| linearity | nonlinearity | pixel | the period at seven photocurrents, 100 ns to 10 us |
-| power | supply_current | pixel | mean VDD current over ten spikes at a 1 us period |
+| count (pixelcount) | count_errors | pixel | 255 spikes from CLR with Select low, at the photocurrent that the fit gives for the `period` parameter (100 ns, 1 us and 10 us); the nine Q nets sampled a quarter period after each fall of CLK_INT and compared with the model |
+| clkwidth | clk_width_ratio | pixel and counter | the second pulse on CLK_INT at periods aimed at 98 ns and 10.2 us, the narrower over the counter's toggle width (the bisection of the togglewidth bench on its own counter instance) |
+| linearity | nonlinearity | pixel | the period at seven photocurrents aimed at log-spaced periods from 98 ns to 10.2 us; dead time and Clk width at 98 ns |
+| power | supply_current | pixel | mean VDD current over ten spikes at a period aimed at 1 us |
 | trip | trip_sigma | comparator | 40 mismatch samples, PD swept slowly through VREF |
 
-The loop makes its own pulses, which have no breakpoint, so every pixel bench runs with gear integration, trtol 1 and reltol 1e-4 (1e-5 for linearity). The count and power benches hold the step to 2.5 ns, linearity to a four-hundredth of the period and at most 2.5 ns, and clkwidth, which measures three spikes only, to a fortieth of the period. Looser settings misbehave on the pixel. At reltol 1e-3 the one-shot fired twice within 8 ns at 100 ns on the schematic, and trapezoidal integration miscounted at 10 us. On the extracted pixel, steps of 25 ns at 1 us and 10 us and of 250 ns at 10 us flipped several SRAM cells at once, at one spike somewhere in the run (the 57th to the 170th), in runs that a 2.5 ns step took through with every code right. The spike at which it happened moved with the layout and the corner, so we take it for an error of the integration and not of the circuit.
+Every loop bench finds its photocurrents on the netlist under test. It first runs a few spikes at two trial currents derived from qramp, the ramp charge of the sizing record, and takes the period from the second to the third spike of each. A fit of T = Q / Iph + t_dead through the two periods then gives the currents for the periods that the bench needs. One proportional step from a single trial would stop short at one end, because the dead time does not scale with the current. The trials take the step and the options of their bench.
 
-The count bench first runs three spikes to find the period, and then runs to half a period past the 255th spike. It writes the number of CLK_INT falls that it found, and `cotally.measure.count` fails a run that found fewer than 255.
+| Bench | Trial currents | Periods aimed at | Period printed |
+|---|---|---|---|
+| linearity, linearity_frontend | qramp / 100 ns, qramp / 1 us | seven, log-spaced from 98 ns to 10.2 us | each point in linearity.txt, period_min_ns, period_max_ns |
+| clkwidth | qramp / 100 ns, qramp / 1 us | 98 ns, 10.2 us | spike_ns_100n, spike_ns_10u |
+| power | qramp / 100 ns, qramp / 1 us | 1 us | spike_ns |
+| count | qramp over a tenth of the period and over the period, at least 100 ns and 1 us | the `period` parameter | period_ns |
+
+Past 1 us the linearity benches fit through their last two points instead of the trials. The charge per ramp falls at low currents, and a decade of extrapolation from the trials fell 1 % short of 10 us on the SG13G2 front end (9,901 ns at tt). The count bench scales its trials with the period for the same reason. The first linearity point gives the dead time and the Clk width, and the middle one (999.8 ns) the supply figure. Each bench prints its trial periods (trial_ns_100n and trial_ns_1u, in count trial_short_ns and trial_long_ns), and linearity also the fit from its trials (fit_charge_fc, fit_dead_ns). `cotally.measure.linearity` fails when the shortest period that it read is over 100 ns or the longest under 10 us.
+
+The loop makes its own pulses, which have no breakpoint, so every pixel bench runs with gear integration, trtol 1 and reltol 1e-4 (1e-5 for linearity). The count and power benches hold the step to 2.5 ns, linearity to a four-hundredth of the period and at most 2.5 ns, and clkwidth, which measures three spikes only, to a fortieth of the nominal period (2.5 and 250 ns). Looser settings misbehave on the pixel. At reltol 1e-3 the one-shot fired twice within 8 ns at 100 ns on the schematic, and trapezoidal integration miscounted at 10 us. On the extracted pixel, steps of 25 ns at 1 us and 10 us and of 250 ns at 10 us flipped several SRAM cells at once, at one spike somewhere in the run (the 57th to the 170th), in runs that a 2.5 ns step took through with every code right. The spike at which it happened moved with the layout and the corner, so we take it for an error of the integration and not of the circuit.
+
+The count bench runs three spikes at the fitted current to find the period, which it prints as period_ns, and then runs to half a period past the 255th spike. It writes the number of CLK_INT falls that it found, and `cotally.measure.count` fails a run that found fewer than 255.
 
 ## Results on the extracted SKY130 pixel
 
@@ -77,7 +88,15 @@ The nine count runs are not part of CI. One run of 255 spikes on the extracted p
 | ss/85 C | 0 (14 min) | 0 (24 min) | 166 | 0 |
 | ff/-40 C | 0 (14 min) | 0 (22 min) | 104 | 139 |
 
-The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
+The count bench of these runs set the photocurrent to qramp / period from the schematic's ramp charge (qramp = 90.15 fC), so they were not made at their nominal periods. The periods below come from the trials and the fit of the linearity run on the same layout (`signoff sim signoff/pixel_sky130.toml linearity --corner tt,ss_85,ff_m40 -j 3`). The 100 ns and 1 us columns are the trial periods at exactly those currents, and the 10 us column is the fit extrapolated to qramp / 10 us. That extrapolation holds to about 1 %, because the same run's aim of 10.2 us landed between 0.8 % under and 1.2 % over it.
+
+| Corner | Fitted Q (fC) | Fitted t_dead (ns) | qramp / 100 ns | qramp / 1 us | qramp / 10 us |
+|---|---|---|---|---|---|
+| tt | 102.9 | 8.64 | 122.8 ns | 1150 ns | 11.4 us |
+| ss/85 C | 115.1 | 9.74 | 137.4 ns | 1287 ns | 12.8 us |
+| ff/-40 C | 89.7 | 7.23 | 106.7 ns | 1002 ns | 9.96 us |
+
+The "100 ns" runs in the table above therefore count at 107 to 137 ns, and none of them was made at the true 100 ns end. The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
 
 The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads.
 
