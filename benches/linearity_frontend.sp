@@ -65,17 +65,25 @@ let fit_charge_fc = 1e15 * fitted
 let fit_dead_ns = 1e9 * offset
 echo "fit_charge_fc = $&fit_charge_fc"
 echo "fit_dead_ns = $&fit_dead_ns"
+set ramp_charge = "$&fitted"
+set dead_time = "$&offset"
 
 * POINTS
 * Seven periods aimed from 98 ns to 10.2 us, log-spaced, the middle one at 999.8 ns.
-* Up to 1 us the trials bracket the aim. Past it the fit moves to the last two points,
-* because the charge per ramp falls at low currents, and a decade of extrapolation from
-* the trials fell 1 % short of 10 us on the SG13G2 front end.
+* Up to 1 us the trials bracket the aim. Past it, T = Q / (Iph + I_extra) + t_dead
+* through the last two points, with t_dead from the trials, because the charge per ramp
+* falls at low currents. T = Q / Iph + t_dead through the last two points gave 9.71 us
+* for 10.2 us on the SG13G2 front end at ss/85 C.
 while point < 7
   let period = 98n * (10.2u / 98n) ^ (point / 6)
-  let fitted = ($long_period - $short_period) / (1 / $long_current - 1 / $short_current)
-  let offset = $short_period - fitted / $short_current
-  let current = fitted / (period - offset)
+  if point < 4
+    let current = $ramp_charge / (period - $dead_time)
+  else
+    let early = $short_period - $dead_time
+    let late = $long_period - $dead_time
+    let extra = (late * $long_current - early * $short_current) / (early - late)
+    let current = early * ($short_current + extra) / (period - $dead_time) - extra
+  end
   let step = period / 400
   if step > 2.5n
     let step = 2.5n

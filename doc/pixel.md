@@ -42,7 +42,7 @@ Every loop bench finds its photocurrents on the netlist under test. It first run
 | power | qramp / 100 ns, qramp / 1 us | 1 us | spike_ns |
 | count | qramp over a tenth of the period and over the period, at least 100 ns and 1 us | the `period` parameter | period_ns |
 
-Past 1 us the linearity benches fit through their last two points instead of the trials. The charge per ramp falls at low currents, and a decade of extrapolation from the trials fell 1 % short of 10 us on the SG13G2 front end (9,901 ns at tt). The count bench scales its trials with the period for the same reason. The first linearity point gives the dead time and the Clk width, and the middle one (999.8 ns) the supply figure. Each bench prints its trial periods (trial_ns_100n and trial_ns_1u, in count trial_short_ns and trial_long_ns), and linearity also the fit from its trials (fit_charge_fc, fit_dead_ns). `cotally.measure.linearity` fails when the shortest period that it read is over 100 ns or the longest under 10 us.
+Past 1 us the linearity benches aim with T = Q / (Iph + I_extra) + t_dead, where Q and I_extra come from their last two points and t_dead from the trials, because the charge per ramp falls at low currents. On the SG13G2 front end the trials' fit gave 9,901 ns for the 10.2 us aim at tt, and T = Q / Iph + t_dead through the last two points gave 9,706 ns at ss/85 C. The count bench scales its trials with the period instead, so that its fit interpolates. The first linearity point gives the dead time and the Clk width, and the middle one (999.8 ns) the supply figure. Each bench prints its trial periods (trial_ns_100n and trial_ns_1u, in count trial_short_ns and trial_long_ns), and linearity also the fit from its trials (fit_charge_fc, fit_dead_ns). `cotally.measure.linearity` fails when the shortest period that it read is over 100 ns or the longest under 10 us.
 
 The loop makes its own pulses, which have no breakpoint, so every pixel bench runs with gear integration, trtol 1 and reltol 1e-4 (1e-5 for linearity). The count and power benches hold the step to 2.5 ns, linearity to a four-hundredth of the period and at most 2.5 ns, and clkwidth, which measures three spikes only, to a fortieth of the nominal period (2.5 and 250 ns). Looser settings misbehave on the pixel. At reltol 1e-3 the one-shot fired twice within 8 ns at 100 ns on the schematic, and trapezoidal integration miscounted at 10 us. On the extracted pixel, steps of 25 ns at 1 us and 10 us and of 250 ns at 10 us flipped several SRAM cells at once, at one spike somewhere in the run (the 57th to the 170th), in runs that a 2.5 ns step took through with every code right. The spike at which it happened moved with the layout and the corner, so we take it for an error of the integration and not of the circuit.
 
