@@ -69,10 +69,21 @@ set ramp_charge = "$&fitted"
 set dead_time = "$&offset"
 
 * POINTS
-* Seven periods aimed from 98 ns to 10.2 us, log-spaced, the middle one at 999.8 ns
+* Seven periods aimed from 98 ns to 10.2 us, log-spaced, the middle one at 999.8 ns.
+* Up to 1 us the trials bracket the aim. Past it, T = Q / (Iph + I_extra) + t_dead
+* through the last two points, with t_dead from the trials, because the charge per ramp
+* falls at low currents. T = Q / Iph + t_dead through the last two points gave 9.71 us
+* for 10.2 us on the SG13G2 front end at ss/85 C.
 while point < 7
   let period = 98n * (10.2u / 98n) ^ (point / 6)
-  let current = $ramp_charge / (period - $dead_time)
+  if point < 4
+    let current = $ramp_charge / (period - $dead_time)
+  else
+    let early = $short_period - $dead_time
+    let late = $long_period - $dead_time
+    let extra = (late * $long_current - early * $short_current) / (early - late)
+    let current = early * ($short_current + extra) / (period - $dead_time) - extra
+  end
   let step = period / 400
   if step > 2.5n
     let step = 2.5n
@@ -85,6 +96,14 @@ while point < 7
   meas tran last when v(xdut.CLK_INT)=$&half rise=5
   let measured = (last - first) / 3
   echo "$&current $&measured" >> linearity.txt
+  if point >= 3
+    set short_current = "$last_current"
+    set short_period = "$last_period"
+    set long_current = "$&current"
+    set long_period = "$&measured"
+  end
+  set last_current = "$&current"
+  set last_period = "$&measured"
 
   * DEAD TIME AND CLK WIDTH AT 98 NS
   if point = 0
