@@ -106,10 +106,12 @@ while point < 7
   set last_period = "$&measured"
 
   * DEAD TIME AND CLK WIDTH AT 98 NS
+  * On CLK_INT, as the pixel's own linearity bench takes them, so that the sizing record's
+  * figures compare with the extracted pixel's.
   if point = 0
     meas tran crossed when v(PD)=$&threshold fall=2
-    meas tran cleared when v(CLK)=$&half fall=1 td=$&crossed
-    meas tran raised when v(CLK)=$&half rise=1 td=$&crossed
+    meas tran cleared when v(CLK_INT)=$&half fall=1 td=$&crossed
+    meas tran raised when v(CLK_INT)=$&half rise=1 td=$&crossed
     let dead = 1e9 * (cleared - crossed)
     let width = 1e9 * (cleared - raised)
     echo "dead_ns = $&dead"
