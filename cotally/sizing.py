@@ -19,6 +19,9 @@ CLOCK_MARGIN_PS = 50  # least time by which WRITE lies inside HOLD at either edg
 
 SWITCH_LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)
 START_CAP_UM = {"sky130": 1.0, "sg13g2": 1.0}
+# The SKY130 membit frame routes its channel in seven rows only above this side (make layout
+# fails at 0.83 um), so a smaller capacitor cannot be drawn.
+LEAST_CAP_UM = {"sky130": 0.84}
 SRAM_PULLDOWN_WIDTH = 2  # multiples of the minimum width
 SRAM_PULLUP_LENGTH = 3  # multiples of the minimum length
 
@@ -223,7 +226,7 @@ def characterise(kit, work, workers, places=None):
 def equation_step(kit, work, workers):
     roles, points, currents = characterise(kit, work, workers)
     disturb = disturb_check(points)
-    minimum = max(kit.min_w_um, kit.min_l_um)
+    minimum = max(kit.min_w_um, kit.min_l_um, LEAST_CAP_UM.get(kit.name, 0.0))
     side, bound = equations.capacitor_side(points, minimum)
     roles["cap_p"] = [side, side]
     return roles, points, currents, bound, disturb
