@@ -22,7 +22,7 @@ The delay on a ramp comes from X having to fall from VDD to the second stage's t
 
 ### One-shot
 
-CMP's rising edge sets the pulse latch through the arming latch, and the latch clears itself through the three-stage chain, so every pulse is the chain's width whatever CMP does meanwhile. The arming latch is set only once CMP has been low with Clk low, so a CMP that stays high after a pulse cannot start another one. Each chain stage is a minimum-width inverter of longer channel, whose length is closed so that the Clk width is 3.3 times the narrowest Clk pulse that toggles every bit at the narrowest corner. The aim is that high because extraction widens the toggle width more than the Clk width (doc/pixel.md). The same chain cut to one stage gives less than twice that pulse, which the chain fault relies on.
+CMP's rising edge sets the pulse latch through the arming latch, and the latch clears itself through the three-stage chain, so every pulse is the chain's width whatever CMP does meanwhile. The arming latch is set only once CMP has been low with Clk low, so a CMP that stays high after a pulse cannot start another one. Each chain stage is a minimum-width inverter of longer channel, whose length is closed so that the Clk width on CLK_INT is 2.75 times the narrowest Clk pulse that toggles every bit at the narrowest corner, both taken on the parasitic-aware netlists (Sizing below). The bare schematic once needed an aim of 3.3, because extraction widened the toggle width more than the Clk width (doc/pixel.md). The same chain cut to one stage gives less than twice that pulse, which the chain fault relies on.
 
 Note that the one-shot does not yet fire again while CMP stays high (design review S4). That case is built with the pixel.
 
@@ -32,7 +32,12 @@ Select = RS AND CS is taken into a latch that is open only while both Clk and it
 
 ## Sizing
 
-`cotally size` sizes the front end after the counter cells. Every figure below is read from short ngspice runs at each corner.
+`cotally size` sizes the front end after the counter cells. Every figure below is read from short ngspice runs at each corner, on netlists that carry what the layout will add:
+
+- every SKY130 device carries its drain and source junctions (AD, AS, PD, PS from the drawn fingers and a 0.29 um diffusion, layout/sky130/README.md); SG13G2's model subcircuits derive their own;
+- every named net carries its wiring allowance, one capacitor inside its own cell, from the `[wiring]` table of the sizing record (`cotally wiring --kit KIT`, which reads signoff's extraction of each laid-out cell; SG13G2, with no layout yet, takes the SKY130 figure of the same net scaled by the square root of the cells' estimated area ratio);
+- the one-shot drives the select gate, the reset switch and the counter clock, and the loop carries the counter clock on CLK_INT and the pixel's own wiring on PD and CLK_INT.
+
 
 1. The window is 20 % of the pixel area row of the locked limits, the paper's fill factor (the robust read-out paper, Section V), and the diode is the window less a 1 um ring.
 2. The narrowest Clk pulse that toggles Dum and B0 of the bitslice is found by bisection at every corner.
@@ -49,7 +54,7 @@ The closing then runs the whole loop at seven photocurrents and three corners, c
 | Nonlinearity, weighted fit, whole loop, worst corner | at most 2 % |
 | Trip sigma, 40 samples, worst corner | at most 6 mV |
 | Front-end supply current at 1 MHz | at most 3.4 uA |
-| Clk width over the toggle width, narrowest corner | 3.0 to 3.6 |
+| Clk width over the toggle width, narrowest corner | 2.5 to 3.0 |
 | The same with the chain cut to one stage | under 2.0 |
 | Sense node short of VDD when the pulse ends | at most 10 mV |
 | Headroom of the comparator's analog devices | at least V_dsat + 0.1 V |
