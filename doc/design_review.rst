@@ -146,3 +146,53 @@ Third review
      - With only APREV of B7 tied high, APREVB stays on NOT A6, so in 10000000 with Dum set the condition gate's PMOS is off and its pull-down on, and B7 misses the wrap.
      - In the counter B7 is a graybit with APREV tied high and APREVB tied low.
      - count_wrap_errors from 10000000 with Dum set (``benches/countwrap.sp``) on the extracted SKY130 counter and the SG13G2 counter schematic at three corners.
+
+Fourth review
+-------------
+
+The measurements behind U1 to U5 were made on the pixel as first laid out. V1 to V3 and M1 to M3 came from reading the plan's changes that followed them. U1, U4, V2 and V3 belong to the comparator and loop-budget work and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Change
+     - Covered by
+   * - U2
+     - serious
+     - The closing ran on netlists with no junctions and no wiring. The counter's toggle width was 233, 358 and 157 ps on the schematic against 602, 862 and 443 ps extracted, and the clock nets carry 22 to 31 fF of wiring.
+     - Every SKY130 device carries AD, AS, PD and PS from its drawn fingers and a 0.29 um diffusion, in both netlist paths. ``cotally wiring`` reads signoff's extraction of every laid-out cell into the ``[wiring]`` table of the sizing record, and the characterisation and closing decks add it as one capacitor a net inside its own cell. The closing's one-shot and loop decks drive what the pixel hangs on their nets. The record keeps the toggle width, Clk width, dead time and nonlinearity of the parasitic-aware netlist per corner (``[aware]``), and ``cotally compare`` holds them against the extracted pixel after every sign-off run.
+     - ``tests/test_junctions.py`` (geometry by hand, the drain junction of an AC run within 10 % of the model's own parameters on both kits, fingers against the drawn rows), ``tests/test_wiring.py``, ``tests/test_compare.py``, ``make size`` of this work and ``cotally compare --kit sky130`` in ``make test``.
+   * - U3
+     - serious
+     - The loop benches set the photocurrent from the schematic's ramp charge, so the "100 ns" point ran at 123 ns at tt and 137 ns at ss/85 C on the extracted pixel.
+     - Every loop bench finds its photocurrents on the netlist under test and aims at 98 ns and 10.2 us. The linearity measure prints the shortest and longest period it measured and fails when they do not reach 100 ns and 10 us.
+     - ``benches/linearity.sp``, ``linearity_frontend.sp``, ``clkwidth.sp``, ``power.sp`` and ``count.sp``, and ``tests/test_measure_linearity.py`` (a case just past each end, points in both orders, a garbled file). The nonlinearity row on the extracted SKY130 pixel at three corners.
+   * - V1
+     - serious
+     - T = Q / Iph + t_dead. One trial period scaled in proportion stops short at one end, because the dead time does not scale with the current (101.7 ns from a 123 ns trial).
+     - Two trial currents and a fit of Q and t_dead, aimed just inside the range. Past 1 us the linearity decks fit again through their last two points with a current that adds to the photocurrent, because the charge per ramp falls at low currents.
+     - The same benches and measure as U3.
+   * - M1
+     - minor
+     - A 15 % relative tolerance alone is too tight for a 1 % nonlinearity or a 100 ps width.
+     - ``cotally compare`` fails a figure only past 15 % and past an absolute floor (0.3 points, 20 ps, 0.3 ns).
+     - ``tests/test_compare.py``, a figure just past each bound on both sides and each floor.
+   * - M2
+     - minor
+     - An allowance borrowed from the other kit scaled with the area ratio, where wire length goes with the side.
+     - SG13G2, which has no layout yet, takes each SKY130 net scaled by the square root of the cells' estimated area ratio, and the record keeps both areas and the scale.
+     - ``tests/test_wiring.py`` and the ``[wiring]`` table of ``sizing/sg13g2.toml``.
+   * - M3
+     - minor
+     - A closing that ended outside a limit wrote no record, so the row could not be carried as unmet with its best value.
+     - The record is written with the best values and an ``outside_limit`` list, and the run then exits non-zero. ``make size`` sizes both kits either way.
+     - ``tests/test_sizing.py`` (a record outside a limit exits non-zero, a droop just past its limit in both orders, a missed droop target keeps the best capacitor) and ``tests/test_frontend.py`` (the record lists every figure outside a limit).
+   * - U5
+     - serious
+     - The pixel is a 111 x 11.9 um strip, 9.4 times as wide as it is tall, which no array samples at one pitch.
+     - The pixel must be redrawn square within 25 %, with the counter folded around the window, before the tile.
+     - Not built. The pending row ``cotally:sky130:square_pixel`` holds it.
