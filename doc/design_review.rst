@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep every finding against the pixel plan here, with the case that fails, the change it caused and the run that covers it. R1 to R11 come from the first design review, S1 to S5 from the second and T1 to T5 from the third, which reviewed the changes of the plan. A finding whose block is not built yet names the step of the order of work that must cover it, and its case stands in the reason of a row of ``signoff/pending``.
+We keep every finding against the pixel plan here, with the case that fails, the change it caused and the run that covers it. R1 to R11 come from the first design review, S1 to S5 from the second, T1 to T5 from the third, which reviewed the changes of the plan, and U1 to U5, V1 to V3 and M1 to M3 from the fourth, made after the pixel was laid out. A finding whose block is not built yet names the step of the order of work that must cover it, and its case stands in the reason of a row of ``signoff/pending``.
 
 First review
 ------------
