@@ -349,6 +349,10 @@ def limits(kit):
 def first_roles(kit, side):
     width, length = kit.min_w_um, kit.min_l_um
     tail_width, tail_length = TAIL_SHAPE
+    # At SG13G2's least width the second stage's load draws far less from VBN than its W/L
+    # promises, and CMP then took about 90 ns to fall at ss/85 C, longer than the 98 ns period,
+    # so the loop stopped. At the narrow-finger limit of 0.3 um the loop runs there.
+    load_width = max(width, kit.narrow_um)
     roles = {
         "cmp_tail_n": [tail_width, tail_length],
         "cmp_enable_n": [tail_width, length],
@@ -357,7 +361,7 @@ def first_roles(kit, side):
         "cmp_pullup_p": [width, length],
         "cmp_out_p": [width, length],
         # about a sixth of the bias current in the second stage
-        "cmp_out_n": [width, max(length, snap(6 * width * tail_length / tail_width))],
+        "cmp_out_n": [load_width, max(length, snap(6 * load_width * tail_length / tail_width))],
         "logic_n": [width, length],
         "logic_p": [snap(2 * width), length],
         "oneshot_n": [width, length],
