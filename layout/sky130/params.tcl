@@ -32,11 +32,11 @@ set size(cmp_out_p) {0.420 0.150}
 set size(cmp_out_n) {0.420 0.630}
 set size(logic_n) {0.420 0.150}
 set size(logic_p) {0.840 0.150}
-set size(oneshot_n) {0.420 0.975}
-set size(oneshot_p) {0.840 0.975}
+set size(oneshot_n) {0.420 0.970}
+set size(oneshot_p) {0.840 0.970}
 set size(clkb_n) {0.420 0.150}
 set size(clkb_p) {0.840 0.150}
-set size(reset_p) {1.550 0.150}
+set size(reset_p) {1.545 0.150}
 set size(global_p) {0.420 0.150}
 set size(seldelay_n) {0.420 0.600}
 set size(seldelay_p) {0.840 0.600}
