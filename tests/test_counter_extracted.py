@@ -23,10 +23,7 @@ def extracted():
     return path
 
 
-# The record's toggle width comes from the schematic, whose devices carry no drain and source
-# junctions and no wiring. On the nine-bit layout Q and QB carry 2 to 3 fF of wiring, which the
-# 0.42/0.45 um SRAM pull-up charges slowly, and HOLD and HOLDB about 30 fF.
-@pytest.mark.xfail(reason="listed as cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record", strict=True)
+# The record's toggle width comes from the parasitic-aware counter, with its junctions and wiring allowance.
 def test_counter_toggle_width_after_extraction_within_a_third_of_the_record(extracted, tmp_path):
     kit = get_kit("sky130")
     body = f".include {extracted}\n" + netlist.bench_text("togglewidth")
