@@ -50,7 +50,7 @@ The count bench runs three spikes at the fitted current to find the period, whic
 
 ## Results on the extracted SKY130 pixel
 
-These figures come from `signoff run signoff/pixel_sky130.toml --only spec` on the final layout of this work (the pair as AABBBBAA, the chain at 0.81 um, biasref laid out), read from its spec/table.md and the run logs.
+These figures come from `signoff run signoff/pixel_sky130.toml --only spec` on the final layout of this work (the pair as AABBBBAA, the chain at 0.81 um, biasref laid out), read from its spec/table.md and the run logs. Those benches still took their photocurrents from the schematic's ramp charge, so their shortest period was 107 to 137 ns. The figures over the true range follow the table.
 
 | Row | tt | ss/85 C | ff/-40 C | Limit | Status |
 |---|---|---|---|---|---|
@@ -65,6 +65,27 @@ These figures come from `signoff run signoff/pixel_sky130.toml --only spec` on t
 | pixel_area (um2) | 1318.3 | | | at most 702.25 (stretch) | missed |
 
 The dead time is measured from PD crossing VREF to the fall of CLK_INT, so it holds the Select gate's delay as well.
+
+With the fitted photocurrents the same layout gives the figures below. They come from `signoff sim signoff/pixel_sky130.toml linearity --corner tt,ss_85,ff_m40 -j 3`, from clkwidth and power run the same way, and from the logs of those runs. The runs shared a machine whose other cores were busy, so the times are wall times of one run on one core under that load.
+
+| Figure | tt | ss/85 C | ff/-40 C |
+|---|---|---|---|
+| shortest period (ns) | 97.58 | 97.39 | 97.87 |
+| longest period (ns) | 10240 | 10243 | 10238 |
+| nonlinearity, weighted fit (%) | 4.81 | 5.46 | 4.17 |
+| nonlinearity, unweighted fit (%) | 37.5 | 40.7 | 34.0 |
+| largest deviation, share of full scale (%) | 5.06 | 5.78 | 4.35 |
+| dead time at 98 ns (ns) | 9.47 | 10.60 | 8.44 |
+| Clk on CLK_INT at 98 ns, linearity (ps) | 1533 | 1907 | 1220 |
+| linearity run (s) | 1015 | 1004 | 1031 |
+| clk_width_ratio | 2.54 | 2.20 | 2.75 |
+| Clk on CLK_INT, clkwidth, at 97.6, 97.4 and 97.9 ns (ps) | 1533 | 1907 | 1220 |
+| Clk on CLK_INT, clkwidth, at 10155, 10325 and 10123 ns (ps) | 1530 | 1900 | 1220 |
+| clkwidth run (s) | 630 | 641 | 862 |
+| supply_current at 1000.6, 1000.7 and 1000.0 ns (uA) | 4.04 | 4.09 | 3.95 |
+| power run (s) | 299 | 371 | 393 |
+
+The weighted nonlinearity rises from 3.99, 4.17 and 3.82 % to 4.81, 5.46 and 4.17 %, because the shortest period, where the dead time weighs most, moved to 98 ns. The estimate of the fourth review (U3), the same loop scaled to a true 100 ns, was 4.35 % at tt and 4.49 % at ss/85 C. The dead time at 98 ns is shorter than at the old shortest period (9.47 against 9.94 ns at tt), because the steeper ramp overdrives the comparator sooner. The supply current rises from 3.92 to 4.04 uA at tt, because the old "1 us" point ran at 1150 ns.
 
 The extracted counter needs 602, 862 and 443 ps to toggle against 233, 358 and 157 ps on its schematic, while the Clk on CLK_INT widens only from about 0.8, 1.0 and 0.66 ns to 1.3, 1.65 and 1.04 ns. The chain closed at 2.75 toggle widths on the schematic therefore gave 2.17, 1.91 and 2.33 on the extracted pixel and missed the ratio row at ss/85 C. The closing now aims at 3.3 (a chain of 0.81 um on SKY130), which gives the figures above.
 
@@ -88,18 +109,18 @@ The nine count runs are not part of CI. One run of 255 spikes on the extracted p
 | ss/85 C | 0 (14 min) | 0 (24 min) | 166 | 0 |
 | ff/-40 C | 0 (14 min) | 0 (22 min) | 104 | 139 |
 
-The count bench of these runs set the photocurrent to qramp / period from the schematic's ramp charge (qramp = 90.15 fC), so they were not made at their nominal periods. The periods below come from the trials and the fit of the linearity run on the same layout (`signoff sim signoff/pixel_sky130.toml linearity --corner tt,ss_85,ff_m40 -j 3`). The 100 ns and 1 us columns are the trial periods at exactly those currents, and the 10 us column is the fit extrapolated to qramp / 10 us. That extrapolation holds to about 1 %, because the same run's aim of 10.2 us landed between 0.8 % under and 1.2 % over it.
+The count bench of these runs set the photocurrent to qramp / period from the schematic's ramp charge (qramp = 90.15 fC), so they were not made at their nominal periods. The periods below come from the linearity run on the same layout (`signoff sim signoff/pixel_sky130.toml linearity --corner tt,ss_85,ff_m40 -j 3`). The 100 ns and 1 us columns are its trial periods, at exactly those currents. The power bench's trials, at the count bench's step and reltol, agree within 0.2 ns (122.7 and 1150 ns at tt, 137.3 and 1287 ns at ss/85 C, 106.6 and 1002 ns at ff/-40 C). The 10 us column is T = Q / (Iph + I_extra) + t_dead through its two longest points (4.72 and 10.24 us), with t_dead from the trials. The fit through the trials alone gives 11.43, 12.78 and 9.96 us there.
 
 | Corner | Fitted Q (fC) | Fitted t_dead (ns) | qramp / 100 ns | qramp / 1 us | qramp / 10 us |
 |---|---|---|---|---|---|
-| tt | 102.9 | 8.64 | 122.8 ns | 1150 ns | 11.4 us |
-| ss/85 C | 115.1 | 9.74 | 137.4 ns | 1287 ns | 12.8 us |
-| ff/-40 C | 89.7 | 7.23 | 106.7 ns | 1002 ns | 9.96 us |
+| tt | 102.9 | 8.64 | 122.8 ns | 1150 ns | 11.37 us |
+| ss/85 C | 115.1 | 9.74 | 137.4 ns | 1287 ns | 13.00 us |
+| ff/-40 C | 89.7 | 7.23 | 106.7 ns | 1002 ns | 9.88 us |
 
-The "100 ns" runs in the table above therefore count at 107 to 137 ns, and none of them was made at the true 100 ns end. The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
+The "100 ns" runs of the table above therefore counted at 107 to 137 ns, the "1 us" runs at 1.00 to 1.29 us, and the "10 us" runs at 9.9 to 13.0 us, so the ff/-40 C one fell short of 10 us. No count run has been made at the ends of the range since the benches fit their photocurrents. The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
 
 The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads.
 
 ## SG13G2
 
-The SG13G2 pixel is emitted and holds LVS between its two netlist paths, but its schematic does not simulate as a loop. The power bench stopped with a time step too small on PD at 2.9 us (25 ns step) and on CLKB at 8.1 us (2.5 ns step), and the count bench on the comparator tail's series node. The devices of the SG13G2 schematic carry no junction capacitance, so these nodes hold almost no charge. A tiny capacitance on every node (cshunt 0.01 fF) let 20 spikes at 100 ns count correctly at 2.8 s a spike, but 0.1 fF miscounted from the 14th spike and 10 us failed from the first, so the option was not adopted. The SG13G2 rows stay on the front end alone (`benches/linearity_frontend.sp`) until its layout exists.
+The SG13G2 pixel is emitted and holds LVS between its two netlist paths, but its schematic does not simulate as a loop. The power bench stopped with a time step too small on PD at 2.9 us (25 ns step) and on CLKB at 8.1 us (2.5 ns step), and the count bench on the comparator tail's series node. The devices of the SG13G2 schematic carry no junction capacitance, so these nodes hold almost no charge. A tiny capacitance on every node (cshunt 0.01 fF) let 20 spikes at 100 ns count correctly at 2.8 s a spike, but 0.1 fF miscounted from the 14th spike and 10 us failed from the first, so the option was not adopted. The SG13G2 rows stay on the front end alone (`benches/linearity_frontend.sp`) until its layout exists. On that front end the linearity bench with fitted photocurrents covers 97.6 to 10,224 ns and reads 2.79, 3.33 and 2.31 % at tt, ss/85 C and ff/-40 C (`signoff sim signoff/pixel_sg13g2.toml linearity --corner tt,ss_85,ff_m40 -j 3`, 180 s), so over the true range the schematic misses 3 % at ss/85 C, against 2.86 % in the sizing record, whose runs took the currents from the ramp charge.
