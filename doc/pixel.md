@@ -117,7 +117,7 @@ The count bench of these runs set the photocurrent to qramp / period from the sc
 | ss/85 C | 115.1 | 9.74 | 137.4 ns | 1287 ns | 13.00 us |
 | ff/-40 C | 89.7 | 7.23 | 106.7 ns | 1002 ns | 9.88 us |
 
-The "100 ns" runs of the table above therefore counted at 107 to 137 ns, the "1 us" runs at 1.00 to 1.29 us, and the "10 us" runs at 9.9 to 13.0 us, so the ff/-40 C one fell short of 10 us. No count run has been completed since the benches fit their photocurrents. One at 100 ns at tt aimed its current at 99.63 ns from trials of 122.7 and 1150 ns, and then ran out of signoff's 30-minute limit for a run, on a machine whose other cores were busy, before its 255 spikes were done. The two trials and the period run add about 5 us of simulated time to the 25.5 us of a 100 ns count. The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
+The "100 ns" runs of the table above therefore counted at 107 to 137 ns, the "1 us" runs at 1.00 to 1.29 us, and the "10 us" runs at 9.9 to 13.0 us, so the ff/-40 C one fell short of 10 us. No count run has been completed since the benches fit their photocurrents. One at 100 ns at tt aimed its current at 99.63 ns from trials of 122.7 and 1150 ns, and then ran out of signoff's 30-minute limit for a run, on a machine whose other cores were busy, before its 255 spikes were done. The two trials add about 5 us of simulated time to the 25.5 us of a 100 ns count. The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
 
 The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads.
 
