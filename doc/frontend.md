@@ -64,4 +64,4 @@ A target that is missed inside the specification's limit is recorded as missed. 
 | trip | comparator with biasref | PD swept slowly through VREF, the trip point per mismatch sample |
 | reset | frontend with photodiode and biasref | how far short of VDD PD is when the pulse ends, the period and the dead time, at 100 ns and 10 us |
 
-Each transient has a maximum step of a four-hundredth of the period, at most 2.5 ns, because a Clk pulse that the loop makes itself has no breakpoint. The linearity bench finds its photocurrents on the netlist it runs. Two trial currents from the charge per ramp in `cells/KIT/operating.spice` (for 100 ns and 1 us) give two periods, a fit of T = Q / Iph + t_dead through them gives the charge and the dead time of that netlist at that corner, and the seven currents are aimed from that fit. The reset bench still takes its currents from the charge per ramp, so its periods shift with the sense capacitance at the other corners.
+Each transient has a maximum step of a four-hundredth of the period, at most 2.5 ns, because a Clk pulse that the loop makes itself has no breakpoint. The linearity bench finds its photocurrents on the netlist it runs. Two trial currents from the charge per ramp in `cells/KIT/operating.spice` (for 100 ns and 1 us) give two periods, a fit of T = Q / Iph + t_dead through them gives the charge and the dead time of that netlist at that corner, and the seven currents are aimed from that fit, past 1 us with a current added to the photocurrent that is fitted through the last two points (doc/pixel.md). The reset bench still takes its currents from the charge per ramp, so its periods shift with the sense capacitance at the other corners.
