@@ -115,7 +115,8 @@ def oneshot_body(kit, texts, loads):
                   f"XCK{index} CLKI{index} HOLD{index} HOLDB{index} WRITE{index} VDD 0 counterclk"]
         lines += wiring.flat_lines(kit, "frontend", ["CLK", "CLKB"], "0", {"CLK": f"CLK{index}", "CLKB": f"CLKB{index}"})
         lines += wiring.flat_lines(kit, "pixel", ["CLK_INT"], "0", {"CLK_INT": f"CLKI{index}"})
-    lines += [".control", "tran 2p 40n 0 5p", "meas tran edge when v(CMP)=$&half rise=1"]
+    # The longest chain that the closing brackets with gives over 30 ns of Clk on SG13G2 at ss/85 C
+    lines += [".control", "tran 2p 120n 0 5p", "meas tran edge when v(CMP)=$&half rise=1"]
     for index in range(len(texts)):
         lines += [f"meas tran start{index} when v(CLK{index})=$&half rise=1",
                   f"meas tran rise{index} when v(CLKI{index})=$&half rise=1",
