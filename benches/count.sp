@@ -16,14 +16,17 @@ IPH PD VSS {qramp / period}
 .csparam supply={vdd}
 .csparam spacing={period}
 .save v(xdut.CLK_INT) v(xdut.Q_DUM) v(xdut.Q_B0) v(xdut.Q_B1) v(xdut.Q_B2) v(xdut.Q_B3) v(xdut.Q_B4) v(xdut.Q_B5) v(xdut.Q_B6) v(xdut.Q_B7)
-* Gear with a tight truncation error and reltol 1e-4, because looser settings miscount
+* Gear with a tight truncation error and the kit's loop reltol (1e-4 on SKY130, 1e-5 on
+* SG13G2, whose pixel stops with Newton failures at 1e-4), because looser settings miscount
 * within twenty spikes at 100 ns to 10 us on the SKY130 pixel (trapezoidal stopped spiking).
 * The step is held to 2.5 ns at every period, because the loop's own pulses have no
 * breakpoint. Longer steps flipped several SRAM cells at once at one spike of a long run on
 * the extracted pixel (25 ns at 1 us and 10 us, 250 ns at 10 us); 2.5 ns held every code.
-.option method=gear reltol=1e-4 trtol=1 rshunt=1e15
+.csparam looptol={looptol}
+.option method=gear trtol=1 rshunt=1e15
 
 .control
+option reltol=$&looptol
 set file = count.txt
 let step = 2.5n
 

@@ -13,11 +13,13 @@ VCS CS 0 0
 IPH PD VSS {qramp / 1u}
 .csparam half={vdd/2}
 .save v(xdut.CLK_INT) i(VDD)
-* The options of the count bench, and a step of a four-hundredth of the period, because
-* the pixel's own pulses have no breakpoint
-.option method=gear reltol=1e-4 trtol=1 rshunt=1e15
+* The options and loop reltol of the count bench, and a step of a four-hundredth of the
+* period, because the pixel's own pulses have no breakpoint
+.csparam looptol={looptol}
+.option method=gear trtol=1 rshunt=1e15
 
 .control
+option reltol=$&looptol
 tran 2.5n 18u 0 2.5n
 meas tran first when v(xdut.CLK_INT)=$&half fall=2
 meas tran last when v(xdut.CLK_INT)=$&half fall=12

@@ -238,6 +238,7 @@ def clkwidth():
               "VCS CS 0 0",
               "IPH PD VSS 1n",
               ".csparam half={vdd/2}", ".csparam supply={vdd}", ".csparam charge={qramp}",
+              ".csparam looptol={looptol}",
               "* A tight truncation error, because the step collapses on HOLDB of the SG13G2 counter otherwise",
               ".option trtol=1 rshunt=1e15"]
     lines += preset_sources()
@@ -245,8 +246,9 @@ def clkwidth():
     lines += ["",
               "* CLK WIDTH",
               "* The second pulse on CLK_INT at each period, a fortieth of the period as the step.",
-              "* The loop takes the options of the count bench, because its own pulses have no breakpoint.",
-              "option method=gear reltol=1e-4",
+              "* The loop takes the options and loop reltol of the count bench, because its own pulses",
+              "* have no breakpoint.",
+              "option method=gear reltol=$&looptol",
               "* Shell variables, because a vector made before a tran is lost with its plot",
               "set narrowest = 1",
               "foreach period 100n 10u",

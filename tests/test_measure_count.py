@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -244,3 +245,17 @@ def test_pixel_count_deck_probes_the_labelled_nets():
     assert "pixel" in deck.splitlines()[1]
     for net in ["CLK_INT", "Q_DUM"] + [f"Q_B{bit}" for bit in range(8)]:
         assert f"v(xdut.{net})" in deck
+
+
+@pytest.mark.parametrize("name", ["count", "power", "clkwidth"])
+def test_loop_decks_take_their_reltol_from_the_kit(name):
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    assert ".csparam looptol={looptol}" in deck
+    assert "reltol=$&looptol" in deck
+    assert re.search(r"reltol\s*=\s*[0-9]", deck) is None, f"benches/{name}.sp sets a literal reltol"
+
+
+@pytest.mark.parametrize("kit_name, tolerance", [("sky130", "0.0001"), ("sg13g2", "1e-05")])
+def test_operating_file_holds_the_loop_reltol(kit_name, tolerance):
+    text = (ROOT / "cells" / kit_name / "operating.spice").read_text()
+    assert f".param looptol={tolerance}" in text.splitlines()
