@@ -33,7 +33,7 @@ The drivers are sized for one column of the 4x4 tile: four drivers of 1.5 fF eac
 | power | supply_current | pixel | mean VDD current over ten spikes at a 1 us period |
 | trip | trip_sigma | comparator | 40 mismatch samples, PD swept slowly through VREF |
 
-The loop makes its own pulses, which have no breakpoint, so every pixel bench runs with gear integration, trtol 1 and reltol 1e-4 (1e-5 for linearity). The count and power benches hold the step to 2.5 ns, linearity to a four-hundredth of the period and at most 2.5 ns, and clkwidth, which measures three spikes only, to a fortieth of the period. Looser settings misbehave on the pixel. At reltol 1e-3 the one-shot fired twice within 8 ns at 100 ns on the schematic, and trapezoidal integration miscounted at 10 us. On the extracted pixel, steps of 25 ns at 1 us and 10 us and of 250 ns at 10 us flipped several SRAM cells at once, at one spike somewhere in the run (the 57th to the 170th), in runs that a 2.5 ns step took through with every code right. The spike at which it happened moved with the layout and the corner, so we take it for an error of the integration and not of the circuit.
+The loop makes its own pulses, which have no breakpoint, so every pixel bench runs with gear integration, trtol 1 and the kit's loop reltol (`looptol` in cells/KIT/operating.spice, 1e-4 on SKY130 and 1e-5 on SG13G2), and linearity at 1e-5 on both. The count and power benches hold the step to 2.5 ns, linearity to a four-hundredth of the period and at most 2.5 ns, and clkwidth, which measures three spikes only, to a fortieth of the period. Looser settings misbehave on the pixel. At reltol 1e-3 the one-shot fired twice within 8 ns at 100 ns on the schematic, and trapezoidal integration miscounted at 10 us. On the extracted pixel, steps of 25 ns at 1 us and 10 us and of 250 ns at 10 us flipped several SRAM cells at once, at one spike somewhere in the run (the 57th to the 170th), in runs that a 2.5 ns step took through with every code right. The spike at which it happened moved with the layout and the corner, so we take it for an error of the integration and not of the circuit.
 
 The count bench first runs three spikes to find the period, and then runs to half a period past the 255th spike. It writes the number of CLK_INT falls that it found, and `cotally.measure.count` fails a run that found fewer than 255.
 
@@ -83,4 +83,37 @@ The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, whic
 
 ## SG13G2
 
-The SG13G2 pixel is emitted and holds LVS between its two netlist paths, but its schematic does not simulate as a loop. The power bench stopped with a time step too small on PD at 2.9 us (25 ns step) and on CLKB at 8.1 us (2.5 ns step), and the count bench on the comparator tail's series node. The devices of the SG13G2 schematic carry no junction capacitance, so these nodes hold almost no charge. A tiny capacitance on every node (cshunt 0.01 fF) let 20 spikes at 100 ns count correctly at 2.8 s a spike, but 0.1 fF miscounted from the 14th spike and 10 us failed from the first, so the option was not adopted. The SG13G2 rows stay on the front end alone (`benches/linearity_frontend.sp`) until its layout exists.
+The SG13G2 pixel is emitted and holds LVS between its two netlist paths, and its schematic runs as a loop at reltol 1e-5. The kit's PSP models derive the source and drain areas and perimeters of a device from its width when AS is zero, so the schematic devices carry their junctions. At reltol 1e-4 the loop stops with Newton failures during a spike, so the SG13G2 loop benches take 1e-5 from `looptol`.
+
+At that tolerance a spike costs 11 to 27 s on one core, so the short forms of the SG13G2 loop benches would take about twice their CI allocation (fourth review V3). The count, Clk width and power benches are therefore listed in signoff/pixel_sg13g2.toml as pixelcount, pixelclkwidth and pixelpower, which no row reads, and are run by hand on the schematic. Their rows stay pending until the cost a spike is cut about three times. The linearity row is held on the front end alone (`benches/linearity_frontend.sp`) until the layout exists.
+
+The figures below come from `signoff sim signoff/pixel_sg13g2.toml BENCH --corner CORNER` on commit a5e18f1, with `--at period=100n` for pixelcount, one run at a time on each of two cores of a shared machine.
+
+| Bench | Figure | tt | ss/85 C | ff/-40 C | Limit |
+|---|---|---|---|---|---|
+| pixelpower | idd_mean_ua (uA) | 4.27 | 4.12 | 4.44 | at most 5 |
+| pixelpower | spike_ns (ns) | 1051 | 1076 | 1007 | |
+| pixelclkwidth | toggle_ps (ps) | 275.5 | 366.9 | 210.0 | |
+| pixelclkwidth | clk_ps_100n (ps) | 1010.4 | 1315.6 | 765.7 | |
+| pixelclkwidth | clk_ps_10u (ps) | 1000 | 1300 | 760 | |
+| pixelclkwidth | ratio | 3.63 | 3.54 | 3.62 | at least 2 |
+| pixelcount, 100 ns | errors over 255 spikes | 0 | 0 | 0 | 0 |
+| pixelcount, 100 ns | period (ns) | 109.8 | 114.0 | 104.3 | |
+
+The Clk widths at 10 us come out as whole multiples of 20 ps at every corner, and the ratio takes them because they are the narrower. They lie within 1.2 % of the 100 ns widths, but they were not held against a finer step. The SKY130 schematic shows the same at tt (1100 ps at 10 us against 1100.2 ps at 100 ns), so it belongs to the bench and not to the kit. The pixelcount runs at 1 us and 10 us were not made.
+
+The cost a spike is the run's wall time over the spikes that the deck simulates, the spike count taken from the simulated span and the period that the run measured. The machine was shared, and each ngspice run held about one core throughout.
+
+| Bench | Corner | Wall time (s) | CPU time (s) | Spikes | Seconds a spike |
+|---|---|---|---|---|---|
+| pixelpower, 18 us at 1 us | tt | 301 | 261 | 17 | 17.6 |
+| pixelpower | ss/85 C | 257 | 253 | 17 | 15.4 |
+| pixelpower | ff/-40 C | 280 | 276 | 18 | 15.7 |
+| pixelcount, 100 ns | tt | 3126 | 3080 | 261 | 12.0 |
+| pixelcount, 100 ns | ss/85 C | 2987 | 2980 | 261 | 11.4 |
+| pixelcount, 100 ns | ff/-40 C | 3017 | 3009 | 261 | 11.6 |
+| pixelclkwidth, bisection and loops | tt | 897 | 895 | 12 | |
+| pixelclkwidth | ss/85 C | 878 | 876 | 13 | |
+| pixelclkwidth | ff/-40 C | 717 | 715 | 12 | |
+
+The toggle bisection takes most of a pixelclkwidth run, 600 s at ss/85 C and 430 s at ff/-40 C (about 11 s for each of its 40 to 56 transients of 9 ns), because the idle pixel is simulated along with the counter. The loop at 100 ns costs 22 s a spike at ss/85 C and 27 s at ff/-40 C (about 5.5 spikes in 620 ns), and the loop at 10 us 20 to 22 s a spike at the three corners (about 7 spikes in 60 us, at periods of 8.3 to 8.8 us). The split at tt was not recorded.
