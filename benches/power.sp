@@ -14,11 +14,13 @@ IPH PD VSS 1n
 .csparam half={vdd/2}
 .csparam charge={qramp}
 .save v(xdut.CLK_INT) i(VDD)
-* The options of the count bench, and a step of a four-hundredth of the period, because
-* the pixel's own pulses have no breakpoint
-.option method=gear reltol=1e-4 trtol=1 rshunt=1e15
+* The options and loop reltol of the count bench, and a step of a four-hundredth of the
+* period, because the pixel's own pulses have no breakpoint
+.csparam looptol={looptol}
+.option method=gear trtol=1 rshunt=1e15
 
 .control
+option reltol=$&looptol
 * made ahead of the first tran, so that it outlives its plot
 let current = 0
 

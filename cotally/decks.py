@@ -264,6 +264,7 @@ def clkwidth():
               "VCS CS 0 0",
               "IPH PD VSS 1n",
               ".csparam half={vdd/2}", ".csparam supply={vdd}", ".csparam charge={qramp}",
+              ".csparam looptol={looptol}",
               "* A tight truncation error, because the step collapses on HOLDB of the SG13G2 counter otherwise",
               ".option trtol=1 rshunt=1e15"]
     lines += preset_sources()
@@ -271,8 +272,9 @@ def clkwidth():
     lines += bisection()
     lines += ["",
               "* CLK WIDTH",
-              "* The loop takes the options of the count bench, because its own pulses have no breakpoint.",
-              "option method=gear reltol=1e-4",
+              "* The loop takes the options and the loop reltol of the count bench, because its own pulses",
+              "* have no breakpoint.",
+              "option method=gear reltol=$&looptol",
               "",
               "* TRIALS",
               "* The period from the second to the third spike at two currents from the schematic's ramp",
