@@ -48,7 +48,24 @@ The loop makes its own pulses, which have no breakpoint, so every pixel bench ru
 
 The count bench runs three spikes at the fitted current to find the period, which it prints as period_ns, and then runs to half a period past the 255th spike. It writes the number of CLK_INT falls that it found, and `cotally.measure.count` fails a run that found fewer than 255.
 
-## Results on the extracted SKY130 pixel
+## Results after the parasitic-aware sizing
+
+The record of `make size` (commit 866ef03) was closed on netlists with device junctions and the wiring allowance read from the layout of the first such sizing (`[wiring]`, layout commit 2426d43), and the pixel was drawn again from it. The extracted figures come from `signoff run signoff/pixel_sky130.toml` on 866ef03, whose linearity corners ran past the 30-minute time-out on a busy machine, and from `signoff sim signoff/pixel_sky130.toml linearity --corner tt,ss_85,ff_m40 -j 3` on 754e428, which changed only the time-out. `cotally compare` holds the first four rows (15 % and 20 ps, 0.3 ns or 0.3 points).
+
+| Figure | tt | ss/85 C | ff/-40 C | Limit |
+|---|---|---|---|---|
+| toggle width, parasitic-aware / extracted (ps) | 567 / 600 | 821 / 863 | 414 / 445 | |
+| Clk on CLK_INT at 98 ns, parasitic-aware / extracted (ps) | 1828 / 1901 | 2266 / 2348 | 1456 / 1516 | |
+| dead time at 98 ns, parasitic-aware / extracted (ns) | 8.99 / 9.42 | 10.10 / 10.58 | 7.97 / 8.35 | |
+| nonlinearity, parasitic-aware / extracted (%) | 4.62 / 4.87 | 5.22 / 5.50 | 4.04 / 4.21 | at most 3, missed |
+| shortest and longest period, extracted (ns) | 97.7, 10241 | 97.5, 10242 | 98.0, 10238 | 100 and 10,000 |
+| clk_width_ratio, extracted | 3.17 | 2.71 | 3.39 | at least 2 |
+| supply_current, extracted (uA) | 4.50 | 4.55 | 4.41 | at most 5 |
+| trip_sigma, 40 samples, extracted (mV) | 5.60 to 5.92 over the corners | | | at most 10 |
+
+The parasitic-aware schematic reads 4 to 8 % under the extracted pixel in every width and time. The closing aims the Clk width at 2.75 toggle widths there and gives 2.71 at ss/85 C after extraction, against 2.21 with the bare schematic's aim of 3.3. The nonlinearity is missed at every corner. The bias search ran to the supply row's bound (3.72 uA against 3.22 uA before), which takes the supply current from about 3.9 to 4.5 uA. The DRAM capacitor is 0.84 um, the least side that the membit frame can draw; the equation asked for 0.735 um.
+
+## Results on the extracted SKY130 pixel before the parasitic-aware sizing
 
 These figures come from `signoff run signoff/pixel_sky130.toml --only spec` on the final layout of this work (the pair as AABBBBAA, the chain at 0.81 um, biasref laid out), read from its spec/table.md and the run logs. Those benches still took their photocurrents from the schematic's ramp charge, so their shortest period was 107 to 137 ns. The figures over the true range follow the table.
 
