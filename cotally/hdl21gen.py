@@ -17,11 +17,6 @@ from hdl21.prefix import MICRO
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 from sky130_hdl21.primitives import NMOS_1p8V_STD, PMOS_1p8V_STD
 
-# The generators run in their own venv, which does not install cotally, so the kit module
-# (standard library only) is taken from the source tree to share its junction formulas.
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from cotally.kits import drawn_fingers, junction_text, junctions, snap_nm  # noqa: E402
-
 CELLS = (
     "counterclk", "membit", "dumbit", "graybit", "bitslice", "counter",
     "comparator", "oneshot", "reset", "selgate", "frontend", "photodiode", "biasref",
@@ -41,15 +36,39 @@ class GenError(Exception):
 # written instead, the same as the Jinja2 cells, so that a device that shares its row with
 # parallel devices can carry its share of the row.
 def sky130_params(width, length, fingers=1, parallel=1):
-    width_nm = snap_nm(width)
-    fingers = drawn_fingers(width_nm, fingers, snap_nm(SKY130_MIN_W))
-    geometry = {name: junction_text(value) for name, value in junctions(width_nm, fingers, parallel).items()}
+    fingers = legal_fingers(width, fingers)
+    geometry = junctions(width, fingers, parallel)
     return sky130_hdl21.MosParams(
         w=width, l=length, nf=fingers,
         ad=h.Literal(geometry["ad"]), As=h.Literal(geometry["as"]),
         pd=h.Literal(geometry["pd"]), ps=h.Literal(geometry["ps"]),
         nrd=h.Literal("0.14 / w"), nrs=h.Literal("0.14 / w"),
     )
+
+
+# A device narrower than its drawn fingers allow (a first sizing at the least width) is
+# emitted with as many fingers as keep each at the kit's least width, as in Kit.device.
+def legal_fingers(width, fingers):
+    return max(1, min(fingers, int(Decimal(str(width)) / SKY130_MIN_W)))
+
+
+# The formulas of the kit's xschem symbols, over the 0.29 um diffusion. A device that is one
+# of parallel equal devices drawn as one row takes its share of that row.
+def junctions(width, fingers, parallel):
+    total = fingers * parallel
+    finger = Decimal(width) / fingers
+    diffusion = Decimal("0.29")
+    drains, sources = (total + 1) // 2, (total + 2) // 2
+    values = {
+        "ad": drains * finger * diffusion,
+        "as": sources * finger * diffusion,
+        "pd": 2 * drains * (finger + diffusion),
+        "ps": 2 * sources * (finger + diffusion),
+    }
+    return {
+        name: f"{(value / parallel).quantize(Decimal('0.000001'), ROUND_HALF_UP).normalize():f}"
+        for name, value in values.items()
+    }
 
 
 # ihp-hdl21 documents these parameters in um but writes them bare, and the SG13G2 models

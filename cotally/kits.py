@@ -48,12 +48,6 @@ def junctions(width_nm, fingers=1, parallel=1):
     return {name: (value / parallel).quantize(Decimal("0.000001"), rounding=ROUND_HALF_UP) for name, value in values.items()}
 
 
-def drawn_fingers(width_nm, fingers, least_nm):
-    """Fingers a device is emitted with: a device narrower than its drawn fingers allow (a first
-    sizing at the least width) takes as many as keep each at the least width."""
-    return max(1, min(fingers, width_nm // least_nm))
-
-
 def junction_text(value):
     return f"{value.normalize():f}"
 
@@ -166,7 +160,9 @@ class Kit:
         line = f"X{name} {drain} {gate} {source} {bulk} {models[kind]} w={self.size_text(width)} l={self.size_text(length)}"
         if self.name != "sky130":
             return line
-        fingers = drawn_fingers(width, fingers, snap_nm(self.min_w_um))
+        # A device narrower than its drawn fingers allow (a first sizing at the least width) takes
+        # as many fingers as keep each at the least width.
+        fingers = max(1, min(fingers, width // snap_nm(self.min_w_um)))
         geometry = junctions(width, fingers, parallel)
         return line + f" nf={fingers}" + "".join(f" {key}={junction_text(value)}" for key, value in geometry.items())
 
