@@ -54,17 +54,17 @@ The 400 um2 target is not met. A Gray bit costs 52 um2, Dum 38 um2 and the clock
 
 ### Toggle width
 
-The narrowest Clk pulse that sets and clears every bit, from the togglewidth bisection. The schematic figures are the sizing record's (`[counter]`); the extracted ones are printed by the countclk runs of `signoff run signoff/pixel_sky130.toml --only spec`.
+The narrowest Clk pulse that sets and clears every bit, from the togglewidth bisection (up to 2 ns). The bare schematic figures are those of the sizing records before this change (49996f9). The parasitic-aware ones are the records' `[aware]` figures, with device junctions and the wiring allowance. The extracted ones come from the clkwidth bench of `signoff run signoff/pixel_sky130.toml` on 866ef03 (the earlier layout gave 602, 862 and 443 ps).
 
-| Corner | SKY130 schematic | SKY130 extracted | SG13G2 schematic |
-|---|---|---|---|
-| tt | 233 ps | 602 ps | 276 ps |
-| ss/85 C | 358 ps | 862 ps | 367 ps |
-| ff/-40 C | 157 ps | 443 ps | 210 ps |
+| Corner | SKY130 bare | SKY130 parasitic-aware | SKY130 extracted | SG13G2 bare | SG13G2 parasitic-aware |
+|---|---|---|---|---|---|
+| tt | 233 ps | 567 ps | 600 ps | 276 ps | 811 ps |
+| ss/85 C | 358 ps | 821 ps | 863 ps | 367 ps | 1083 ps |
+| ff/-40 C | 157 ps | 414 ps | 445 ps | 210 ps | 621 ps |
 
-B0 from the clear is not the widest case. Setting B1 and B3, where Dum falls at the same pulse, took 279 ps at tt on the SKY130 schematic against 215 ps for B0, and clearing a bit never needed more than setting it.
+B0 from the clear is not the widest case. Setting B1 and B3, where Dum falls at the same pulse, took 279 ps at tt on the SKY130 bare schematic against 215 ps for B0, and clearing a bit never needed more than setting it.
 
-The extracted counter needs 2.4 to 2.8 times the pulse of its schematic. The schematic devices carry no drain and source junctions and no wiring, and on the layout Q and QB of B0 carry 2.2 and 2.8 fF of wiring, which the 0.42/0.45 um SRAM pull-up charges slowly once the write stack lets go. On the first two-row layout a second device on each clock driver took the extracted tt figure from 837 to 626 ps. The Clk width that the front end's chain was closed on is 808, 988 and 660 ps at tt, ss/85 C and ff/-40 C, so after extraction it would be only 1.34, 1.15 and 1.49 toggle widths against the clk_width_ratio row's 2. The case is listed as `cotally:miss:counter_toggle_width_after_extraction_within_a_third_of_the_record`. On the pixel the clkwidth bench showed the chain closed at 2.75 toggle widths giving 1.91 at ss/85 C after extraction, and the closing now aims at 3.3, which gives 2.21 (doc/pixel.md). Junction areas in the schematic netlists, so that sizing sees them, or a stronger SRAM pull-up or a two-sided write would close the case itself.
+The bare schematic needed 2.4 to 2.8 times less than the extracted counter, because its devices carried no drain and source junctions and no wiring, and on the layout Q and QB of B0 carry 2.2 and 2.8 fF of wiring, which the 0.42/0.45 um SRAM pull-up charges slowly once the write stack lets go. With junctions alone the schematic gave 277, 427 and 186 ps. With the wiring allowance as well it reads 93 to 95 % of the extracted figure, so the front end's chain is now closed on it (doc/frontend.md) and `tests/test_counter_extracted.py` holds the extracted tt figure within 1.3 times the record's.
 
 ### Counter clock
 
