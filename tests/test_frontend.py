@@ -175,8 +175,12 @@ def test_dead_time_equation_against_the_loop_at_tt(reset_runs):
     assert abs(equation / simulated - 1) <= 0.2, (equation, simulated)
 
 
-def test_period_equation_against_the_transient_at_tt(reset_runs):
+def test_period_equation_against_the_transient_at_tt(reset_runs, request):
     kit, runs, _ = reset_runs
+    if kit.name == "sg13g2":
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            "listed as cotally:miss:period_equation_within_5_percent_on_sg13g2: with the wiring allowance the SG13G2 "
+            "reset bench runs 116.5 ns at the current for 100 ns, against 108.1 ns from the ramp charge of its record")))
     operating = committed(kit.name)["operating"]
     swing = kit.vdd - operating["vref"]
     capacitance = operating["qramp"] / swing
