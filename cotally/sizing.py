@@ -25,10 +25,15 @@ LEAST_CAP_UM = {"sky130": 0.84}
 SRAM_PULLDOWN_WIDTH = 2  # multiples of the minimum width
 SRAM_PULLUP_LENGTH = 3  # multiples of the minimum length
 
-# Counter clock drivers, in multiples of the minimum width
-DRIVERS = {
-    "nor_n": 2, "nor_p": 4, "hold_n": 2, "hold_p": 4, "nand_n": 2, "nand_p": 2,
-    "write_n": 2, "write_p": 4, "chain_n": 1, "chain_p": 2,
+# Counter clock drivers, width in um, the same on both kits. Most of what they drive is the
+# wiring of the clock nets (HOLD, HOLDB and WRITE carry about 25 fF each across the nine bits
+# in the [wiring] table), which is about equal on both kits, so their widths are equal too.
+# In multiples of each kit's minimum width, SG13G2's 0.15 um minimum gave drivers a third as
+# wide as SKY130's against the same wiring: a toggle width of 1083 ps at ss/85 C on the
+# parasitic-aware counter against 652 ps at these widths (doc/pixel.md).
+DRIVERS_UM = {
+    "nor_n": 0.84, "nor_p": 1.68, "hold_n": 0.84, "hold_p": 1.68, "nand_n": 0.84, "nand_p": 0.84,
+    "write_n": 0.84, "write_p": 1.68, "chain_n": 0.42, "chain_p": 0.84,
 }
 
 
@@ -155,7 +160,7 @@ def dram_points(kit, result, vdd, cap_side, where):
 # FIRST SIZING
 def first_roles(kit, current_n, current_p, switch_lengths):
     minimum = [kit.min_w_um, kit.min_l_um]
-    roles = {role: [equations.snap(multiple * kit.min_w_um), kit.min_l_um] for role, multiple in DRIVERS.items()}
+    roles = {role: [equations.snap(max(width, kit.min_w_um)), kit.min_l_um] for role, width in DRIVERS_UM.items()}
     for role in ("buffer_n", "buffer_p", "ainv_n", "ainv_p", "ladder_n", "ladder_p"):
         roles[role] = list(minimum)
 
