@@ -24,6 +24,11 @@ START_CAP_UM = {"sky130": 1.0, "sg13g2": 1.0}
 LEAST_CAP_UM = {"sky130": 0.84}
 SRAM_PULLDOWN_WIDTH = 2  # multiples of the minimum width
 SRAM_PULLUP_LENGTH = 3  # multiples of the minimum length
+# The pull-up charges the SRAM node that the write stack lets rise, which carries about 2 to
+# 3 fF of wiring on either kit (Q and QB of membit in the [wiring] table). At SG13G2's
+# 0.15 um least width it took the counter's toggle width to 757 ps at ss/85 C on the
+# parasitic-aware counter, against 609 ps at this width (doc/pixel.md).
+SRAM_PULLUP_WIDTH_UM = 0.42
 
 # Counter clock drivers, width in um, the same on both kits. Most of what they drive is the
 # wiring of the clock nets (HOLD, HOLDB and WRITE carry about 25 fF each across the nine bits
@@ -166,7 +171,7 @@ def first_roles(kit, current_n, current_p, switch_lengths):
 
     # A long, weak pull-up lets the write stack stay narrow.
     roles["sram_n"] = [equations.snap(SRAM_PULLDOWN_WIDTH * kit.min_w_um), kit.min_l_um]
-    roles["sram_p"] = [kit.min_w_um, equations.snap(SRAM_PULLUP_LENGTH * kit.min_l_um)]
+    roles["sram_p"] = [equations.snap(max(kit.min_w_um, SRAM_PULLUP_WIDTH_UM)), equations.snap(SRAM_PULLUP_LENGTH * kit.min_l_um)]
     roles["switch_n"] = [kit.min_w_um, switch_lengths[0]]
     roles["switch_p"] = [kit.min_w_um, switch_lengths[1]]
     width_p, length_p = roles["sram_p"]

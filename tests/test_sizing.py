@@ -132,6 +132,7 @@ def test_disturb_check_needs_points():
 def minimum_sram(monkeypatch, stack_um=None):
     monkeypatch.setattr(sizing, "SRAM_PULLDOWN_WIDTH", 1)
     monkeypatch.setattr(sizing, "SRAM_PULLUP_LENGTH", 1)
+    monkeypatch.setattr(sizing, "SRAM_PULLUP_WIDTH_UM", 0.0)
     if stack_um is not None:
         first_roles = sizing.first_roles
 
