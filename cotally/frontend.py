@@ -379,7 +379,7 @@ def first_roles(kit, side):
 
 
 PAIR_SHAPES_UM = ((1.0, 1.0), (1.5, 1.5), (2.0, 2.0), (3.0, 3.0))  # W, L in um
-MIRROR_SHAPES_UM = ((0.42, 1.0), (0.42, 2.0), (0.5, 0.5), (1.0, 0.5), (1.0, 1.0), (1.0, 2.0), (2.0, 0.5), (2.0, 1.0), (3.0, 1.0))
+MIRROR_SHAPES_UM = ((0.42, 1.0), (0.42, 2.0), (1.0, 0.5), (1.0, 1.0), (1.0, 2.0), (2.0, 0.5), (2.0, 1.0), (3.0, 1.0))
 VREF_SHARE = 0.55  # of VDD, where the pair and mirror are chosen before VREF itself is set
 
 
