@@ -27,15 +27,15 @@ SRAM_PULLUP_LENGTH = 3  # multiples of the minimum length
 # The pull-up charges the SRAM node that the write stack lets rise, which carries about 2 to
 # 3 fF of wiring on either kit (Q and QB of membit in the [wiring] table). At SG13G2's
 # 0.15 um least width it took the counter's toggle width to 757 ps at ss/85 C on the
-# parasitic-aware counter, against 609 ps at this width (doc/pixel.md).
+# parasitic-aware counter, against 609 ps at this width, on the same allowance (doc/pixel.md).
 SRAM_PULLUP_WIDTH_UM = 0.42
 
 # Counter clock drivers, width in um, the same on both kits. Most of what they drive is the
-# wiring of the clock nets (HOLD, HOLDB and WRITE carry about 25 fF each across the nine bits
-# in the [wiring] table), which is about equal on both kits, so their widths are equal too.
+# wiring of the clock nets (HOLD, HOLDB and WRITE carry 22 to 31 fF each across the nine bits
+# of the extracted SKY130 counter), which is about equal on both kits, so their widths are equal too.
 # In multiples of each kit's minimum width, SG13G2's 0.15 um minimum gave drivers a third as
 # wide as SKY130's against the same wiring: a toggle width of 1083 ps at ss/85 C on the
-# parasitic-aware counter against 652 ps at these widths (doc/pixel.md).
+# parasitic-aware counter against 757 ps at these widths, on the same allowance (doc/pixel.md).
 DRIVERS_UM = {
     "nor_n": 0.84, "nor_p": 1.68, "hold_n": 0.84, "hold_p": 1.68, "nand_n": 0.84, "nand_p": 0.84,
     "write_n": 0.84, "write_p": 1.68, "chain_n": 0.42, "chain_p": 0.84,
