@@ -78,3 +78,36 @@ What is left to try, in order of promise:
 - A narrower mirror on SG13G2 cuts the dead time to about 3.7 ns at ss/85 C (2.5 %), but needs another 0.14 V of headroom at 85 C, 0.9 VDD, for example from a lower-threshold pair or a cascode-free tail.
 - The tail boost at SKY130's slow corner gives 2.17 %; its fast corner needs the boost gain to track the corner.
 - A shorter toggle width in the counter clock would let the Clk pulse shrink with it.
+
+## Second round, first probes on the SG13G2 front end
+
+The true-range linearity bench of the parasitic-aware sizing (periods aimed from 98 ns to 10.2 us) showed that the SG13G2 front end misses 3 % at ss/85 C on its bare schematic, the netlist that its sign-off row judges until the layout exists. These probes were run to find what moves that figure. Each is `signoff sim signoff/pixel_sg13g2.toml linearity` (bare front end, photodiode and bias reference, no wiring) on a copy of the cells with the change given, on 2026-12-21; none of them is in the committed netlists except where the last column says so. Sizes are W/L in um; nonlinearity in %, at tt, ss/85 C and ff/-40 C, or at ss/85 C alone where one figure is given.
+
+| Probe | Change | Bias (uA) | Nonlinearity (%) | Clk on CLK_INT at ss/85 C (ns) |
+|---|---|---|---|---|
+| record of dd664c0 | chain 1.295, reset switch 0.24, second-stage load 0.3/0.45 | 3.43 | 3.16, 3.81, 2.59 | 2.51 |
+| the same | | 3.90 | 3.05, 3.69, 2.50 | 2.51 |
+| the same | | 4.25 | 2.98, 3.61, 2.44 | 2.51 |
+| second-stage load back to 0.15/0.225 | | 3.43 | 3.16, 3.83, 2.57 | 2.51 |
+| chain 0.83 (the length before the allowance) | | 3.43 | 2.38, 2.85, 1.99 | 1.34 |
+| counter clock drivers at 0.84/1.68 um, closed (first `make size` of this change) | chain 1.05, reset switch 0.375 | 3.39 | 2.93, 3.52, 2.41 | 1.84 |
+| the same, pair 3/0.75 in place of 1.5/1.5 | | 3.39 | 3.32 | 1.84 |
+| the same, mirror 0.5/0.5 in place of 1/0.5 | | 3.39 | 3.26 | 1.84 |
+| the same, pair 3/0.75 and mirror 0.5/0.5 | | 3.39 | 3.19 | 1.84 |
+| the same | | 4.0 | 3.04 | 1.84 |
+| pair 3/0.75, mirror 0.3/0.5 | | 3.39 | 3.16 | 1.84 |
+| pair 6/0.375, mirror 0.5/0.5 | | 3.39 | 3.58 | 1.84 |
+| pair 6/0.375, mirror 0.3/0.3 | | 3.39 | 3.50 | 1.84 |
+| second stage tripping nearer VDD: output pfet 0.6/0.13, load 0.3/1.8 | | 3.39 | 3.59 | 1.84 |
+| SRAM pull-up 0.42 um as well, closed once (chain 0.945, reset switch 0.45, VREF 0.63 in place of the closing's 0.65) | | 3.4 | ss 3.39, ff 2.33 | 1.59 |
+| the committed record: both changes closed twice, the second time on the allowance of the new sizes | chain 1.1, reset switch 0.36, VREF 0.65 | 3.37 | 2.99, 3.60, 2.46 (`signoff run signoff/pixel_sg13g2.toml`) | 1.97 |
+
+Two structures with X held near the trip level were tried by hand on the first closed sizes (chain 1.05):
+
+| Structure | Sizes | Bias (uA) | Nonlinearity (%) | What was seen |
+|---|---|---|---|---|
+| replica clamp: two pfet diodes in series from VDD, fed from VBN, set a level two VSG under VDD, and a pfet follower from X to VSS with its gate there sinks the mirror's output at rest | mirror output 0.5/0.5 (half the diode), output pfet 0.3/0.13, replica 0.15/0.13 and 0.45/0.13 on a 0.3/0.9 sink, follower 0.15/0.13 | 2.2 | 3.23, 3.72, 2.96 | X rests at 0.87 V at tt, 0.04 to 0.11 V over the replica's level, and the second stage trips 36 mV before PD reaches VREF, in the tail of the pair's transfer, where its current still changes slowly |
+| the same | | 2.8 | 3.04, 3.52, 2.75 | no better than the plain stage at 3.4 uA, at a higher supply (the clamp sinks half the tail at rest) |
+| nfet follower with its gate at VDD between the mirror's output and X, so that X rests one VGS under VDD, with a 0.15/3.75 bleed on VBN and a 0.15/0.5 output pfet | follower 1/0.13 | 3.39 | 7.37, 9.10, 5.87 | fitted dead time 12.5 to 16.3 ns: the follower's body effect puts X's rest level near the trip level at some corners, and the second stage trips early and recovers late |
+
+What these probes show: at ss/85 C about 0.8 points of the nonlinearity go with each nanosecond of Clk width (3.81 against 2.85 % for 2.51 against 1.34 ns), against 0.1 to 0.4 points for any of the sizes of the present comparator tried within the supply row; so on SG13G2 the counter's toggle width, which sets the Clk width, matters as much as the comparator. Neither hand-made clamp beat the plain stage, because both moved the trip away from the pair's balance point. The second round proper (issue 16) still has to compare the three structures on the parasitic-aware netlist of both kits.

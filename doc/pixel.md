@@ -136,6 +136,16 @@ The count bench of these runs set the photocurrent to qramp / period from the sc
 
 The "100 ns" runs of the table above therefore counted at 107 to 137 ns, the "1 us" runs at 1.00 to 1.29 us, and the "10 us" runs at 9.9 to 13.0 us, so the ff/-40 C one fell short of 10 us. No count run has been completed since the benches fit their photocurrents. One at 100 ns at tt aimed its current at 99.63 ns from trials of 122.7 and 1150 ns, and then ran out of signoff's 30-minute limit for a run, on a machine whose other cores were busy, before its 255 spikes were done. The two trials add about 5 us of simulated time to the 25.5 us of a 100 ns count. The 10 us runs with the 2.5 ns step were not made. On the layout before the comparator redraw (the pair as ABBAAB), all nine runs held every code, with a 2.5 ns step at 100 ns and a 25 ns step at 1 us and 10 us, and an earlier 10 us run at tt with a 250 ns step miscounted from the 57th spike.
 
+On the layout of the parasitic-aware sizing (the layout of 2426d43 and its select-gate tap), the bench fits its own photocurrent. The three 100 ns runs were made on 2026-12-21 with `signoff sim signoff/pixel_sky130.toml pixelcount --corner CORNER --at period=100n`, one core each while other runs shared the machine:
+
+| Corner | Trials (ns) | Fitted period (ns) | Errors over 255 spikes | Run (min) |
+|---|---|---|---|---|
+| tt | 113.9, 1063 | 99.76 | 0 | 26 |
+| ss/85 C | 127.2, 1185 | 99.57 | 0 | 25 |
+| ff/-40 C | 99.2, 928 | 100.02 | 0 | 29 |
+
+The runs at 1 us and 10 us on this layout are not made yet.
+
 The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads.
 
 ## SG13G2
@@ -176,3 +186,16 @@ The cost a spike is the run's wall time over the spikes that the deck simulates,
 The toggle bisection takes most of a pixelclkwidth run, 600 s at ss/85 C and 430 s at ff/-40 C (about 11 s for each of its 40 to 56 transients of 9 ns), because the idle pixel is simulated along with the counter. The loop at 100 ns costs 22 s a spike at ss/85 C and 27 s at ff/-40 C (about 5.5 spikes in 620 ns), and the loop at 10 us 20 to 22 s a spike at the three corners (about 7 spikes in 60 us, at periods of 8.3 to 8.8 us). The split at tt was not recorded.
 
 Those runs took their currents from the ramp charge, before the benches fitted their own. On the front end alone the linearity bench with fitted photocurrents covers 97.6 to 10,224 ns and reads 2.79, 3.33 and 2.31 % at tt, ss/85 C and ff/-40 C (`signoff sim signoff/pixel_sg13g2.toml linearity --corner tt,ss_85,ff_m40 -j 3`, 180 s), so over the true range the schematic misses 3 % at ss/85 C.
+
+With the wiring allowance, the sizing of dd664c0 closed the SG13G2 chain at 1.295 um, because the counter then needed 1083 ps to toggle at ss/85 C on its parasitic-aware netlist, and the bare front end of the sign-off run read 3.16, 3.81 and 2.59 %. The counter's clock drivers and SRAM pull-up had been sized in multiples of each kit's least width, which on SG13G2 (0.15 um) made them a third as wide as on SKY130 (0.42 um) against a borrowed allowance of about the same size. They are now sized in um, the same on both kits (`DRIVERS_UM` and `SRAM_PULLUP_WIDTH_UM` in cotally/sizing.py), which leaves every SKY130 size as it was (`cotally check --kit sky130` reproduces its record). On the parasitic-aware SG13G2 counter of the earlier record's allowance, the toggle width at ss/85 C went from 1083 ps to 757 ps with the drivers alone (the first `make size` of the change) and to 609 ps with the pull-up as well (the togglewidth bench through `frontend.toggle_widths` at the three corners, with the record's roles changed one at a time from a scratch script that is not committed). On the final allowance, against 741 ps as sized, a pull-up twice as wide gave 634 ps and drivers twice as wide again 703 ps, so the SRAM write now sets most of it.
+
+The allowance borrowed for a cell grows with the square root of its device area, so the larger drivers, pull-up and DRAM capacitor (3.09 um square, because the DRAM droop at ff, 85 C and 0.9 VDD rose with the wider pull-up) took more wiring in the second loop. `make size` was run twice on SG13G2 (`cotally size --kit sg13g2 --workers 7`, 2026-12-21, with `cotally wiring --kit sg13g2` between them, 39 and 38 minutes, 694 ngspice runs each, while other runs shared the machine). The record of the second loop:
+
+| Figure, parasitic-aware | tt | ss/85 C | ff/-40 C |
+|---|---|---|---|
+| toggle width (ps) | 575 | 741 | 467 |
+| Clk width (ps) | 1735 | 2307 | 1290 |
+| dead time at 98 ns (ns) | 8.12 | 10.01 | 6.44 |
+| nonlinearity (%) | 4.23 | 5.13 | 3.46 |
+
+The chain is 1.1 um and the reset switch 0.36 um; the bias search ended at 3.37 uA, the supply row's bound less the overhead. The bare front end in `signoff run signoff/pixel_sg13g2.toml` reads 2.99, 3.60 and 2.46 %, against 3.16, 3.81 and 2.59 % before, and so still misses 3 % at ss/85 C. The probes of doc/comparator_study.md (second round) show why resizing the present comparator does not close the rest.
