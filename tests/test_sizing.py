@@ -154,9 +154,6 @@ def test_disturb_run_catches_a_minimum_sram_on_sg13g2(tmp_path, monkeypatch):
         sizing.disturb_check(points)
 
 
-@pytest.mark.xfail(reason="since the counter clock drives HOLD and WRITE through two devices, a 2 um stack on the minimum "
-                          "SG13G2 SRAM keeps 0.769 VDD at ss/85 C (0.726 VDD before), just over the floor; listed as "
-                          "cotally:miss:disturb_run_catches_a_wide_stack_on_a_minimum_sram", strict=True)
 def test_disturb_run_catches_a_wide_stack_on_a_minimum_sram(tmp_path, monkeypatch):
     minimum_sram(monkeypatch, stack_um=2.0)
     kit = get_kit("sg13g2")
