@@ -378,7 +378,7 @@ def first_roles(kit, side):
     return roles
 
 
-PAIR_SHAPES_UM = ((1.0, 1.0), (1.5, 1.5), (2.0, 2.0), (3.0, 3.0))  # W, L in um
+PAIR_SIDES_UM = (1.0, 1.5, 2.0, 3.0)
 MIRROR_SHAPES_UM = ((0.42, 1.0), (0.42, 2.0), (1.0, 0.5), (1.0, 1.0), (1.0, 2.0), (2.0, 0.5), (2.0, 1.0), (3.0, 1.0))
 VREF_SHARE = 0.55  # of VDD, where the pair and mirror are chosen before VREF itself is set
 
@@ -388,9 +388,9 @@ def pick_pair_and_mirror(kit, roles, ibias, work, workers):
     at tt and whose analog devices keep their headroom at every condition."""
     vref = VREF_SHARE * kit.vdd
     candidates = []
-    for pair in PAIR_SHAPES_UM:
+    for side in PAIR_SIDES_UM:
         for shape in MIRROR_SHAPES_UM:
-            trial = dict(roles, cmp_pair_n=list(pair), cmp_mirror_p=[kit.finger(max(shape[0], kit.min_w_um)), shape[1]])
+            trial = dict(roles, cmp_pair_n=[side, side], cmp_mirror_p=[kit.finger(max(shape[0], kit.min_w_um)), shape[1]])
             candidates.append(trial)
 
     # SIGMA AT TT
@@ -412,9 +412,9 @@ def pick_pair_and_mirror(kit, roles, ibias, work, workers):
         slow = comparator_points(kit, trial, vref, ibias, work / "pick" / f"slow_{index}", workers, [kit.corner("ss_85")], with_xnode=True)
         delay = delay_figure(kit, slow["ss_85"], ibias, PERIODS[0], vref)
         if best is None or delay < best[0]:
-            best = (delay, trial["cmp_pair_n"], trial["cmp_mirror_p"], sigma)
+            best = (delay, trial["cmp_pair_n"][0], trial["cmp_mirror_p"], sigma)
     if best is None:
-        raise FrontendError(f"{kit.name}: no pair of {PAIR_SHAPES_UM} um and mirror of {MIRROR_SHAPES_UM} um meets "
+        raise FrontendError(f"{kit.name}: no pair of {PAIR_SIDES_UM} um and mirror of {MIRROR_SHAPES_UM} um meets "
                             f"{TRIP_SIGMA_V * 1e3:.1f} mV and keeps the headroom at VREF {vref:.3f} V")
     return best
 
@@ -487,7 +487,7 @@ def equation_step(kit, counter_roles, work, workers):
 
     # PAIR, MIRROR AND VREF
     _, pair, mirror, _ = pick_pair_and_mirror(kit, roles, top, work, workers)
-    roles["cmp_pair_n"] = list(pair)
+    roles["cmp_pair_n"] = [pair, pair]
     roles["cmp_mirror_p"] = mirror
     vref = lowest_vref(kit, roles, top, work / "vref", workers)
 

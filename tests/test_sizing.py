@@ -286,3 +286,17 @@ def test_check_clock_fails_just_under_the_floor():
         sizing.check_clock({"tt": 120.0, "ss_85": sizing.CLOCK_MARGIN_PS - 0.1})
     with pytest.raises(sizing.SizingError):
         sizing.check_clock({})
+
+
+def test_counter_drivers_and_sram_pull_up_take_the_same_width_on_both_kits():
+    # The clock nets and SRAM nodes carry about the same wiring on both kits, so these devices
+    # are sized in um and not in multiples of each kit's least width (0.42 and 0.15 um).
+    widths = {}
+    for name in ("sky130", "sg13g2"):
+        kit = get_kit(name)
+        roles = sizing.first_roles(kit, 1e-4, 4e-5, (kit.min_l_um, 0.5))
+        widths[name] = {role: roles[role][0] for role in list(sizing.DRIVERS_UM) + ["sram_p"]}
+        assert all(roles[role][1] == kit.min_l_um for role in sizing.DRIVERS_UM)
+    assert widths["sky130"] == widths["sg13g2"]
+    assert widths["sg13g2"]["hold_n"] == 0.84 and widths["sg13g2"]["hold_p"] == 1.68
+    assert widths["sg13g2"]["sram_p"] == 0.42
