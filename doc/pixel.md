@@ -199,3 +199,5 @@ The allowance borrowed for a cell grows with the square root of its device area,
 | nonlinearity (%) | 4.23 | 5.13 | 3.46 |
 
 The chain is 1.1 um and the reset switch 0.36 um; the bias search ended at 3.37 uA, the supply row's bound less the overhead. The bare front end in `signoff run signoff/pixel_sg13g2.toml` reads 2.99, 3.60 and 2.46 %, against 3.16, 3.81 and 2.59 % before, and so still misses 3 % at ss/85 C. The probes of doc/comparator_study.md (second round) show why resizing the present comparator does not close the rest.
+
+On the record of the second loop, `signoff sim signoff/pixel_sg13g2.toml pixelclkwidth pixelpower --corner tt,ss_85,ff_m40 -j 6` (2026-12-21, six cores) gave a Clk ratio of 5.12 at tt and 5.23 at ss/85 C on the bare pixel (toggle 272 and 348 ps, Clk on CLK_INT 1417 and 1855 ps at 98 ns, 1390 and 1820 ps at 9.9 and 9.2 us). The ratio is that high because the chain is closed on the parasitic-aware counter, whose toggle width is twice the bare one. pixelclkwidth stopped at ff/-40 C with a failed operating point, and pixelpower stopped at all three corners: timestep too small on the photodiode after 4.3 us at tt and 10.8 us at ss/85 C, and a failed operating point at ff/-40 C. The same benches ran at all three corners on the sizes of a5e18f1 (table above). Why they stop now was not traced.
