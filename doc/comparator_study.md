@@ -102,7 +102,7 @@ The true-range linearity bench of the parasitic-aware sizing (periods aimed from
 | SRAM pull-up 0.42 um as well, closed once (chain 0.945, reset switch 0.45, VREF 0.63 in place of the closing's 0.65) | | 3.4 | ss 3.39, ff 2.33 | 1.59 |
 | the committed record: both changes closed twice, the second time on the allowance of the new sizes | chain 1.1, reset switch 0.36, VREF 0.65 | 3.37 | 2.99, 3.60, 2.46 (`signoff run signoff/pixel_sg13g2.toml`) | 1.97 |
 
-Two structures with X held near the trip level were tried by hand on the first closed sizes (chain 1.05):
+Two structures with X held near the trip level were tried by hand: the clamp on the cells of dd664c0 with the chain at 1.05 um and the reset switch at 0.375 um, and the follower on the first closed sizes with the SRAM pull-up (chain 0.945 um, reset switch 0.45 um, VREF 0.63 V):
 
 | Structure | Sizes | Bias (uA) | Nonlinearity (%) | What was seen |
 |---|---|---|---|---|
