@@ -138,13 +138,13 @@ The "100 ns" runs of the table above therefore counted at 107 to 137 ns, the "1 
 
 On the layout of the parasitic-aware sizing (the layout of 2426d43 and its select-gate tap), the bench fits its own photocurrent. The three 100 ns runs were made on 2026-12-21 with `signoff sim signoff/pixel_sky130.toml pixelcount --corner CORNER --at period=100n`, one core each while other runs shared the machine:
 
-| Corner | Trials (ns) | Fitted period (ns) | Errors over 255 spikes | Run (min) |
-|---|---|---|---|---|
-| tt | 113.9, 1063 | 99.76 | 0 | 26 |
-| ss/85 C | 127.2, 1185 | 99.57 | 0 | 25 |
-| ff/-40 C | 99.2, 928 | 100.02 | 0 | 29 |
+| Corner | Trials (ns) | Fitted period at 100 ns (ns) | Errors over 255 spikes | Run (min) | Fitted period at 1 us (ns) | Errors over 255 spikes | Run (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 113.9, 1063 | 99.76 | 0 | 26 | 1000.3 | 0 | 48 |
+| ss/85 C | 127.2, 1185 | 99.57 | 0 | 25 | 1000.6 | 0 | 48 |
+| ff/-40 C | 99.2, 928 | 100.02 | 0 | 29 | 999.65 | 0 | 49 |
 
-The runs at 1 us and 10 us on this layout are not made yet.
+The 1 us runs were made with `--at period=1u`, three at a time on cores of their own while a CI run held two others. The runs at 10 us on this layout are not made yet.
 
 The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads.
 
