@@ -378,8 +378,23 @@ def first_roles(kit, side):
     return roles
 
 
-PAIR_SIDES_UM = (1.0, 1.5, 2.0, 3.0)
-MIRROR_SHAPES_UM = ((0.42, 1.0), (0.42, 2.0), (1.0, 0.5), (1.0, 1.0), (1.0, 2.0), (2.0, 0.5), (2.0, 1.0), (3.0, 1.0))
+# Pair and mirror shapes (W, L in um) offered to the equation step. On SG13G2 each pair area is
+# offered square and at four times the W/L, which keeps the area (and so the mismatch) while it
+# moves the pair towards weak inversion, where its gm for the current is highest; its sides take
+# quarter-micron steps up to 1.5 um, and the mirror may also take 0.5/0.5. SKY130's comparator
+# layout is drawn around its square pair (layout/sky130/comparator.tcl), and its equation step
+# would take 3/0.75 from the longer list, so SKY130 keeps its first sides and square shapes until
+# that comparator is redrawn (doc/comparator_study.md).
+PAIR_SIDES_UM = {"sky130": (1.0, 1.5, 2.0, 3.0), "sg13g2": (1.0, 1.25, 1.5, 2.0, 2.5, 3.0)}
+PAIR_SHAPES_UM = {
+    "sky130": tuple((side, side) for side in PAIR_SIDES_UM["sky130"]),
+    "sg13g2": tuple((side, side) for side in PAIR_SIDES_UM["sg13g2"]) + tuple((2 * side, side / 2) for side in PAIR_SIDES_UM["sg13g2"]),
+}
+MIRRORS_UM = ((0.42, 1.0), (0.42, 2.0), (1.0, 0.5), (1.0, 1.0), (1.0, 2.0), (2.0, 0.5), (2.0, 1.0), (3.0, 1.0))
+MIRROR_SHAPES_UM = {
+    "sky130": MIRRORS_UM,
+    "sg13g2": MIRRORS_UM[:2] + ((0.5, 0.5),) + MIRRORS_UM[2:],
+}
 VREF_SHARE = 0.55  # of VDD, where the pair and mirror are chosen before VREF itself is set
 
 
@@ -388,9 +403,9 @@ def pick_pair_and_mirror(kit, roles, ibias, work, workers):
     at tt and whose analog devices keep their headroom at every condition."""
     vref = VREF_SHARE * kit.vdd
     candidates = []
-    for side in PAIR_SIDES_UM:
-        for shape in MIRROR_SHAPES_UM:
-            trial = dict(roles, cmp_pair_n=[side, side], cmp_mirror_p=[kit.finger(max(shape[0], kit.min_w_um)), shape[1]])
+    for pair in PAIR_SHAPES_UM[kit.name]:
+        for shape in MIRROR_SHAPES_UM[kit.name]:
+            trial = dict(roles, cmp_pair_n=list(pair), cmp_mirror_p=[kit.finger(max(shape[0], kit.min_w_um)), shape[1]])
             candidates.append(trial)
 
     # SIGMA AT TT
@@ -412,9 +427,9 @@ def pick_pair_and_mirror(kit, roles, ibias, work, workers):
         slow = comparator_points(kit, trial, vref, ibias, work / "pick" / f"slow_{index}", workers, [kit.corner("ss_85")], with_xnode=True)
         delay = delay_figure(kit, slow["ss_85"], ibias, PERIODS[0], vref)
         if best is None or delay < best[0]:
-            best = (delay, trial["cmp_pair_n"][0], trial["cmp_mirror_p"], sigma)
+            best = (delay, trial["cmp_pair_n"], trial["cmp_mirror_p"], sigma)
     if best is None:
-        raise FrontendError(f"{kit.name}: no pair of {PAIR_SIDES_UM} um and mirror of {MIRROR_SHAPES_UM} um meets "
+        raise FrontendError(f"{kit.name}: no pair of {PAIR_SHAPES_UM[kit.name]} um and mirror of {MIRROR_SHAPES_UM[kit.name]} um meets "
                             f"{TRIP_SIGMA_V * 1e3:.1f} mV and keeps the headroom at VREF {vref:.3f} V")
     return best
 
@@ -487,7 +502,7 @@ def equation_step(kit, counter_roles, work, workers):
 
     # PAIR, MIRROR AND VREF
     _, pair, mirror, _ = pick_pair_and_mirror(kit, roles, top, work, workers)
-    roles["cmp_pair_n"] = [pair, pair]
+    roles["cmp_pair_n"] = list(pair)
     roles["cmp_mirror_p"] = mirror
     vref = lowest_vref(kit, roles, top, work / "vref", workers)
 

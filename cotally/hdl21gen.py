@@ -73,11 +73,33 @@ def junctions(width, fingers, parallel):
 
 # ihp-hdl21 documents these parameters in um but writes them bare, and the SG13G2 models
 # read a bare number as metres. Sizes therefore carry the micro prefix (0.3u). The model
-# subcircuits derive their own junctions when As is zero, so fingers and rows are not passed.
+# subcircuits derive their own junctions from w and ng when As is zero, so a device that the
+# layout draws as fingers carries ng, as in Kit.device; a row shared with parallel devices
+# cannot be told to them, so parallel does not reach the line.
+SG13G2_MIN_W_NM = 150
+SG13G2_NARROW_NM = 300
+SG13G2_NARROW_GRID_NM = 10
+
+
+def sg13g2_fingers(width, fingers):
+    """The most fingers, up to fingers, whose width is on the 5 nm grid, at least the least
+    width, and on the 10 nm grid under 0.3 um."""
+    total = int((Decimal(str(width)) * 1000).to_integral_value(ROUND_HALF_UP))
+    for count in range(max(1, int(fingers)), 1, -1):
+        finger, rest = divmod(total, count)
+        if rest or finger % 5 or finger < SG13G2_MIN_W_NM:
+            continue
+        if finger < SG13G2_NARROW_NM and finger % SG13G2_NARROW_GRID_NM:
+            continue
+        return count
+    return 1
+
+
 def sg13g2_params(width, length, fingers=1, parallel=1):
     return ihp_hdl21.IhpMosParams(
         w=h.Prefixed(number=width, prefix=MICRO),
         l=h.Prefixed(number=length, prefix=MICRO),
+        ng=sg13g2_fingers(width, fingers),
     )
 
 

@@ -141,13 +141,27 @@ class Kit:
             return f"{w_um} um is under {self.narrow_um} um and no multiple of {self.narrow_grid_nm} nm"
         return None
 
+    def fingers(self, width_nm, fingers):
+        """The most fingers, up to fingers, into which a device of width_nm divides with every finger
+        on the 5 nm grid, at least the least width, and on the narrow grid under the narrow width."""
+        least = snap_nm(self.min_w_um)
+        for count in range(max(1, int(fingers)), 1, -1):
+            finger, rest = divmod(width_nm, count)
+            if rest or finger % GRID_NM or finger < least:
+                continue
+            if finger < snap_nm(self.narrow_um) and finger % self.narrow_grid_nm:
+                continue
+            return count
+        return 1
+
     def size_text(self, size_nm):
         digits = 2 if size_nm % 10 == 0 else 3
         return f"{size_nm / 1000:.{digits}f}{self.size_suffix}"
 
     def device(self, name, kind, drain, gate, source, bulk, w_um, l_um, fingers=1, parallel=1):
-        """Instance line. On SKY130 it carries nf and the junction geometry; SG13G2's model subcircuits
-        derive their own from w and l, so fingers and parallel do not reach its lines."""
+        """Instance line. On SKY130 it carries nf and the junction geometry. SG13G2's model subcircuits
+        derive their own from w and ng, so its lines carry ng; parallel does not reach them, as a
+        row shared with parallel devices cannot be told to those models."""
         models = {"nmos": self.nmos, "pmos": self.pmos}
         if kind not in models:
             raise ValueError(f"device {name}: kind must be nmos or pmos, not '{kind}'")
@@ -159,7 +173,7 @@ class Kit:
             raise ValueError(f"device {name}: L {l_um} um is below the {self.name} minimum of {self.min_l_um} um")
         line = f"X{name} {drain} {gate} {source} {bulk} {models[kind]} w={self.size_text(width)} l={self.size_text(length)}"
         if self.name != "sky130":
-            return line
+            return line + f" ng={self.fingers(width, fingers)}"
         # A device narrower than its drawn fingers allow (a first sizing at the least width) takes
         # as many fingers as keep each at the least width.
         fingers = max(1, min(fingers, width // snap_nm(self.min_w_um)))

@@ -180,7 +180,7 @@ def test_period_equation_against_the_transient_at_tt(reset_runs, request):
     if kit.name == "sg13g2":
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
             "listed as cotally:miss:period_equation_within_5_percent_on_sg13g2: with the wiring allowance the SG13G2 "
-            "reset bench runs 116.2 ns at the current for 100 ns, against 107.7 ns from the ramp charge of its record")))
+            "reset bench runs 112.3 ns at the current for 100 ns, against 106.4 ns from the ramp charge of its record")))
     operating = committed(kit.name)["operating"]
     swing = kit.vdd - operating["vref"]
     capacitance = operating["qramp"] / swing
@@ -244,9 +244,20 @@ def test_record_dead_time_equation_at_its_corner(kit_name):
     assert abs(row["equation"] / row[f"simulated_{row['equation_at']}"] - 1) <= 0.2, row
 
 
-@pytest.mark.xfail(reason="the exponential settling of R_on C_sense gives 0.43 mV on SKY130 and 0.45 mV on SG13G2 against "
-                          "7.86 and 5.91 mV simulated; what sets the simulated shortfall is not traced yet", strict=True)
+@pytest.mark.xfail(reason="the exponential settling of R_on C_sense gives 0.43 mV on SKY130 and 0.43 mV on SG13G2 against "
+                          "7.86 and 2.60 mV simulated; what sets the simulated shortfall is not traced yet", strict=True)
 @pytest.mark.parametrize("kit_name", KITS)
 def test_record_reset_equation_within_a_factor_of_two_of_the_simulation(kit_name):
     row = committed(kit_name)["frontend"]["reset_mv"]
     assert 0.5 < row["equation"] / row["simulated"] < 2.0, row
+
+
+def test_sky130_keeps_square_pairs_and_sg13g2_adds_their_long_forms():
+    sky130, sg13g2 = frontend.PAIR_SHAPES_UM["sky130"], frontend.PAIR_SHAPES_UM["sg13g2"]
+    assert sky130 == tuple((side, side) for side in (1.0, 1.5, 2.0, 3.0))
+    squares = [shape for shape in sg13g2 if shape[0] == shape[1]]
+    long_forms = [shape for shape in sg13g2 if shape[0] != shape[1]]
+    assert set(sky130) <= set(squares)
+    assert long_forms and all(width == 4 * length for width, length in long_forms)
+    assert sorted(width * length for width, length in long_forms) == sorted(width * length for width, length in squares)
+    assert set(frontend.MIRROR_SHAPES_UM["sky130"]) < set(frontend.MIRROR_SHAPES_UM["sg13g2"])

@@ -396,3 +396,19 @@ def test_summary_rows_with_merged_parallel_devices():
     assert merged.groups() == ("sky130_fd_pr__nfet_01v8", "34", "sky130_fd_pr__nfet_01v8", "34")
     assert plain.groups() == ("sky130_fd_pr__pfet_01v8", "26", "sky130_fd_pr__pfet_01v8", "26")
     assert hdl21_lvs.ROW.match("sky130_fd_pr__nfet_01v8 (37->)  |sky130_fd_pr__nfet_01v8 (37)") is None
+
+
+# The generator cannot import cotally, so its finger rule for SG13G2 is its own; both must give
+# the same count, at the widths where a finger falls under 0.15 um, under 0.3 um off the 10 nm
+# grid, or off the 5 nm grid.
+def test_sg13g2_finger_rule_matches_the_kit(venv_python):
+    from cotally.kits import get_kit, snap_nm
+
+    cases = [(width, asked) for width in (0.15, 0.29, 0.3, 0.36, 0.45, 0.5, 0.84, 1.0, 1.5, 2.0, 3.0, 4.0) for asked in (1, 2, 3, 4, 5)]
+    script = ("import json, sys; sys.path.insert(0, sys.argv[1]); import hdl21gen; "
+              "print(json.dumps([hdl21gen.sg13g2_fingers(w, f) for w, f in json.loads(sys.argv[2])]))")
+    run = subprocess.run([str(venv_python), "-c", script, str(GENERATOR.parent), json.dumps(cases)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    kit = get_kit("sg13g2")
+    assert json.loads(run.stdout) == [kit.fingers(snap_nm(width), asked) for width, asked in cases]

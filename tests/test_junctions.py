@@ -59,9 +59,23 @@ def test_a_narrow_device_takes_no_finger_under_the_least_width(width, fingers):
     assert f" nf={fingers} " in line
 
 
-def test_sg13g2_line_keeps_w_and_l_only():
+def test_sg13g2_line_carries_its_fingers_and_not_its_row():
     line = get_kit("sg13g2").device("N1", "nmos", "d", "g", "s", "b", 1.0, 0.13, 2, 2)
-    assert line == "XN1 d g s b sg13_lv_nmos w=1.00u l=0.13u"
+    assert line == "XN1 d g s b sg13_lv_nmos w=1.00u l=0.13u ng=2"
+
+
+# The kit's subcircuit shares the drain strips of an even finger count, so two fingers give
+# about half the drain junction of one finger of the same total width.
+def test_sg13g2_fingers_shrink_the_drain_junction(tmp_path):
+    kit = get_kit("sg13g2")
+    one = kit.device("M1", "nmos", "d1", "0", "0", "0", 2.0, 0.13, 1)
+    two = kit.device("M2", "nmos", "d2", "0", "0", "0", 2.0, 0.13, 2)
+    area, perimeter = sg13g2_subcircuit_geometry(0.3)
+    bare = kit.device("R1", "nmos", "r1", "0", "0", "0", 0.3, 0.13) + f" as={area:.6g}p ad=0 pd=0 ps={perimeter:.6g}u"
+    body = capacitance_deck([(one, bare), (two, bare.replace("R1 r1", "R2 r2"))])
+    result = spice.run(body, kit, "tt", tmp_path / "sg13g2", expect=("t1", "t2"))
+    # Both totals hold the same gate overlap, so the ratio stays above the junctions' own.
+    assert 0.45 < result["t2"] / result["t1"] < 0.85, f"{result['t2']:.4g} F against {result['t1']:.4g} F"
 
 
 # FINGERS AGAINST THE LAYOUT

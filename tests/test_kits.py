@@ -131,7 +131,7 @@ def test_device_lines():
         "XMN1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
     )
     assert get_kit("sg13g2").device("MP2", "pmos", "out", "in", "vdd", "vdd", 0.3, 0.13) == (
-        "XMP2 out in vdd vdd sg13_lv_pmos w=0.30u l=0.13u"
+        "XMP2 out in vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1"
     )
 
 
@@ -145,7 +145,7 @@ def test_snap_to_5nm_grid(size_um, expected_nm):
 
 def test_snapped_sizes_reach_the_netlist():
     line = get_kit("sg13g2").device("MN3", "nmos", "d", "g", "s", "b", 0.3026, 0.1312)
-    assert line.endswith("w=0.305u l=0.13u")
+    assert line.endswith("w=0.305u l=0.13u ng=1")
     line = get_kit("sky130").device("MN4", "nmos", "d", "g", "s", "b", 1.0, 0.418)
     assert " w=1.00 l=0.42 " in line
 
@@ -160,7 +160,7 @@ def test_below_minimum_names_the_device(kit_name, w_um, l_um):
 
 
 def test_at_minimum_is_accepted():
-    assert get_kit("sg13g2").device("MN5", "nmos", "d", "g", "s", "b", 0.15, 0.13).endswith("w=0.15u l=0.13u")
+    assert get_kit("sg13g2").device("MN5", "nmos", "d", "g", "s", "b", 0.15, 0.13).endswith("w=0.15u l=0.13u ng=1")
 
 
 def test_unknown_device_kind():
@@ -176,6 +176,21 @@ def test_narrow_sg13g2_finger_rounds_up_to_10nm():
     assert kit.finger(0.25) == 0.25
     assert kit.finger(0.3) == 0.3
     assert kit.finger(0.305) == 0.305
+
+
+# SG13G2 FINGERS
+# Each case asks for more fingers than fit, or exactly as many: a finger must be on the 5 nm
+# grid, at least 0.15 um, and on the 10 nm grid under 0.3 um.
+@pytest.mark.parametrize(
+    "width_um, asked, fingers",
+    [(1.0, 2, 2), (4.0, 5, 5), (1.5, 4, 4), (0.3, 2, 2), (0.29, 2, 1), (0.36, 3, 2), (0.5, 2, 2),
+     (0.45, 2, 1), (0.305, 2, 1), (0.15, 3, 1), (0.84, 4, 4), (0.84, 6, 4), (0.6, 1, 1)],
+)
+def test_sg13g2_fingers_are_the_most_that_stay_legal(width_um, asked, fingers):
+    kit = get_kit("sg13g2")
+    assert kit.fingers(kits.snap_nm(width_um), asked) == fingers
+    line = kit.device("N1", "nmos", "d", "g", "s", "b", width_um, 0.13, asked)
+    assert line.endswith(f" ng={fingers}")
 
 
 def test_sky130_keeps_its_5nm_grid():
