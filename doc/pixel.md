@@ -201,3 +201,14 @@ The allowance borrowed for a cell grows with the square root of its device area,
 The chain is 1.1 um and the reset switch 0.36 um; the bias search ended at 3.37 uA, the supply row's bound less the overhead. The bare front end in `signoff run signoff/pixel_sg13g2.toml` reads 2.99, 3.60 and 2.46 %, against 3.16, 3.81 and 2.59 % before, and so still misses 3 % at ss/85 C. The probes of doc/comparator_study.md (second round) show why resizing the present comparator does not close the rest.
 
 On the record of the second loop, `signoff sim signoff/pixel_sg13g2.toml pixelclkwidth pixelpower --corner tt,ss_85,ff_m40 -j 6` (2026-12-21, six cores) gave a Clk ratio of 5.12 at tt and 5.23 at ss/85 C on the bare pixel (toggle 272 and 348 ps, Clk on CLK_INT 1417 and 1855 ps at 98 ns, 1390 and 1820 ps at 9.9 and 9.2 us). The ratio is that high because the chain is closed on the parasitic-aware counter, whose toggle width is twice the bare one. pixelclkwidth stopped at ff/-40 C with a failed operating point, and pixelpower stopped at all three corners: timestep too small on the photodiode after 4.3 us at tt and 10.8 us at ss/85 C, and a failed operating point at ff/-40 C. The same benches ran at all three corners on the sizes of a5e18f1 (table above). Why they stop now was not traced.
+
+On 2026-12-22 the SG13G2 lines took their finger counts (ng, as the SKY130 lines take nf) and the equation step a longer list of pair shapes, and SG13G2 was sized twice more (doc/comparator_study.md, the last section). Record of the second of those runs:
+
+| Figure, parasitic-aware | tt | ss/85 C | ff/-40 C |
+|---|---|---|---|
+| toggle width (ps) | 542 | 701 | 442 |
+| Clk width (ps) | 1635 | 2175 | 1217 |
+| dead time at 98 ns (ns) | 6.95 | 8.57 | 5.56 |
+| nonlinearity (%) | 3.51 | 4.22 | 2.89 |
+
+The pair is 2.5/0.625 um, the mirror 1/0.5 um, the chain 1.05 um and the reset switch 0.36 um, VREF 0.61 V and the bias 3.42 uA (the supply target's bound). The bare front end in `signoff run signoff/pixel_sg13g2.toml` reads 2.45, 2.90 and 2.05 % (SIGNOFF OPEN, every failure on the pending list). `signoff sim signoff/pixel_sg13g2.toml pixelclkwidth pixelpower --corner tt,ss_85,ff_m40 -j 6` on that record gave a Clk ratio of 4.92 at tt and 5.00 at ss/85 C (toggle 264 and 340 ps on the bare counter, Clk 1321 and 1730 ps at 98 ns, 1300 and 1700 ps at 9.9 and 9.1 us) and a supply current of 4.20 uA at tt and 4.06 uA at ss/85 C at 1 MHz; at ff/-40 C both stopped in the operating point, with ngspice naming the photodiode's diode (timestep too small on the dantenna instance), which is not traced yet. pixelcount was not run on this record.
