@@ -381,7 +381,7 @@ def first_roles(kit, side):
 # Pair and mirror shapes (W, L in um) offered to the equation step. On SG13G2 each pair area is
 # offered square and at four times the W/L, which keeps the area (and so the mismatch) while it
 # moves the pair towards weak inversion, where its gm for the current is highest; its sides take
-# quarter-micron steps up to 1.5 um, and the mirror may also take 0.5/0.5. SKY130's comparator
+# quarter-micron steps up to 1.5 um and half-micron steps above, and the mirror may also take 0.5/0.5. SKY130's comparator
 # layout is drawn around its square pair (layout/sky130/comparator.tcl), and its equation step
 # would take 3/0.75 from the longer list, so SKY130 keeps its first sides and square shapes until
 # that comparator is redrawn (doc/comparator_study.md).
