@@ -91,7 +91,7 @@ Second review
    * - S2
      - fixed
      - When HOLD ends the old charge on A is shared with the SRAM node through the DRAM gate, and a large C_A against a weak pull-up can flip the bit back.
-     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. A second path remains. When A changes, the stack device it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The sizing run measures that dip and fails below 0.75 VDD. The worst figures are 0.895 VDD on SKY130 and 0.903 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. A minimum SG13G2 SRAM with a 3 um stack falls to 0.624 VDD at ss/85 C and fails the check. With a 2 um stack it fell to 0.726 VDD until the counter clock drove HOLD and WRITE through two devices, and now keeps 0.769 VDD, which is listed as a miss.
+     - The DRAM gate is fed from a buffer on the SRAM, never from Q, so A charges from the buffer. A second path remains. When A changes, the stack device it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The sizing run measures that dip and fails below 0.75 VDD. The worst figures are 0.895 VDD on SKY130 and 0.906 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. A minimum SG13G2 SRAM with a 3 um stack falls to 0.690 VDD at ss/85 C and fails the check. With a 2 um stack it fell to 0.726 VDD until the counter clock drove HOLD and WRITE through two devices, and since the SG13G2 lines carry their finger counts (2026-12-22) it keeps 0.798 VDD, which is listed as a miss (``cotally:miss:disturb_run_catches_a_wide_stack_on_a_minimum_sram``).
      - toggle_errors on bitslice over 8 mismatch samples at every corner (SKY130 extracted, SG13G2 schematic in ``tests/test_toggle_sg13g2.py``), and the disturb check in ``cotally/sizing.py``.
    * - S3
      - fixed in the model

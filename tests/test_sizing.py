@@ -144,7 +144,7 @@ def minimum_sram(monkeypatch, stack_um=None):
         monkeypatch.setattr(sizing, "first_roles", wide_stack)
 
 
-@pytest.mark.xfail(reason="with A refreshed through its own switch the minimum SG13G2 SRAM keeps 0.946 VDD at ss/85 C; "
+@pytest.mark.xfail(reason="with A refreshed through its own switch the minimum SG13G2 SRAM keeps 0.930 VDD at ss/85 C; "
                           "the flip came from a deck that drove A from an ideal source", strict=False)
 def test_disturb_run_catches_a_minimum_sram_on_sg13g2(tmp_path, monkeypatch):
     minimum_sram(monkeypatch)
@@ -166,7 +166,7 @@ def test_disturb_run_catches_a_wide_stack_on_a_minimum_sram(tmp_path, monkeypatc
 
 
 def test_disturb_run_catches_a_3um_stack_on_a_minimum_sram(tmp_path, monkeypatch):
-    # A 3 um stack gives 0.624 VDD at ss/85 C.
+    # A 3 um stack gives 0.690 VDD at ss/85 C.
     minimum_sram(monkeypatch, stack_um=3.0)
     kit = get_kit("sg13g2")
     _, points, _ = sizing.characterise(kit, tmp_path, 4, [kit.corner("ss_85")])
