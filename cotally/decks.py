@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cotally import gray
+from cotally import gray, readport
 from cotally.measure import clocking as clocking_measure
 from cotally.measure import count
 
@@ -28,29 +28,33 @@ def options():
             ".option trtol=1"]
 
 
-def preset_sources():
+def preset_sources(prefix="", probe=""):
+    """Preset switches on the Q nets of the counter, or with a probe such as xpix. on the pixel's."""
     lines = ["", "* PRESET",
              "* Each Q net is held by a source through a switch until 1 ns, so that one netlist takes",
-             "* every preset by alter, which a reset would undo.",
-             "VLOAD LOAD 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
-             ".model preset sw vt={vdd/2} vh=0 ron=100 roff=1e12"]
+             "* every preset by alter, which a reset would undo."]
+    if not prefix:
+        lines += ["VLOAD LOAD 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+                  ".model preset sw vt={vdd/2} vh=0 ron=100 roff=1e12"]
     for net in NETS:
-        lines += [f"SP{net} Q_{net} P_{net} LOAD 0 preset", f"VP{net} P_{net} 0 0"]
+        lines += [f"SP{prefix}{net} {probe}Q_{net} P{prefix}_{net} LOAD 0 preset", f"VP{prefix}{net} P{prefix}_{net} 0 0"]
     return lines
 
 
-def preset(state, indent):
+def preset(state, indent, prefix=""):
     values = [state.dum] + list(state.bits)
-    return [f"{indent}alter VP{net} dc = {'$&supply' if value else '0'}" for net, value in zip(NETS, values)]
+    return [f"{indent}alter VP{prefix}{net} dc = {'$&supply' if value else '0'}" for net, value in zip(NETS, values)]
 
 
-def bisection():
-    """Control lines that leave in $upper the narrowest pulse that sets and clears every bit."""
+def bisection(source="VCLK", prefix="", probe="", stop_ns=9, figure="toggle_ps"):
+    """Control lines that leave in $upper the narrowest pulse of source that sets and clears every
+    bit, and in $first_upper the one that sets B0 from the clear; figure names the echo of $upper,
+    or None for no echo."""
     check = "(abs(level - target) < half) & (abs(dum - dum_target) < half)"
     trial = [
-        "tran 20p 9n 0 20p",
-        "meas tran level find v(Q_B$bit) at=8.9n",
-        "meas tran dum find v(Q_DUM) at=8.9n",
+        f"tran 20p {stop_ns}n 0 20p",
+        f"meas tran level find v({probe}Q_B$bit) at={stop_ns - 0.1:g}n",
+        f"meas tran dum find v({probe}Q_DUM) at={stop_ns - 0.1:g}n",
     ]
     lines = [
         "* TOGGLE WIDTH",
@@ -75,10 +79,10 @@ def bisection():
                   f"    set bit = {bit}",
                   f"    let target = {after.bits[bit]} * supply",
                   f"    let dum_target = {after.dum} * supply"]
-        lines += preset(start, "    ")
+        lines += preset(start, "    ", prefix)
         lines.append("  end")
     lines += ["  set changed = 0",
-              "  alter @VCLK[pulse] = [ 0 $&supply 4n 50p 50p $upper 20n 1 ]"]
+              f"  alter @{source}[pulse] = [ 0 $&supply 4n 50p 50p $upper 20n 1 ]"]
     lines += ["  " + line for line in trial]
     lines += [f"  if {check}",
               "    set changed = 1",
@@ -92,7 +96,7 @@ def bisection():
               "    let step = 0",
               f"    while step < {BISECTION_STEPS}",
               "      let middle = ($lower + $upper) / 2",
-              "      alter @VCLK[pulse] = [ 0 $&supply 4n 50p 50p $&middle 20n 1 ]"]
+              f"      alter @{source}[pulse] = [ 0 $&supply 4n 50p 50p $&middle 20n 1 ]"]
     lines += ["      " + line for line in trial]
     lines += [f"      if {check}",
               '        set upper = "$&middle"',
@@ -106,13 +110,18 @@ def bisection():
               "      set unresolved = 1",
               "    end",
               "  end",
-              "end",
-              "* A case that no pulse up to 2 ns moves leaves no width to report.",
+              "  if $case = 0",
+              '    set first_upper = "$upper"',
+              "  end",
+              "end"]
+    if figure is None:
+        return lines
+    lines += ["* A case that no pulse up to 2 ns moves leaves no width to report.",
               "if $unresolved = 1",
-              '  echo "toggle_ps = failed"',
+              f'  echo "{figure} = failed"',
               "else",
-              "  let toggle_ps = $upper * 1e12",
-              '  echo "toggle_ps = $&toggle_ps"',
+              f"  let {figure} = $upper * 1e12",
+              f'  echo "{figure} = $&{figure}"',
               "end"]
     return lines
 
@@ -249,11 +258,12 @@ def clocking():
 
 
 def clkwidth():
-    lines = head("* clkwidth: Clk width of the pixel at 100 ns and 10 us, over the toggle width of the counter")
+    lines = head("* clkwidth: Clk width of the pixel at 100 ns and 10 us, over the toggle width of B0 in the pixel")
     lines += ["VCLR CLR 0 0", "VCLK CLK 0 pulse(0 {vdd} 4n 50p 50p 1n 20n 1)",
               "",
               "* PIXEL",
-              "* It integrates from 20 ns, so it stays idle through every toggle trial.",
+              "* It integrates from 20 ns, so it stays idle through every toggle trial. Each D line",
+              "* carries the column load of the read port's sizing, and RS and CS stay low.",
               "XPIX VDD VSS PD VREF VBN GR CLR RS CS D7 D6 D5 D4 D3 D2 D1 D0 pixel",
               "XREF VBN VSS biasref",
               "VREF VREF 0 {vref}",
@@ -262,14 +272,71 @@ def clkwidth():
               "VGR GR 0 pwl(0 0 20n 0 20.1n {vdd})",
               "VRS RS 0 0",
               "VCS CS 0 0",
-              "IPH PD VSS 1n",
+              "IPH PD VSS 1n"]
+    lines += [f"CD{bit} D{bit} 0 {readport.bus_load_ff():g}f" for bit in range(gray.WIDTH)]
+    lines += ["",
+              "* CLK OF THE PIXEL",
+              "* For the toggle trials a source takes the one-shot's output CLK through a 1 ohm",
+              "* switch, so that each trial pulse reaches the counter through the Select gate and",
+              "* its wiring as a spike does. The switch opens before the spiking loop.",
+              "VPCLK PCLK 0 pulse(0 {vdd} 4n 50p 50p 1n 20n 1)",
+              "VFORCE FORCE 0 {vdd}",
+              "SFORCE xpix.CLK PCLK FORCE 0 force",
+              ".model force sw vt={vdd/2} vh=0 ron=1 roff=1e12",
               ".csparam half={vdd/2}", ".csparam supply={vdd}", ".csparam charge={qramp}",
               ".csparam looptol={looptol}",
               "* A tight truncation error, because the step collapses on HOLDB of the SG13G2 counter otherwise",
               ".option trtol=1 rshunt=1e15"]
     lines += preset_sources()
+    lines += preset_sources("X", "xpix.")
     lines += ["", ".control", "* made ahead of the first tran, so that it outlives its plot", "let current = 0", ""]
     lines += bisection()
+    lines += ['set counter_upper = "$upper"',
+              "set counter_unresolved = $unresolved",
+              "",
+              "* TOGGLE WIDTH IN THE PIXEL",
+              "* The same cases on the pixel's own counter, with the read port and all wiring on its",
+              "* Q nets. The trials run 3 ns longer for the delay of the Select gate.",
+              "alter @VPCLK[pulse] = [ 0 $&supply 4n 50p 50p 1n 20n 1 ]"]
+    lines += bisection(source="VPCLK", prefix="X", probe="xpix.", stop_ns=12, figure=None)
+    lines += ['set bits_upper = "$upper"',
+              "",
+              "* Each width is read at VDD/2 on CLK_INT, from the clear with the pulse that was found."]
+    lines += preset(gray.State((0,) * gray.WIDTH, 0), "")
+    lines += ["* Pass 1 takes the width that sets B0, pass 2 the one that moves every bit.",
+              "foreach pass 1 2",
+              "  if $pass = 1",
+              '    set width = "$first_upper"',
+              "  else",
+              '    set width = "$bits_upper"',
+              "  end",
+              "  alter @VPCLK[pulse] = [ 0 $&supply 4n 50p 50p $width 20n 1 ]",
+              "  tran 20p 12n 0 20p",
+              "  meas tran raised when v(xpix.CLK_INT)=$&half rise=1",
+              "  meas tran cleared when v(xpix.CLK_INT)=$&half fall=1",
+              "  if $pass = 1",
+              '    set toggle_b0 = "$&cleared"',
+              '    set toggle_b0_from = "$&raised"',
+              "  else",
+              '    set toggle_bits = "$&cleared"',
+              '    set toggle_bits_from = "$&raised"',
+              "  end",
+              "end",
+              "let b0_width = $toggle_b0 - $toggle_b0_from",
+              "let bits_width = $toggle_bits - $toggle_bits_from",
+              "if $unresolved = 1",
+              '  echo "toggle_b0_ps = failed"',
+              '  echo "toggle_bits_ps = failed"',
+              "else",
+              "  let toggle_b0_ps = b0_width * 1e12",
+              '  echo "toggle_b0_ps = $&toggle_b0_ps"',
+              "  let toggle_bits_ps = bits_width * 1e12",
+              '  echo "toggle_bits_ps = $&toggle_bits_ps"',
+              "end",
+              'set b0_width = "$&b0_width"',
+              'set bits_width = "$&bits_width"',
+              "alter VFORCE dc = 0",
+              ""]
     lines += ["",
               "* CLK WIDTH",
               "* The loop takes the options and the loop reltol of the count bench, because its own pulses",
@@ -334,11 +401,22 @@ def clkwidth():
               '    set narrowest = "$&width"',
               "  end",
               "end",
+              "* The row's ratio takes B0's toggle width in the pixel, as the specification",
+              "* does; the others take every bit in the pixel and on the counter alone.",
               "if $unresolved = 1",
               '  echo "ratio = failed"',
+              '  echo "ratio_bits = failed"',
               "else",
-              "  let ratio = $narrowest / $upper",
+              "  let ratio = $narrowest / $b0_width",
               '  echo "ratio = $&ratio"',
+              "  let ratio_bits = $narrowest / $bits_width",
+              '  echo "ratio_bits = $&ratio_bits"',
+              "end",
+              "if $counter_unresolved = 1",
+              '  echo "ratio_counter = failed"',
+              "else",
+              "  let ratio_counter = $narrowest / $counter_upper",
+              '  echo "ratio_counter = $&ratio_counter"',
               "end",
               ".endc", ".end"]
     return lines
