@@ -1,5 +1,5 @@
 * hold: DRAM node loss over 1 us while its SRAM toggles through its own write stack
-XDUT CLK CLR Q_DUM A_DUM Q_B0 A_B0 Q_B1 Q_B2 Q_B3 Q_B4 Q_B5 Q_B6 Q_B7 VDD VSS counter
+XDUT CLK CLR Q_DUM A_DUM Q_B0 A_B0 Q_B1 Q_B2 Q_B3 Q_B4 Q_B5 Q_B6 Q_B7 QA_B0 QA_B1 QA_B2 QA_B3 QA_B4 QA_B5 QA_B6 QA_B7 VDD VSS counter
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VCLR CLR 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)

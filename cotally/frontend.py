@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from cotally import equations, netlist, spice, wiring
+from cotally import equations, netlist, readport, spice, wiring
 from cotally.kits import snap_nm
 from cotally.measure import MeasureError
 from cotally.measure import linearity as linearity_measure
@@ -206,9 +206,23 @@ def resistance_body(kit):
 
 
 # CHARACTERISATION
-def toggle_widths(kit, counter_cells, work, workers):
-    """Narrowest Clk pulse that sets and clears every bit of the counter, in s, at each corner."""
-    body = netlist.include_lines(counter_cells, netlist.COUNTER_CELLS) + "\n" + netlist.bench_text("togglewidth")
+def read_load(kit, roles, folder):
+    """Deck lines that load the counter as the pixel does: the read port on QA_B0 to QA_B7 with RS
+    and CS low, the column load on each D line, and the pixel's wiring allowance on the Q and QA nets."""
+    wiring.emit(kit, roles, folder, ("readport",))
+    nets = [f"{kind}_B{bit}" for kind in ("Q", "QA") for bit in range(8)]
+    return "\n".join([netlist.include_lines(folder, ("readport",)),
+                      "XRD VSS VSS " + " ".join(f"QA_B{bit}" for bit in range(8)) + " "
+                      + " ".join(f"D{bit}" for bit in range(8)) + " VDD VSS readport"]
+                     + [f"CD{bit} D{bit} VSS {readport.bus_load_ff():g}f" for bit in range(8)]
+                     + wiring.flat_lines(kit, "pixel", nets))
+
+
+def toggle_widths(kit, roles, counter_cells, work, workers):
+    """Narrowest Clk pulse that sets and clears every bit of the counter, in s, at each corner, with
+    the counter loaded by the read port and the pixel's wiring."""
+    body = "\n".join([netlist.include_lines(counter_cells, netlist.COUNTER_CELLS), read_load(kit, roles, counter_cells),
+                      netlist.bench_text("togglewidth")])
     jobs = [dict(body=body, kit=kit, corner=corner, folder=work / f"toggle_{corner.name}", expect=("toggle_ps",))
             for corner in kit.corners]
     return {corner.name: result["toggle_ps"] * 1e-12 for corner, result in zip(kit.corners, spice.run_many(jobs, workers))}
@@ -492,7 +506,7 @@ def equation_step(kit, counter_roles, work, workers):
     start = top / 2
     counter_cells = work / "cells_counter"
     wiring.emit(kit, counter_roles, counter_cells, netlist.COUNTER_CELLS)
-    toggles = toggle_widths(kit, counter_cells, work / "toggle", workers)
+    toggles = toggle_widths(kit, roles, counter_cells, work / "toggle", workers)
 
     # CHAIN
     lengths = (kit.min_l_um, 1.0)

@@ -248,8 +248,8 @@ def counterclk(nfet, pfet):
 def membit(nfet, pfet):
     @h.module
     class membit:
-        HOLD, HOLDB, WRITE, CLR, COND, Q, A, AB, VDD, VSS = h.Ports(10)
-        QB, QA, X, Y = h.Signals(4)
+        HOLD, HOLDB, WRITE, CLR, COND, Q, QA, A, AB, VDD, VSS = h.Ports(11)
+        QB, X, Y = h.Signals(3)
 
         # SRAM AND CLEAR
         n1 = nfet("sram_n")(d=Q, g=QB, s=VSS, b=VSS)
@@ -259,6 +259,7 @@ def membit(nfet, pfet):
         n3 = nfet("clear_n")(d=Q, g=CLR, s=VSS, b=VSS)
 
         # BUFFER, SWITCH AND CAPACITOR
+        # QA also feeds the read port, so that its load stays off the SRAM node.
         n4 = nfet("buffer_n")(d=QA, g=QB, s=VSS, b=VSS)
         p4 = pfet("buffer_p")(d=QA, g=QB, s=VDD, b=VDD)
         n5 = nfet("switch_n")(d=QA, g=HOLDB, s=A, b=VSS)
@@ -279,10 +280,11 @@ def dumbit(membit):
     @h.module
     class dumbit:
         HOLD, HOLDB, WRITE, CLR, Q, A, AB, VDD, VSS = h.Ports(9)
+        QA = h.Signal()
 
         bit = membit(
             HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, COND=VDD,
-            Q=Q, A=A, AB=AB, VDD=VDD, VSS=VSS,
+            Q=Q, QA=QA, A=A, AB=AB, VDD=VDD, VSS=VSS,
         )
     return dumbit
 
@@ -290,12 +292,12 @@ def dumbit(membit):
 def graybit(nfet, pfet, membit):
     @h.module
     class graybit:
-        HOLD, HOLDB, WRITE, CLR, PIN, APREV, APREVB, POUT, Q, A, AB, VDD, VSS = h.Ports(13)
+        HOLD, HOLDB, WRITE, CLR, PIN, APREV, APREVB, POUT, Q, QA, A, AB, VDD, VSS = h.Ports(14)
         COND = h.Signal()
 
         bit = membit(
             HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, COND=COND,
-            Q=Q, A=A, AB=AB, VDD=VDD, VSS=VSS,
+            Q=Q, QA=QA, A=A, AB=AB, VDD=VDD, VSS=VSS,
         )
 
         # LADDER STAGE
@@ -312,7 +314,7 @@ def bitslice(counterclk, dumbit, graybit):
     @h.module
     class bitslice:
         CLK, CLR, Q_DUM, A_DUM, Q_B0, A_B0, VDD, VSS = h.Ports(8)
-        HOLD, HOLDB, WRITE, AB_DUM, P1, AB_B0 = h.Signals(6)
+        HOLD, HOLDB, WRITE, AB_DUM, P1, AB_B0, QA_B0 = h.Signals(7)
 
         ck = counterclk(CLK=CLK, HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, VDD=VDD, VSS=VSS)
         dum = dumbit(
@@ -324,7 +326,7 @@ def bitslice(counterclk, dumbit, graybit):
         b0 = graybit(
             HOLD=HOLD, HOLDB=HOLDB, WRITE=WRITE, CLR=CLR, PIN=VDD,
             APREV=AB_DUM, APREVB=A_DUM, POUT=P1,
-            Q=Q_B0, A=A_B0, AB=AB_B0, VDD=VDD, VSS=VSS,
+            Q=Q_B0, QA=QA_B0, A=A_B0, AB=AB_B0, VDD=VDD, VSS=VSS,
         )
     return bitslice
 
@@ -332,7 +334,9 @@ def bitslice(counterclk, dumbit, graybit):
 def counter(counterclk, dumbit, graybit):
     # The counter is built bit by bit in a loop rather than declared as a class
     counter = h.Module(name="counter")
-    ports = ["CLK", "CLR", "Q_DUM", "A_DUM", "Q_B0", "A_B0"] + [f"Q_B{bit}" for bit in range(1, 8)] + ["VDD", "VSS"]
+    # QA_B0 to QA_B7 are the buffered copies of Q that the read port takes.
+    ports = ["CLK", "CLR", "Q_DUM", "A_DUM", "Q_B0", "A_B0"] + [f"Q_B{bit}" for bit in range(1, 8)] \
+        + [f"QA_B{bit}" for bit in range(8)] + ["VDD", "VSS"]
     for name in ports:
         counter.add(h.Port(name=name))
     for name in ["HOLD", "HOLDB", "WRITE", "AB_DUM"] + [f"A_B{bit}" for bit in range(1, 8)] \
@@ -352,7 +356,7 @@ def counter(counterclk, dumbit, graybit):
         counter.add(graybit(
             CLR=net("CLR"), PIN=net("VDD") if bit == 0 else net(f"P{bit}"),
             APREV=select[0], APREVB=select[1], POUT=net(f"P{bit + 1}"),
-            Q=net(f"Q_B{bit}"), A=net(f"A_B{bit}"), AB=net(f"AB_B{bit}"), **clock, **supplies,
+            Q=net(f"Q_B{bit}"), QA=net(f"QA_B{bit}"), A=net(f"A_B{bit}"), AB=net(f"AB_B{bit}"), **clock, **supplies,
         ), name=f"b{bit}")
         previous = (net(f"A_B{bit}"), net(f"AB_B{bit}"))
     return counter
@@ -549,15 +553,17 @@ def pixel(frontend, counter, readport, photodiode):
     pixel = h.Module(name="pixel")
     for name in ["VDD", "VSS", "PD", "VREF", "VBN", "GR", "CLR", "RS", "CS"] + [f"D{bit}" for bit in reversed(range(8))]:
         pixel.add(h.Port(name=name))
-    for name in ["CLK", "CLK_INT", "Q_DUM", "A_DUM", "A_B0"] + [f"Q_B{bit}" for bit in range(8)]:
+    for name in ["CLK", "CLK_INT", "Q_DUM", "A_DUM", "A_B0"] + [f"Q_B{bit}" for bit in range(8)] + [f"QA_B{bit}" for bit in range(8)]:
         pixel.add(h.Signal(name=name))
     net = pixel.get
     supplies = dict(VDD=net("VDD"), VSS=net("VSS"))
     pixel.add(frontend(PD=net("PD"), VREF=net("VREF"), VBN=net("VBN"), GR=net("GR"), RS=net("RS"), CS=net("CS"),
                        CLK=net("CLK"), CLK_INT=net("CLK_INT"), **supplies), name="fe")
     pixel.add(counter(CLK=net("CLK_INT"), CLR=net("CLR"), Q_DUM=net("Q_DUM"), A_DUM=net("A_DUM"), A_B0=net("A_B0"),
-                      **{f"Q_B{bit}": net(f"Q_B{bit}") for bit in range(8)}, **supplies), name="cnt")
-    pixel.add(readport(RS=net("RS"), CS=net("CS"), **{f"Q_B{bit}": net(f"Q_B{bit}") for bit in range(8)},
+                      **{f"Q_B{bit}": net(f"Q_B{bit}") for bit in range(8)},
+                      **{f"QA_B{bit}": net(f"QA_B{bit}") for bit in range(8)}, **supplies), name="cnt")
+    # The read port takes the buffered copies QA_B0 to QA_B7, not the SRAM nodes.
+    pixel.add(readport(RS=net("RS"), CS=net("CS"), **{f"Q_B{bit}": net(f"QA_B{bit}") for bit in range(8)},
                        **{f"D{bit}": net(f"D{bit}") for bit in range(8)}, **supplies), name="rd")
     pixel.add(photodiode(PD=net("PD"), VSS=net("VSS")), name="pd")
     return pixel

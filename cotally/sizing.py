@@ -113,7 +113,7 @@ def dram_body(kit, cells):
         "VCLR CLR 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)",
         "VCLK CLK 0 pulse(0 {vdd} 20n 100p 100p 1.2u 1.5u 2)",
         "XCK CLK HOLD HOLDB WRITE VDD 0 counterclk",
-        "XB HOLD HOLDB WRITE CLR VDD Q A AB VDD 0 membit",
+        "XB HOLD HOLDB WRITE CLR VDD Q QA A AB VDD 0 membit",
         f"IINJ 0 A pwl(0 0 1.1u 0 1.1001u {current:.6g} 1.11u {current:.6g} 1.1101u 0 "
         f"2.6u 0 2.6001u {-current:.6g} 2.61u {-current:.6g} 2.6101u 0)",
         kit.device("CREF", "pmos", "VDD", "AR", "VDD", "VDD", side, side),
@@ -355,11 +355,12 @@ def size(kit_name, workers=2, out_root=ROOT, netlist_path="hdl21"):
         margin, margin_at = check_clock(margins)
         say(f"  {kit.name}: least margin {margin:.1f} ps at {margin_at}")
 
-        front = size_frontend(kit, roles, work / "frontend", workers)
-
+        # The read port is sized first, because the toggle width is taken with it on the counter.
         read_roles, read_figures = readport.size(kit, currents)
         say(f"  {kit.name}: read port {read_roles['read_n'][0]} and {read_roles['read_p'][0]} um, "
             f"{read_figures['access_n_ns']:.3g} and {read_figures['access_p_ns']:.3g} ns on {read_figures['bus_load_ff']:.3g} fF")
+
+        front = size_frontend(kit, dict(roles, **read_roles), work / "frontend", workers)
 
         misses = droop_misses + front["misses"]
         sizing = {
@@ -484,7 +485,7 @@ FRONTEND_ROWS = (
     ("nonlinearity_pct", "Nonlinearity, weighted fit, whole loop", " %"),
     ("trip_sigma_mv", "Trip sigma, 40 samples", " mV"),
     ("supply_ua", "Front-end supply current at 1 MHz", " uA"),
-    ("clk_ratio", "Clk width over the counter toggle width", ""),
+    ("clk_ratio", "Clk width over the loaded counter's toggle width", ""),
     ("one_stage_ratio", "The same with one chain stage", ""),
     ("reset_mv", "Sense node short of VDD after reset", " mV"),
     ("headroom_v", "Comparator headroom over Vdsat + 0.1 V", " V"),
@@ -600,7 +601,7 @@ def check_main(kit_name, workers):
         sizing = record.load(ROOT / "sizing" / f"{kit.name}.toml", kit.name)
         wiring.use(kit, wiring.committed(kit))
         roles, _, currents, *_ = equation_step(kit, work, workers)
-        counter = {role: sizing["roles"][role] for role in record.COUNTER_ROLES}
+        counter = {role: sizing["roles"][role] for role in record.COUNTER_ROLES + record.READPORT_ROLES}
         front, operating, _ = frontend.equation_step(kit, counter, work / "frontend", workers)
         read_roles, _ = readport.size(kit, currents)
     except (record.RecordError, SizingError, frontend.FrontendError, spice.SpiceError, ValueError, wiring.WiringError) as error:

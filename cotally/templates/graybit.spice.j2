@@ -1,5 +1,5 @@
-.subckt graybit HOLD HOLDB WRITE CLR PIN APREV APREVB POUT Q A AB VDD VSS
-X1 HOLD HOLDB WRITE CLR COND Q A AB VDD VSS membit
+.subckt graybit HOLD HOLDB WRITE CLR PIN APREV APREVB POUT Q QA A AB VDD VSS
+X1 HOLD HOLDB WRITE CLR COND Q QA A AB VDD VSS membit
 * LADDER STAGE
 * PIN goes to COND when APREV is set and on to POUT when it is clear
 {{ nfet("XN1", "PIN", "APREV", "COND", "VSS", "ladder_n") }}

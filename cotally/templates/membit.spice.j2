@@ -1,4 +1,4 @@
-.subckt membit HOLD HOLDB WRITE CLR COND Q A AB VDD VSS
+.subckt membit HOLD HOLDB WRITE CLR COND Q QA A AB VDD VSS
 * SRAM AND CLEAR
 {{ nfet("XN1", "Q", "QB", "VSS", "VSS", "sram_n") }}
 {{ pfet("XP1", "Q", "QB", "VDD", "VDD", "sram_p") }}
@@ -7,7 +7,9 @@
 {{ nfet("XN3", "Q", "CLR", "VSS", "VSS", "clear_n") }}
 * BUFFER, DRAM SWITCH AND CAPACITOR
 * The switch is fed from a buffer, not from Q, so that the old charge on A
-* cannot pull the SRAM back when HOLD falls.
+* cannot pull the SRAM back when HOLD falls. The read port takes the same
+* buffered copy QA, so that its gates and route load the buffer and not the
+* SRAM node that a write must raise.
 {{ nfet("XN4", "QA", "QB", "VSS", "VSS", "buffer_n") }}
 {{ pfet("XP4", "QA", "QB", "VDD", "VDD", "buffer_p") }}
 {{ nfet("XN5", "QA", "HOLDB", "A", "VSS", "switch_n") }}

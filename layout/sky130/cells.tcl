@@ -347,6 +347,14 @@ proc port_rect {port} {
         }
         return [list metal1 [expr {$x - $h}] [expr {$frame(height) - $frame(rail)}] [expr {$x + $h}] $frame(height)]
     }
+    set columns [expr {[info exists cell(columns)] ? $cell(columns) : {}}]
+    foreach pin $columns {
+        lassign $pin kind side x net
+        if {$net eq $port} {
+            set li [expr {$rule(li) / 2}]
+            return [list locali [expr {$x - $li}] $frame(n_top) [expr {$x + $li}] $frame(p_bottom)]
+        }
+    }
     if {[dict exists $cell(pins) $port]} {
         set y [row_y [dict get $cell(rows) $port]]
         set x [label_x $port]

@@ -536,10 +536,10 @@ proc assign_rows {} {
 
     # A net whose only pin is a column through the channel, such as the
     # output of an inverter that feeds a switch on the same junction, needs
-    # no row.
+    # no row. A port of that kind (QA of membit) is labelled on its column.
     dict for {net list} $cell(pins) {
         if {[llength $list] == 1 && [lrange [lindex $list 0] 0 1] eq {stub np} \
-                && $net ni $cell(ports) && [lsearch -index 0 [cell_edges] $net] < 0} {
+                && [lsearch -index 0 [cell_edges] $net] < 0} {
             lappend cell(columns) [lindex $list 0]
             dict unset cell(pins) $net
         }

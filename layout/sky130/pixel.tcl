@@ -437,7 +437,7 @@ proc draw_pixel {} {
     # ROUTES
     set blocks [counter_metal3 $x0 $y0]
     lappend blocks $riser
-    set base [lindex [q_tap 0 $x0 $y0] 2]
+    set base [lindex [qa_tap 0 $x0 $y0] 2]
     set first [expr {$base - (($base - $low) / $pixel(track_pitch)) * $pixel(track_pitch)}]
     foreach item [assign_tracks [pixel_routes $x0 $y0] $blocks $first $high] {
         route {*}$item
@@ -455,7 +455,7 @@ proc draw_pixel {} {
         label_spot $port [pixel_label $port] $index
         incr index
     }
-    foreach net {CLK_INT Q_DUM Q_B0 Q_B1 Q_B2 Q_B3 Q_B4 Q_B5 Q_B6 Q_B7 A_B0} {
+    foreach net {CLK_INT Q_DUM Q_B0 Q_B1 Q_B2 Q_B3 Q_B4 Q_B5 Q_B6 Q_B7 A_B0 QA_B0 QA_B1 QA_B2 QA_B3 QA_B4 QA_B5 QA_B6 QA_B7} {
         label_spot $net [pixel_label $net]
     }
     set extent(pixel) [expr {$x0 + $width + $gap + $w}]
@@ -487,19 +487,20 @@ proc read_pixel {} {
     return $ports
 }
 
-# The Q output of a graybit is reached on the li1 column of its membit,
-# over the contact of the Q junction in the p row.
-proc q_tap {bit x0 y0} {
+# The buffered copy QA of a graybit, which the read port takes, is reached on
+# the li1 column of its membit, over the contact of the QA junction in the p
+# row.
+proc qa_tap {bit x0 y0} {
     global plans offsets frame rule
     array set membit $plans(membit)
     set column {}
-    foreach pin [dict get $membit(pins) Q] {
-        if {[lrange $pin 0 1] eq {stub p}} {
+    foreach pin $membit(columns) {
+        if {[lindex $pin 3] eq "QA"} {
             set column [lindex $pin 2]
         }
     }
     if {$column eq {}} {
-        fail "pixel: membit has no Q contact in its p row"
+        fail "pixel: membit has no QA column"
     }
     set x [expr {$x0 + $offsets(counter,xb$bit) + $offsets(graybit,xbit) + $column}]
     set y [expr {$y0 + $frame(p_bottom) + $rule(diff_licon_end) + $rule(licon) / 2}]
@@ -515,7 +516,7 @@ proc block_pin {inst port} {
 proc pixel_routes {x0 y0} {
     set routes {}
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend routes [list Q_B$bit [list [q_tap $bit $x0 $y0] [block_pin xrd Q_B$bit]]]
+        lappend routes [list QA_B$bit [list [qa_tap $bit $x0 $y0] [block_pin xrd Q_B$bit]]]
     }
     lappend routes [list CLK_INT [list [block_pin xcnt CLK] [block_pin xfe CLK_INT]]]
     return $routes
