@@ -36,7 +36,7 @@ set size(oneshot_n) {0.420 0.970}
 set size(oneshot_p) {0.840 0.970}
 set size(clkb_n) {0.420 0.150}
 set size(clkb_p) {0.840 0.150}
-set size(reset_p) {1.545 0.150}
+set size(reset_p) {1.560 0.150}
 set size(global_p) {0.420 0.150}
 set size(seldelay_n) {0.420 0.600}
 set size(seldelay_p) {0.840 0.600}
