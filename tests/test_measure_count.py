@@ -201,6 +201,21 @@ def test_committed_decks_are_current():
         assert (ROOT / "benches" / f"{name}.sp").read_text() == text, f"benches/{name}.sp is stale; run python -m cotally.decks"
 
 
+def test_clkwidth_deck_takes_the_ratio_from_the_pixel():
+    deck = (ROOT / "benches" / "clkwidth.sp").read_text()
+    control = deck.split(".control", 1)[1]
+    # The pixel's bisection drives the pixel's CLK, presets and reads the pixel's Q nets.
+    assert "alter @VPCLK[pulse] = [ 0 $&supply 4n 50p 50p $&middle 20n 1 ]" in control
+    assert "meas tran level find v(xpix.Q_B$bit) at=11.9n" in control
+    for net in decks.NETS:
+        assert f"SPX{net} xpix.Q_{net} PX_{net} LOAD 0 preset" in deck
+    # The switch on CLK opens before the first spike of the loop, and the row divides by B0's width.
+    assert "SFORCE xpix.CLK PCLK FORCE 0 force" in deck
+    assert control.index("alter VFORCE dc = 0") < control.index("tran $&step $&stop 0 $&step")
+    assert "let ratio = $narrowest / $b0_width" in control
+    assert "let ratio_counter = $narrowest / $counter_upper" in control
+
+
 def test_countwrap_presets_are_the_model_states():
     text = (ROOT / "benches" / "countwrap.sp").read_text()
     blocks = text.split("  if $bit = ")[1:]
