@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep every finding against the pixel plan here, with the case that fails, the change it caused and the run that covers it. R1 to R11 come from the first design review, S1 to S5 from the second, T1 to T5 from the third, which reviewed the changes of the plan, and U1 to U5, V1 to V3 and M1 to M3 from the fourth, made after the pixel was laid out. A finding whose block is not built yet names the step of the order of work that must cover it, and its case stands in the reason of a row of ``signoff/pending``.
+We keep every finding against the pixel plan here, with the case that fails, the change it caused and the run that covers it. R1 to R11 come from the first design review, S1 to S5 from the second, T1 to T5 from the third, which reviewed the changes of the plan, and U1 to U5, V1 to V3 and M1 to M3 from the fourth, made after the pixel was laid out. P1 came from a bench of the laid-out pixel. A finding whose block is not built yet names the step of the order of work that must cover it, and its case stands in the reason of a row of ``signoff/pending``.
 
 First review
 ------------
@@ -191,6 +191,11 @@ The measurements behind U1 to U5 were made on the pixel as first laid out. V1 to
      - A closing that ended outside a limit wrote no record, so the row could not be carried as unmet with its best value.
      - The record is written with the best values and an ``outside_limit`` list, and the run then exits non-zero. ``make size`` sizes both kits either way.
      - ``tests/test_sizing.py`` (a record outside a limit exits non-zero, a droop just past its limit in both orders, a missed droop target keeps the best capacitor) and ``tests/test_frontend.py`` (the record lists every figure outside a limit).
+   * - P1
+     - serious
+     - Toggle width bisected on a lone counter; in the pixel the read port loaded Q_B0, ratio 1.72 at ss/85 C.
+     - The read port takes the buffered copy QA.
+     - clkwidth on the extracted pixel.
    * - U5
      - serious
      - The pixel is a 111 x 11.9 um strip, 9.4 times as wide as it is tall, which no array samples at one pitch.

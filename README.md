@@ -15,7 +15,7 @@ Both set up what they need first (`make setup` builds `.venv` for cotally and `.
 
 The sizing closes on netlists that carry what the layout adds: the drain and source junctions of every SKY130 device (SG13G2's models derive their own from the width and the finger count `ng` that its lines carry), and a wiring allowance on every named net from the `[wiring]` table of the sizing record. `cotally wiring --kit KIT` fills that table from signoff's extraction of each laid-out cell (after `make layout`, with the layout committed), and a kit with no layout borrows the other kit's allowance, scaled by the square root of the cells' area ratio. A change of sizes is therefore followed by `make layout`, `cotally wiring` on both kits (SKY130 first) and `make size` again, at most twice.
 
-For this release SKY130 was sized with `cotally size --kit sky130 --workers 3` (37 minutes, 575 ngspice runs, while other simulations shared the machine), and SG13G2, after its lines took their finger counts and its pair the longer list of shapes, twice with `--workers 7` and `cotally wiring --kit sg13g2` before each (42 and 41 minutes, 951 and 1234 ngspice runs, 2026-12-22, doc/comparator_study.md). For each kit `make size` sizes the counter cells, checks that WRITE lies inside HOLD on the nine-bit counter, then sizes the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It also sizes the read port from an equation for one column of the 4x4 tile. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such. A simulated figure outside a limit of the specification is still written to the record with its best value and listed under `outside_limit`, and the run then exits non-zero, so that the row can be carried to sign-off as unmet.
+For this release both kits were sized at once on eight cores, after the read port moved to the buffered copies QA_B0 to QA_B7 and `cotally wiring` had read the new layout: SKY130 with `cotally size --kit sky130 --workers 3` (12 minutes, 575 ngspice runs) and SG13G2 with `--workers 5` (22 minutes, 1234 ngspice runs), 2026-12-22. For each kit `make size` sizes the counter cells, checks that WRITE lies inside HOLD on the nine-bit counter, then sizes the front end: an equation step from short characterisation runs, the comparator study (three candidates through the same loop bench at every corner), and the closing against the whole loop at seven photocurrents and three corners. It also sizes the read port from an equation for one column of the 4x4 tile. It prints one line per step and ends with a table of every target against its equation and simulated value. A target that is missed but still inside the specification's limit is marked MISSED in the table and recorded as such. A simulated figure outside a limit of the specification is still written to the record with its best value and listed under `outside_limit`, and the run then exits non-zero, so that the row can be carried to sign-off as unmet.
 
 ## Sign-off
 

@@ -8,7 +8,7 @@ Every candidate runs through `benches/linearity_frontend.sp` on the frontend cel
 
 ## Candidates from `make size`
 
-All three share the pair, mirror, VREF, chain and reset switch of the equation step, and run at the same bias current, the supply target less the share kept for the counter and read port (3.4 uA), on the parasitic-aware netlists (junctions and the wiring allowance). Figures from the `[[study]]` rows of sizing/sky130.toml (the SKY130 record of this release) and sizing/sg13g2.toml (the second SG13G2 `make size` of 2026-12-22). The first round ran the same bench on the bare schematic, where the figures were about half these; they are not kept here.
+All three share the pair, mirror, VREF, chain and reset switch of the equation step, and run at the same bias current, the supply target less the share kept for the counter and read port (3.4 uA), on the parasitic-aware netlists (junctions and the wiring allowance). Figures from the `[[study]]` rows of sizing/sky130.toml (the SKY130 record of this release) and sizing/sg13g2.toml (the SG13G2 record of this release, commit a6f1837). The first round ran the same bench on the bare schematic, where the figures were about half these; they are not kept here.
 
 | Candidate | Added to the two-stage comparator |
 |---|---|
@@ -20,29 +20,29 @@ SKY130, VREF 0.93 V, bias 3.4 uA, pair 2/2 um, mirror 1/1 um:
 
 | Candidate | Corner | Supply (uA) | Dead time at 98 ns (ns) | Nonlinearity (%) | Unweighted (%) | Share of full scale (%) |
 |---|---|---|---|---|---|---|
-| two_stage | tt | 3.72 | 9.17 | 4.53 | 36.1 | 4.74 |
-| two_stage | ss/85 C | 3.77 | 10.28 | 5.07 | 38.9 | 5.34 |
-| two_stage | ff/-40 C | 3.63 | 8.14 | 4.01 | 33.1 | 4.18 |
-| positive_feedback | tt | 3.73 | 9.41 | 4.62 | 36.5 | 4.84 |
-| positive_feedback | ss/85 C | 3.77 | 10.55 | 5.19 | 39.4 | 5.47 |
-| positive_feedback | ff/-40 C | 3.64 | 8.36 | 4.04 | 33.3 | 4.21 |
-| tail_boost | tt | 3.95 | 8.75 | 4.43 | 35.5 | 4.63 |
-| tail_boost | ss/85 C | 4.14 | 9.07 | 4.66 | 36.8 | 4.89 |
-| tail_boost | ff/-40 C | 3.82 | 8.09 | 4.07 | 33.5 | 4.24 |
+| two_stage | tt | 3.72 | 9.16 | 4.52 | 36.0 | 4.74 |
+| two_stage | ss/85 C | 3.77 | 10.27 | 5.07 | 38.8 | 5.34 |
+| two_stage | ff/-40 C | 3.63 | 8.13 | 4.00 | 33.1 | 4.17 |
+| positive_feedback | tt | 3.73 | 9.40 | 4.61 | 36.5 | 4.84 |
+| positive_feedback | ss/85 C | 3.77 | 10.54 | 5.19 | 39.4 | 5.47 |
+| positive_feedback | ff/-40 C | 3.64 | 8.35 | 4.03 | 33.3 | 4.20 |
+| tail_boost | tt | 3.95 | 8.74 | 4.42 | 35.5 | 4.63 |
+| tail_boost | ss/85 C | 4.14 | 9.05 | 4.66 | 36.8 | 4.88 |
+| tail_boost | ff/-40 C | 3.82 | 8.08 | 4.06 | 33.4 | 4.24 |
 
 SG13G2, VREF 0.59 V, bias 3.4 uA, pair 2.5/0.625 um, mirror 1/0.5 um:
 
 | Candidate | Corner | Supply (uA) | Dead time at 98 ns (ns) | Nonlinearity (%) | Unweighted (%) | Share of full scale (%) |
 |---|---|---|---|---|---|---|
-| two_stage | tt | 3.96 | 6.91 | 3.39 | 29.5 | 3.51 |
-| two_stage | ss/85 C | 3.83 | 8.49 | 4.07 | 33.6 | 4.25 |
-| two_stage | ff/-40 C | 4.09 | 5.54 | 2.80 | 25.5 | 2.88 |
-| positive_feedback | tt | 3.96 | 6.99 | 3.44 | 29.8 | 3.57 |
-| positive_feedback | ss/85 C | 3.83 | 8.60 | 4.15 | 34.0 | 4.33 |
-| positive_feedback | ff/-40 C | 4.09 | 5.60 | 2.84 | 25.8 | 2.92 |
-| tail_boost | tt | 4.08 | 7.02 | 3.47 | 30.0 | 3.59 |
-| tail_boost | ss/85 C | 3.97 | 8.52 | 4.13 | 33.9 | 4.30 |
-| tail_boost | ff/-40 C | 4.19 | 5.73 | 2.90 | 26.3 | 2.99 |
+| two_stage | tt | 3.96 | 6.86 | 3.37 | 29.3 | 3.48 |
+| two_stage | ss/85 C | 3.83 | 8.43 | 4.05 | 33.5 | 4.22 |
+| two_stage | ff/-40 C | 4.09 | 5.49 | 2.78 | 25.4 | 2.86 |
+| positive_feedback | tt | 3.95 | 6.94 | 3.42 | 29.7 | 3.54 |
+| positive_feedback | ss/85 C | 3.83 | 8.54 | 4.12 | 33.9 | 4.30 |
+| positive_feedback | ff/-40 C | 4.09 | 5.55 | 2.81 | 25.6 | 2.90 |
+| tail_boost | tt | 4.08 | 6.97 | 3.45 | 29.9 | 3.57 |
+| tail_boost | ss/85 C | 3.97 | 8.46 | 4.10 | 33.8 | 4.27 |
+| tail_boost | ff/-40 C | 4.19 | 5.68 | 2.88 | 26.1 | 2.97 |
 
 The positive feedback acts only once CMP has started to rise, which is after the slow part of the delay, and the extra device loads X, so it is slower on both kits. The tail boost takes 0.1 to 0.4 uA more; on SKY130 it gains 0.41 points at ss/85 C (4.66 % against 5.07 %), on SG13G2 it loses 0.06 points there. No candidate meets 3 % at ss/85 C on these netlists, which the gate to layout asks, so none is chosen by it; the plain two-stage comparator stays on both kits, and the structures whose X rests near the trip level are the second round's (issue 16).
 

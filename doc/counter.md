@@ -7,6 +7,7 @@ The counter memory holds the parity bit Dum and the Gray bits B0 to B7, each a m
 | CLK | counter clock input, one pulse a count |
 | CLR | high: every SRAM cell and, through the closed DRAM gates, every A node cleared |
 | Q_DUM, Q_B0 to Q_B7 | SRAM outputs, sampled by the count benches |
+| QA_B0 to QA_B7 | buffered copies of Q_B0 to Q_B7, from the inverter that also feeds each bit's DRAM switch; the read port takes these |
 | A_DUM, A_B0 | DRAM nodes of Dum and B0, read by the hold bench |
 | VDD, VSS | supplies |
 

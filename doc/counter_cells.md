@@ -10,7 +10,7 @@ counterclk is self-timed. HOLDB is NOR(Clk, WRITE delayed) and HOLD its inverse,
 
 We met two ways in which the SRAM can be disturbed after a write:
 
-- When HOLD falls, the old charge on A meets the new value. The gate is fed from a buffer, never from Q, so A is recharged by the buffer and the SRAM does not see it.
+- When HOLD falls, the old charge on A meets the new value. The gate is fed from a buffer, never from Q, so A is recharged by the buffer and the SRAM does not see it. The read port takes the same buffered copy (QA), so its gates and route load the buffer and not the SRAM node.
 - When A changes, the stack device that it opens joins the high SRAM side to the stack's inner nodes, which the write left at VSS. The characterisation run records how far the high side dips while A changes, and sizing fails below 0.75 VDD. The worst figures are 0.895 VDD on SKY130 and 0.906 VDD on SG13G2, both at ff, 85 C, 0.9 VDD. The dip grows with the stack's width. Since the SG13G2 lines carry their finger counts (2026-12-22), a minimum SG13G2 SRAM keeps 0.930 VDD at ss/85 C with its own stack, 0.798 VDD with a 2 um one and 0.690 VDD with a 3 um one (0.946, 0.769 and 0.624 VDD before).
 
 The SRAM has a pull-up three times the minimum length and a pull-down twice the minimum width. The weak pull-up lets the write stack stay narrow (0.18 um on SG13G2, where a minimum cell needs 0.505 um).

@@ -50,10 +50,10 @@ The pixel is 1318.3 um2 against an estimate of about 1115 um2. The difference is
 | PD | met2 from the diode's contact ring to the frontend's PD row, 3.4 um |
 | RS, CS | met2 along the upper row, to the frontend and the readport |
 | CLK_INT | met3 and met4 from the Select gate down to the counter's CLK |
-| Q_B0 to Q_B7 | met3 and met4 from the li1 column of each membit up to the readport |
+| QA_B0 to QA_B7 | met3 and met4 from the li1 column of each membit's QA junction (the buffer that also feeds its DRAM switch) up to the readport |
 | VDD, VSS | rails of both rows, the rings strapped to VSS in met1, and a met3 riser at the right end joining the VSS rails of the two rows |
 
-No metal is drawn over the window. The extracted netlist keeps the probe names CLK_INT, Q_DUM, Q_B0 to Q_B7 and A_B0. CLK_INT couples 0.90 fF to Q_B0 along their parallel met4 tracks.
+No metal is drawn over the window. The extracted netlist keeps the probe names CLK_INT, Q_DUM, Q_B0 to Q_B7, A_B0 and QA_B0 to QA_B7. In `signoff extract` of the pixel at layout commit 98fe2c0, QA_B0 couples 1.29 fF to CLK_INT and 3.6 fF to QA_B1 along their met4 tracks; both are driven nodes, and the SRAM node Q_B0 carries 2.16 fF in all.
 
 ## Towards a smaller pixel
 

@@ -22,7 +22,7 @@ The delay on a ramp comes from X having to fall from VDD to the second stage's t
 
 ### One-shot
 
-CMP's rising edge sets the pulse latch through the arming latch, and the latch clears itself through the three-stage chain, so every pulse is the chain's width whatever CMP does meanwhile. The arming latch is set only once CMP has been low with Clk low, so a CMP that stays high after a pulse cannot start another one. Each chain stage is a minimum-width inverter of longer channel, whose length is closed so that the Clk width on CLK_INT is 2.75 times the narrowest Clk pulse that toggles every bit at the narrowest corner, both taken on the parasitic-aware netlists (Sizing below). The bare schematic once needed an aim of 3.3, because extraction widened the toggle width more than the Clk width (doc/pixel.md). The same chain cut to one stage gives less than twice that pulse, which the chain fault relies on.
+CMP's rising edge sets the pulse latch through the arming latch, and the latch clears itself through the three-stage chain, so every pulse is the chain's width whatever CMP does meanwhile. The arming latch is set only once CMP has been low with Clk low, so a CMP that stays high after a pulse cannot start another one. Each chain stage is a minimum-width inverter of longer channel, whose length is closed so that the Clk width on CLK_INT is 2.75 times the narrowest Clk pulse that toggles every bit at the narrowest corner, both taken on the parasitic-aware netlists, with the counter loaded as in the pixel: the read port on QA_B0 to QA_B7, the column load on its D lines and the pixel's wiring allowance on the Q and QA nets (Sizing below). The bare schematic once needed an aim of 3.3, because extraction widened the toggle width more than the Clk width (doc/pixel.md). The same chain cut to one stage gives less than twice that pulse, which the chain fault relies on.
 
 Note that the one-shot does not yet fire again while CMP stays high (design review S4). That case is built with the pixel.
 
@@ -40,7 +40,7 @@ Select = RS AND CS is taken into a latch that is open only while both Clk and it
 
 
 1. The window is 20 % of the pixel area row of the locked limits, the paper's fill factor (the robust read-out paper, Section V), and the diode is the window less a 1 um ring.
-2. The narrowest Clk pulse that toggles Dum and B0 of the bitslice is found by bisection at every corner.
+2. The narrowest Clk pulse that sets and clears every bit of the counter, with the read port and the pixel's wiring on it, is found by bisection at every corner.
 3. The chain stage length comes from the one-shot's Clk width at two lengths.
 4. The pair and the mirror are chosen from a grid as the pair whose equation trip sigma (the kit's own mismatch formula per device type, the mirror referred by gm_p/gm_n) meets 6 mV, whose analog devices keep V_DS at least V_dsat + 0.1 V at the three corners and at 85 C, 0.9 VDD, and whose equation delay is least.
 5. VREF is the lowest level on a 10 mV grid that keeps that headroom. A low VREF squeezes the tail and a high one the pair, so the window closes from both sides.

@@ -15,11 +15,11 @@ The pixel joins the front end, the nine-bit counter memory, the read port and th
 | RS, CS | in | row and column select, Select = RS AND CS |
 | D7 to D0 | out | tri-state, NOT B7 to NOT B0 while Select is high |
 
-The top cell also labels CLK_INT (Clk after the Select gate), Q_DUM, Q_B0 to Q_B7 and A_B0, so that the benches probe them as v(xdut.NET) on the schematic and on the extracted layout alike.
+The top cell also labels CLK_INT (Clk after the Select gate), Q_DUM, Q_B0 to Q_B7, A_B0 and QA_B0 to QA_B7, so that the benches probe them as v(xdut.NET) on the schematic and on the extracted layout alike.
 
 ## Read port
 
-The read port is eight tri-state inverters with their enable devices next to the bus, and a NAND and an inverter that make Select from RS and CS. Each bit drives the inverse of its SRAM node Q, so the bus carries the inverted Gray code. We chose that polarity because Q is the only node of the bit that the counter brings out, and a buffered true output would cost two more devices a bit. A bench that reads D must invert it before the comparison with the model.
+The read port is eight tri-state inverters with their enable devices next to the bus, and a NAND and an inverter that make Select from RS and CS. Each bit's inverter takes QA, the buffered copy of its SRAM node Q that also feeds the bit's DRAM switch (counter ports QA_B0 to QA_B7), so the bus carries the inverted Gray code. The read port's gates and their route across the pixel, 1.4 to 7.1 fF a bit in the `[wiring]` table, load that buffer and not the SRAM node, which a write must raise through the SRAM's weak pull-up. A bench that reads D must invert it before the comparison with the model.
 
 The drivers are sized for one column of the 4x4 tile: four drivers of 1.5 fF each, four pixel pitches of met2 at 0.2 fF/um and 5 fF for the reader at the tile edge, 32.2 fF in all. A stack of two devices must swing that load by VDD/2 within 10 ns, a fifth of the 50 ns access row, with the weakest device current of the sizing record's six conditions. Minimum devices do it in 0.55 ns (nfet) and 1.2 ns (pfet) on SKY130, so both are recorded as a bound (`[readport]` of the sizing record).
 
@@ -28,7 +28,7 @@ The drivers are sized for one column of the 4x4 tile: four drivers of 1.5 fF eac
 | Bench | Row | Cell | What it does |
 |---|---|---|---|
 | count (pixelcount) | count_errors | pixel | 255 spikes from CLR with Select low, at the photocurrent that the fit gives for the `period` parameter (100 ns, 1 us and 10 us); the nine Q nets sampled a quarter period after each fall of CLK_INT and compared with the model |
-| clkwidth | clk_width_ratio | pixel and counter | the second pulse on CLK_INT at periods aimed at 98 ns and 10.2 us, the narrower over the counter's toggle width (the bisection of the togglewidth bench on its own counter instance) |
+| clkwidth | clk_width_ratio, clk_width_ratio_bits, clk_width_ratio_counter | pixel and counter | a source drives the pixel's CLK, the one-shot's output, through a 1 ohm switch, so that each trial pulse reaches the counter through the Select gate and the pixel's wiring; the narrowest pulse that sets B0 from the clear, and the narrowest that moves every bit from the presets of the toggle bench, each bisected on the pixel and read at VDD/2 on CLK_INT, with the column load on each D line and RS and CS low; the switch then opens, and the second spike on CLK_INT at periods aimed at 98 ns and 10.2 us gives the Clk width; the narrower Clk width over B0's width is the row's ratio, over every bit's width ratio_bits, and over the toggle width of a separate counter instance with no read port (the togglewidth bisection) ratio_counter |
 | linearity | nonlinearity | pixel | the period at seven photocurrents aimed at log-spaced periods from 98 ns to 10.2 us; dead time and Clk width at 98 ns |
 | power | supply_current | pixel | mean VDD current over ten spikes at a period aimed at 1 us |
 | trip | trip_sigma | comparator | 40 mismatch samples, PD swept slowly through VREF |
@@ -50,24 +50,28 @@ The count bench runs three spikes at the fitted current to find the period, whic
 
 ## Results after the parasitic-aware sizing
 
-The record of `make size` (commit 866ef03) was closed on netlists with device junctions and the wiring allowance read from the layout of the first such sizing (`[wiring]`, layout commit 2426d43), and the pixel was drawn again from it. The extracted figures come from `signoff run signoff/pixel_sky130.toml` on 866ef03, whose linearity corners ran past the 30-minute time-out on a busy machine, and from `signoff sim signoff/pixel_sky130.toml linearity --corner tt,ss_85,ff_m40 -j 3` on 754e428, which changed only the time-out. `cotally compare` holds the first four rows (15 % and 20 ps, 0.3 ns or 0.3 points).
+The record of `cotally size --kit sky130` (commit 6b58a2b) was closed on netlists with device junctions and the wiring allowance read from the layout of 98fe2c0 (`[wiring]`), where the read port first took the buffered copies QA_B0 to QA_B7, and the toggle width of the closing was taken on a counter that carries the read port, its column load and the pixel's wiring allowance on its Q and QA nets. The pixel was drawn again from that record. The extracted figures come from `signoff run signoff/pixel_sky130.toml` on 728f8f7 (SIGNOFF OPEN, every failure on the pending list). `cotally compare` holds the first four rows (15 % and 20 ps, 0.3 ns or 0.3 points).
 
 | Figure | tt | ss/85 C | ff/-40 C | Limit |
 |---|---|---|---|---|
-| toggle width, parasitic-aware / extracted (ps) | 567 / 600 | 821 / 863 | 414 / 445 | |
-| Clk on CLK_INT at 98 ns, parasitic-aware / extracted (ps) | 1828 / 1901 | 2266 / 2348 | 1456 / 1516 | |
+| toggle width of the counter, parasitic-aware with the read port / extracted counter alone (ps) | 567 / 600 | 818 / 863 | 414 / 445 | |
+| Clk on CLK_INT at 98 ns, parasitic-aware / extracted (ps) | 1827 / 1899 | 2265 / 2348 | 1455 / 1516 | |
 | dead time at 98 ns, parasitic-aware / extracted (ns) | 8.99 / 9.42 | 10.10 / 10.58 | 7.97 / 8.35 | |
 | nonlinearity, parasitic-aware / extracted (%) | 4.62 / 4.87 | 5.22 / 5.50 | 4.04 / 4.21 | at most 3, missed |
-| shortest and longest period, extracted (ns) | 97.7, 10241 | 97.5, 10242 | 98.0, 10238 | 100 and 10,000 |
-| clk_width_ratio, extracted | 3.17 | 2.71 | 3.39 | at least 2 |
-| supply_current, extracted (uA) | 4.50 | 4.55 | 4.41 | at most 5 |
+| shortest and longest period, extracted (ns) | 97.7, 10240 | 97.5, 10242 | 98.0, 10238 | 100 and 10,000 |
+| toggle width of B0 in the extracted pixel, on CLK_INT (ps) | 735 | 992 | 566 | |
+| toggle width of every bit in the extracted pixel, on CLK_INT (ps) | 735 | 996 | 566 | |
+| clk_width_ratio (B0 in the pixel), extracted | 2.57 | 2.36 | 2.68 | at least 2 |
+| clk_width_ratio_bits (every bit in the pixel), extracted | 2.57 | 2.35 | 2.68 | at least 2 |
+| clk_width_ratio_counter (counter alone), extracted | 3.15 | 2.71 | 3.40 | at least 2 |
+| supply_current, extracted (uA) | 4.50 | 4.55 | 4.40 | at most 5 |
 | trip_sigma, 40 samples, extracted (mV) | 5.60 to 5.92 over the corners | | | at most 10 |
 
-The parasitic-aware schematic reads 4 to 8 % under the extracted pixel in every width and time. The closing aims the Clk width at 2.75 toggle widths there and gives 2.71 at ss/85 C after extraction, against 2.21 with the bare schematic's aim of 3.3. The nonlinearity is missed at every corner. The bias search ran to the supply row's bound (3.72 uA against 3.22 uA before), which takes the supply current from about 3.9 to 4.5 uA. The DRAM capacitor is 0.84 um, the least side that the membit frame can draw; the equation asked for 0.735 um.
+The parasitic-aware schematic reads 4 to 8 % under the extracted pixel in every width and time. The closing aims the Clk width at 2.75 toggle widths there (2.77 at ss/85 C). In the pixel the toggle width is read on CLK_INT, after the Select gate, and is 15 to 27 % wider than the source pulse that moves the counter alone, so the row's ratio is 2.36 at ss/85 C. The nonlinearity is missed at every corner. The bias search ran to the supply row's bound (3.72 uA), which takes the supply current to about 4.5 uA. The DRAM capacitor is 0.84 um, the least side that the membit frame can draw; the equation asked for 0.735 um.
 
 ## Results on the extracted SKY130 pixel before the parasitic-aware sizing
 
-These figures come from `signoff run signoff/pixel_sky130.toml --only spec` on the final layout of this work (the pair as AABBBBAA, the chain at 0.81 um, biasref laid out), read from its spec/table.md and the run logs. Those benches still took their photocurrents from the schematic's ramp charge, so their shortest period was 107 to 137 ns. The figures over the true range follow the table.
+These figures come from `signoff run signoff/pixel_sky130.toml --only spec` on the final layout of this work (the pair as AABBBBAA, the chain at 0.81 um, biasref laid out), read from its spec/table.md and the run logs. The clk_width_ratio of this section and the next divides by the toggle width of the counter alone, as the clkwidth bench did then, and the read port still took the SRAM nodes Q_B0 to Q_B7. Those benches still took their photocurrents from the schematic's ramp charge, so their shortest period was 107 to 137 ns. The figures over the true range follow the table.
 
 | Row | tt | ss/85 C | ff/-40 C | Limit | Status |
 |---|---|---|---|---|---|
@@ -212,3 +216,14 @@ On 2026-12-22 the SG13G2 lines took their finger counts (ng, as the SKY130 lines
 | nonlinearity (%) | 3.51 | 4.22 | 2.89 |
 
 The pair is 2.5/0.625 um, the mirror 1/0.5 um, the chain 1.05 um and the reset switch 0.36 um, VREF 0.61 V and the bias 3.42 uA (the supply target's bound). The bare front end in `signoff run signoff/pixel_sg13g2.toml` reads 2.45, 2.90 and 2.05 % (SIGNOFF OPEN, every failure on the pending list). `signoff sim signoff/pixel_sg13g2.toml pixelclkwidth pixelpower --corner tt,ss_85,ff_m40 -j 6` on that record gave a Clk ratio of 4.92 at tt and 5.00 at ss/85 C (toggle 264 and 340 ps on the bare counter, Clk 1321 and 1730 ps at 98 ns, 1300 and 1700 ps at 9.9 and 9.1 us) and a supply current of 4.20 uA at tt and 4.06 uA at ss/85 C at 1 MHz; at ff/-40 C both stopped in the operating point, with ngspice naming the photodiode's diode (timestep too small on the dantenna instance), which is not traced yet. pixelcount was not run on this record.
+
+After the read port moved to the buffered copies QA_B0 to QA_B7, SG13G2 was sized once more on the scaled allowance of that layout, with the read port and the pixel's wiring on the counter of the toggle bench (record of a6f1837):
+
+| Figure, parasitic-aware | tt | ss/85 C | ff/-40 C |
+|---|---|---|---|
+| toggle width, counter with the read port (ps) | 550 | 703 | 444 |
+| Clk width (ps) | 1644 | 2186 | 1223 |
+| dead time at 98 ns (ns) | 6.90 | 8.51 | 5.52 |
+| nonlinearity (%) | 3.49 | 4.19 | 2.87 |
+
+The chain closes at 1.055 um; the pair, mirror, reset switch, VREF and bias are as above. The bare front end in `signoff run signoff/pixel_sg13g2.toml` on a6f1837 reads 2.46, 2.91 and 2.05 % (SIGNOFF OPEN, every failure on the pending list). `signoff sim signoff/pixel_sg13g2.toml pixelclkwidth pixelpower --corner tt,ss_85,ff_m40 -j 6` on a6f1837 gave a Clk ratio of 3.52 at tt and 3.77 at ss/85 C with B0's toggle width taken in the pixel (372 and 453 ps on CLK_INT; 3.39 and 3.55 over every bit in the pixel, 4.96 and 5.03 over the counter alone), and a supply current of 4.20 and 4.06 uA; at ff/-40 C both stopped in the operating point as before.

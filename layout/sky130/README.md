@@ -36,7 +36,7 @@ The rows of A, AB and COND are found by the search in membit, and graybit takes 
 
 Each per-cell file gives its n row and p row as chains of nets and devices (`row membit n {A xn5 QA xn4 VSS ...}`), so that series devices share their junction. A net named at two junctions of a chain, a port, or a net that reaches a gate is contacted; a junction between two series devices and nothing else is not. A device named twice is drawn as two fingers. `align` puts an nfet and a pfet (or two junctions) at one x, and gates of one net then share their poly. A net written with `+` widens its junction by 0.13 um, and `@X` sets the least x of a chain.
 
-Junctions are 0.28 um wide whether contacted or not, so that a gate pad always clears the poly of the next gate. Where the finger width steps, the junction grows by 0.05 um for poly.7. Each contacted junction off the rails has an li1 stub into the channel, up to the row of its net, and each gate runs in poly to a contact on the row of its net. A gate pad may stand up to 0.2 um off its gate, or up to 0.6 um with a poly bridge of 0.15 um along the row, and the places are tried in order: clear of the columns through the channel, clear of the stubs of its own row, then the nearest. Two pins of one net on a row either share one pad (a gate through its poly, two stubs whose li1 overlaps) or keep their cuts 0.36 um apart, since the fillers join their metal and not their cuts. A net whose only pin is a column through the channel (QA) needs no row.
+Junctions are 0.28 um wide whether contacted or not, so that a gate pad always clears the poly of the next gate. Where the finger width steps, the junction grows by 0.05 um for poly.7. Each contacted junction off the rails has an li1 stub into the channel, up to the row of its net, and each gate runs in poly to a contact on the row of its net. A gate pad may stand up to 0.2 um off its gate, or up to 0.6 um with a poly bridge of 0.15 um along the row, and the places are tried in order: clear of the columns through the channel, clear of the stubs of its own row, then the nearest. Two pins of one net on a row either share one pad (a gate through its poly, two stubs whose li1 overlaps) or keep their cuts 0.36 um apart, since the fillers join their metal and not their cuts. A net whose only pin is a column through the channel (QA) needs no row; where it is a port, as QA of membit is for the read port, it is labelled on that column, and the levels above label it on a patch over that label.
 
 Every net of the channel gets one row. Nets whose spans do not meet can share a row. Shared lines and edge nets with a row number have theirs fixed, and a search places the other nets, checking the li1, poly, met1 and met2 shapes of each against those already placed. Shapes of one net that face each other are joined by a filler. `apart` keeps two nets two rows apart wherever they run side by side. In membit it keeps A away from Q, QB, X and HOLD.
 
@@ -266,15 +266,15 @@ Both rings, the straps, the bridge and the labels are drawn by the single call `
 | PD | met2 straight along the frontend's row 0, from the tab to a via1 on the PD landing (1.95 um into the frontend), 3.4 um in all |
 | RS, CS | met2 along rows 0 and 2, from the frontend's landing to the readport's |
 | CLK_INT | stack on the counter's CLK at row 3 of counterclk, met3 riser, met4 track at y = 9.24, riser to the frontend's CLK_INT landing |
-| Q_B0 to Q_B7 | mcon over the Q contact of each membit's p row, stack, riser, met4 track at y = 5.40 to 8.60, riser to the readport's landing on row 2 |
+| QA_B0 to QA_B7 | mcon over the QA contact of each membit's p row (the buffer that also feeds the DRAM switch), stack, riser, met4 track, riser to the readport's Q_B0 to Q_B7 landing on row 2 |
 | VDD | the shared rail |
 | VSS | both rails, the met3 riser at the right end, and the rings |
 
-pixel.tcl chooses the met4 tracks on a 0.64 um pitch. Each route takes the free track that keeps its risers shortest, and among those the highest, so the Q risers climb from the counter's p band into the upper row and the other risers stay in it. A riser keeps the met3 spacing from other nets' risers and stacks and from the counter's POUT jogs and its PIN tie. Two risers of one net are not checked against each other. With the comparator 0.67 um narrower than now, the counter's riser of Q_B4 stood 0.29 um from the stack on the readport's Q_B4 landing, and their met3 left notches under the 0.3 um of m3.2. CLK_INT keeps two free tracks on either side. Nothing is drawn above met4 or over the diode.
+pixel.tcl chooses the met4 tracks on a 0.64 um pitch. Each route takes the free track that keeps its risers shortest, and among those the highest, so the QA risers climb from the counter's p band into the upper row and the other risers stay in it. A riser keeps the met3 spacing from other nets' risers and stacks and from the counter's POUT jogs and its PIN tie. Two risers of one net are not checked against each other. With the comparator 0.67 um narrower than now, the counter's riser of Q_B4 stood 0.29 um from the stack on the readport's Q_B4 landing, and their met3 left notches under the 0.3 um of m3.2. CLK_INT keeps two free tracks on either side. Nothing is drawn above met4 or over the diode.
 
-In `signoff extract signoff/pixel_sky130.toml pixel` (build/extracted/pixel.spice, on 8780684), CLK_INT has 9.45 fF of wiring, of which 1.12 fF couples to Q_B0 along the parallel tracks, 48.8 aF to PD where its riser crosses the frontend's PD row, and 7.0 aF to A_B0. PD has 9.16 fF of wiring capacitance. Before the comparator was redrawn (2289a1f), the select gate stood 5.23 um further left and CLK_INT had 8.96 fF, 0.90 fF of it to Q_B0, and PD had 8.7 fF.
+In `signoff extract signoff/pixel_sky130.toml pixel` (build/extracted/pixel.spice, on 98fe2c0), CLK_INT has 9.59 fF of wiring, of which 1.29 fF couples to QA_B0 along the parallel tracks, 64 aF to PD where its riser crosses the frontend's PD row, and 1.7 aF to A_B0. PD has 10.97 fF of wiring capacitance. QA_B0 couples 3.6 fF to QA_B1, and the SRAM node Q_B0 carries 2.16 fF in all.
 
-Every port is labelled on metal in the top cell, on the port of the first instance that carries it (PD on the photodiode tab, VDD and VSS on the counter's rails). CLK_INT, Q_DUM, Q_B0 to Q_B7 and A_B0 are labelled the same way for the benches.
+Every port is labelled on metal in the top cell, on the port of the first instance that carries it (PD on the photodiode tab, VDD and VSS on the counter's rails). CLK_INT, Q_DUM, Q_B0 to Q_B7, A_B0 and QA_B0 to QA_B7 are labelled the same way for the benches, QA_B0 to QA_B7 on li1 over the QA column of each membit.
 
 ### Results
 
