@@ -30,7 +30,7 @@ The drivers are sized for one column of the 4x4 tile: four drivers of 1.5 fF eac
 | count (pixelcount) | count_errors | pixel | 255 spikes from CLR with Select low, at the photocurrent that the fit gives for the `period` parameter (100 ns, 1 us and 10 us); the nine Q nets sampled a quarter period after each fall of CLK_INT and compared with the model |
 | clkwidth | clk_width_ratio, clk_width_ratio_bits, clk_width_ratio_counter | pixel and counter | a source drives the pixel's CLK, the one-shot's output, through a 1 ohm switch, so that each trial pulse reaches the counter through the Select gate and the pixel's wiring; the narrowest pulse that sets B0 from the clear, and the narrowest that moves every bit from the presets of the toggle bench, each bisected on the pixel and read at VDD/2 on CLK_INT, with the column load on each D line and RS and CS low; the switch then opens, and the second spike on CLK_INT at periods aimed at 98 ns and 10.2 us gives the Clk width; the narrower Clk width over B0's width is the row's ratio, over every bit's width ratio_bits, and over the toggle width of a separate counter instance with no read port (the togglewidth bisection) ratio_counter |
 | linearity | nonlinearity | pixel | the period at seven photocurrents aimed at log-spaced periods from 98 ns to 10.2 us; dead time and Clk width at 98 ns |
-| power | supply_current | pixel | mean VDD current over ten spikes at a period aimed at 1 us |
+| power | supply_current | pixel | mean VDD current of the pixel alone over ten spikes at a period aimed at 1 us; the column's bias reference that sets VBN (3.72 uA) is shared by the column and not counted |
 | trip | trip_sigma | comparator | 40 mismatch samples, PD swept slowly through VREF |
 
 Every loop bench finds its photocurrents on the netlist under test. It first runs a few spikes at two trial currents derived from qramp, the ramp charge of the sizing record, and takes the period from the second to the third spike of each. A fit of T = Q / Iph + t_dead through the two periods then gives the currents for the periods that the bench needs. One proportional step from a single trial would stop short at one end, because the dead time does not scale with the current. The trials take the step and the options of their bench.
@@ -64,7 +64,7 @@ The record of `cotally size --kit sky130` (commit 6b58a2b) was closed on netlist
 | clk_width_ratio (B0 in the pixel), extracted | 2.57 | 2.36 | 2.68 | at least 2 |
 | clk_width_ratio_bits (every bit in the pixel), extracted | 2.57 | 2.35 | 2.68 | at least 2 |
 | clk_width_ratio_counter (counter alone), extracted | 3.15 | 2.71 | 3.40 | at least 2 |
-| supply_current, extracted (uA) | 4.50 | 4.55 | 4.40 | at most 5 |
+| supply_current, extracted (uA), pixel alone, the column's bias reference not counted | 4.50 | 4.55 | 4.40 | at most 5 |
 | trip_sigma, 40 samples, extracted (mV) | 5.60 to 5.92 over the corners | | | at most 10 |
 
 The parasitic-aware schematic reads 4 to 8 % under the extracted pixel in every width and time. The closing aims the Clk width at 2.75 toggle widths there (2.77 at ss/85 C). In the pixel the toggle width is read on CLK_INT, after the Select gate, and is 15 to 27 % wider than the source pulse that moves the counter alone, so the row's ratio is 2.36 at ss/85 C. The nonlinearity is missed at every corner. The bias search ran to the supply row's bound (3.72 uA), which takes the supply current to about 4.5 uA. The DRAM capacitor is 0.84 um, the least side that the membit frame can draw; the equation asked for 0.735 um.
