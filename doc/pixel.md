@@ -148,7 +148,7 @@ On the layout of the parasitic-aware sizing (the layout of 2426d43 and its selec
 | ss/85 C | 127.2, 1185 | 99.57 | 0 | 25 | 1000.6 | 0 | 48 |
 | ff/-40 C | 99.2, 928 | 100.02 | 0 | 29 | 999.65 | 0 | 49 |
 
-The 1 us runs were made with `--at period=1u`, three at a time on cores of their own while a CI run held two others. The runs at 10 us on this layout are not made yet.
+The 1 us runs were made with `--at period=1u`, three at a time on cores of their own while a CI run held two others. On the layout of this release, where the read port takes QA_B0 to QA_B7 (728f8f7), `signoff sim signoff/pixel_sky130.toml pixelcount --at period=100n --corner tt,ss_85,ff_m40 -j 3` fitted 99.80, 99.57 and 100.02 ns and held every code over 255 spikes at each corner, 12 minutes for the three runs on three cores. The 1 us runs were not made again on this layout, and no 10 us run is made yet.
 
 The bench is listed in signoff/pixel_sky130.toml under the name pixelcount, which no row reads.
 
