@@ -180,7 +180,7 @@ def test_period_equation_against_the_transient_at_tt(reset_runs, request):
     if kit.name == "sg13g2":
         request.applymarker(pytest.mark.xfail(strict=True, reason=(
             "listed as cotally:miss:period_equation_within_5_percent_on_sg13g2: with the wiring allowance the SG13G2 "
-            "reset bench runs 112.3 ns at the current for 100 ns, against 106.4 ns from the ramp charge of its record")))
+            "reset bench runs 112.2 ns at the current for 100 ns, against 106.4 ns from the ramp charge of its record")))
     operating = committed(kit.name)["operating"]
     swing = kit.vdd - operating["vref"]
     capacitance = operating["qramp"] / swing
@@ -244,8 +244,8 @@ def test_record_dead_time_equation_at_its_corner(kit_name):
     assert abs(row["equation"] / row[f"simulated_{row['equation_at']}"] - 1) <= 0.2, row
 
 
-@pytest.mark.xfail(reason="the exponential settling of R_on C_sense gives 0.43 mV on SKY130 and 0.43 mV on SG13G2 against "
-                          "7.86 and 2.60 mV simulated; what sets the simulated shortfall is not traced yet", strict=True)
+@pytest.mark.xfail(reason="the exponential settling of R_on C_sense gives 0.41 mV on SKY130 and 0.40 mV on SG13G2 against "
+                          "7.58 and 2.51 mV simulated; what sets the simulated shortfall is not traced yet", strict=True)
 @pytest.mark.parametrize("kit_name", KITS)
 def test_record_reset_equation_within_a_factor_of_two_of_the_simulation(kit_name):
     row = committed(kit_name)["frontend"]["reset_mv"]
