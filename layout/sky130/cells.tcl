@@ -347,13 +347,9 @@ proc port_rect {port} {
         }
         return [list metal1 [expr {$x - $h}] [expr {$frame(height) - $frame(rail)}] [expr {$x + $h}] $frame(height)]
     }
-    set columns [expr {[info exists cell(columns)] ? $cell(columns) : {}}]
-    foreach pin $columns {
-        lassign $pin kind side x net
-        if {$net eq $port} {
-            set li [expr {$rule(li) / 2}]
-            return [list locali [expr {$x - $li}] $frame(n_top) [expr {$x + $li}] $frame(p_bottom)]
-        }
+    # a column port, on the li1 column that assign_rows drew for it
+    if {[info exists cell(columns)] && [lsearch -index 3 $cell(columns) $port] >= 0} {
+        return [lindex [dict get $cell(rects) $port] 0]
     }
     if {[dict exists $cell(pins) $port]} {
         set y [row_y [dict get $cell(rows) $port]]
